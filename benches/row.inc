@@ -1,0 +1,69 @@
+* row.inc: one row of Kowgain readout around the IP, shared by the transistor benches.
+* The pixel (cells/pixel3t.spice) drives COL; the bench's photodiode is 10 fF plus a current.
+* Supplies at the corner ({vdd}, {vddd}); IBIAS 10 uA with 10 Mohm parallel; VREF 1.2 V through
+* 100 ohm; every phase at the corner's VDDA, through 100 ohm with 5 ns edges (architecture,
+* review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
+* signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2 (BRST and BAZ 50 ns,
+* then its COLSEL), the measured column's 6.2-6.4.
+* Parameters (set by the deck before this include): g5on (0 or 1), isig (PD current in A during
+* 3.0-4.0 us), prev_amp (the previous column's input step in V during 3.0-4.0 us).
+.include cells/pixel3t.spice
+.include cells/kowgain.spice
+.param tr=5n
+VDDA_SRC VDDA_S 0 {vdd}
+RDDA VDDA_S VDDA 0.5
+VDDD_SRC VDDD_S 0 {vddd}
+RDDD VDDD_S VDDD 0.5
+* bias reference: 10 uA, 10 Mohm parallel
+IBIAS_SRC VDDA IBIAS 10u
+RBIAS VDDA IBIAS 10Meg
+* reference voltage: 1.2 V through 100 ohm
+VREF_SRC VREF_S 0 1.2
+RREF VREF_S VREF 100
+* photodiode: 10 fF and the signal current (bench stimulus)
+CPD PD 0 10f
+IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} 4u {isig} {4u+tr} 0)
+* phases (VDDA level), each through 100 ohm
+VSEL SELPIX_S 0 0
+RSEL SELPIX_S SELPIX_N 100
+VRST RSTPIX_S 0 pwl(0 0 2u 0 {2u+tr} {vdd})
+RRST RSTPIX_S RSTPIX_N 100
+VAZ AZ_S 0 pwl(0 {vdd} 2.2u {vdd} {2.2u+tr} 0)
+RAZ AZ_S AZ 100
+VG5 G5_S 0 {g5on*vdd}
+RG5 G5_S G5 100
+VCLAMP CLAMP_S 0 pwl(0 {vdd} 2.4u {vdd} {2.4u+tr} 0)
+RCLAMP CLAMP_S CLAMP 100
+VSAMPLE SAMPLE_S 0 pwl(0 {vdd} 6u {vdd} {6u+tr} 0)
+RSAMPLE SAMPLE_S SAMPLE 100
+VBRST BRST_S 0 pwl(0 {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
+RBRST BRST_S BRST 100
+VBAZ BAZ_S 0 pwl(0 {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
+RBAZ BAZ_S BAZ 100
+VPSEL PSEL_S 0 pwl(0 0 {6.05u+tr} 0 {6.05u+2*tr} {vdd} 6.195u {vdd} {6.195u+tr} 0)
+RPSEL PSEL_S PREV_COLSEL 100
+VCSEL CSEL_S 0 pwl(0 0 {6.25u+tr} 0 {6.25u+2*tr} {vdd} 6.395u {vdd} {6.395u+tr} 0)
+RCSEL CSEL_S COLSEL 100
+* the previous column's follower output (about 1.5 V), stepped by prev_amp with the signal
+VPREV PREV_S 0 pwl(0 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})
+RPREV PREV_S PREV_IN 1k
+* logic side at rest (no logic in this bench): trim at mid-code 16, calibration off
+RT4 VDDD T4_L 100
+RT3 0 T3_L 100
+RT2 0 T2_L 100
+RT1 0 T1_L 100
+RT0 0 T0_L 100
+RCAL 0 CAL_L 100
+RAZL 0 AZ_L 100
+RG5L 0 G5_L 100
+RSTPL 0 STEP_L 100
+RCRL 0 CRST_L 100
+RSTBL 0 STROBE_L 100
+RSWL 0 SWAP_L 100
+* the comparator's shifted decision, loaded by a logic input (estimated 5 fF)
+CCMPL CMP_L 0 5f
+XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
+XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
++ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
+* VOUT's next stage: the sampling input of a column ADC, estimated 1 pF
+CVOUT VOUT 0 1p

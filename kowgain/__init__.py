@@ -1,0 +1,1 @@
+"""Kowgain column readout IP: design tables and measurements used by the benches."""

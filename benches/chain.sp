@@ -4,7 +4,7 @@
 * (review R2). conv_err_pct = worst over both gains of |dVOUT / (0.75 x gain x dCOL) - 1|,
 * where dCOL is the column step between the reset level (2.9 us) and the signal level (5.9 us)
 * and dVOUT = VREF - VOUT at the end of the measured column's transfer (6.39 us).
-.param g5on=0 isig=14n prev_amp=1.5
+.param g5on=0 isig=12.3n prev_amp=1.5 tsig_end=4u
 .include benches/row.inc
 .save v(col) v(pd) v(vout) v(vref) v(xdut.xcol.out) v(xdut.bus)
 .control
@@ -13,7 +13,7 @@ let worst = 0
 foreach g 1 5
   if $g = 5
     alterparam g5on=1
-    alterparam isig=2.8n
+    alterparam isig=2.46n
     reset
   end
   tran 2n 6.4u
@@ -33,13 +33,13 @@ foreach g 1 5
   let err = 100 * abs(conv / (0.75 * $g) - 1)
   let droop = 1000 * ((pd_rst - pd_pre) + (pd_post - pd_smp))
   let gout = (out_sig - out_az) / dcol
-  echo "dcol_g$g_v = $&dcol"
-  echo "dvout_g$g_v = $&dvout"
+  echo "dcol_v_g$g = $&dcol"
+  echo "dvout_v_g$g = $&dvout"
   echo "conv_g$g = $&conv"
-  echo "err_g$g_pct = $&err"
+  echo "err_pct_g$g = $&err"
   echo "gain_stage_g$g = $&gout"
-  echo "out_start_g$g_v = $&out_az"
-  echo "pd_droop_g$g_mv = $&droop"
+  echo "out_start_v_g$g = $&out_az"
+  echo "pd_droop_mv_g$g = $&droop"
   if err > worst
     let worst = err
   end

@@ -5,8 +5,8 @@
 * review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
 * signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2 (BRST and BAZ 50 ns,
 * then its COLSEL), the measured column's 6.2-6.4.
-* Parameters (set by the deck before this include): g5on (0 or 1), isig (PD current in A during
-* 3.0-4.0 us), prev_amp (the previous column's input step in V during 3.0-4.0 us).
+* Parameters (set by the deck before this include): g5on (0 or 1), isig (PD current in A from
+* 3.0 us to tsig_end, normally 4.0 us), prev_amp (the previous column's input step in V at 3.0 us).
 .include cells/pixel3t.spice
 .include cells/kowgain.spice
 .param tr=5n
@@ -22,7 +22,7 @@ VREF_SRC VREF_S 0 1.2
 RREF VREF_S VREF 100
 * photodiode: 10 fF and the signal current (bench stimulus)
 CPD PD 0 10f
-IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} 4u {isig} {4u+tr} 0)
+IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
 * phases (VDDA level), each through 100 ohm
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
@@ -47,7 +47,8 @@ RCSEL CSEL_S COLSEL 100
 * the previous column's follower output (about 1.5 V), stepped by prev_amp with the signal
 VPREV PREV_S 0 pwl(0 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})
 RPREV PREV_S PREV_IN 1k
-* logic side at rest (no logic in this bench): trim at mid-code 16, calibration off
+* logic side at rest (no logic in this bench): trim at mid-code 16, calibration off, the
+* comparator inputs held on VREF (CRST high), as the logic leaves them outside calibration
 RT4 VDDD T4_L 100
 RT3 0 T3_L 100
 RT2 0 T2_L 100
@@ -57,7 +58,7 @@ RCAL 0 CAL_L 100
 RAZL 0 AZ_L 100
 RG5L 0 G5_L 100
 RSTPL 0 STEP_L 100
-RCRL 0 CRST_L 100
+RCRL VDDD CRST_L 100
 RSTBL 0 STROBE_L 100
 RSWL 0 SWAP_L 100
 * the comparator's shifted decision, loaded by a logic input (estimated 5 fF)

@@ -1,7 +1,8 @@
 // kowgain_cal: power-up gain calibration of the Kowgain column (VDDD, 1.2 V logic).
 //
 // From reset (rstl_n low, asynchronous): every output defined, trim at 16 (mid-code), the
-// column left to the readout (cal_l low). One clock after reset is released, the logic holds cal_l high
+// column left to the readout (cal_l low), crst_l high: outside the trials the comparator's
+// input nodes are held on VREF, never left floating on their coupling capacitors. One clock after reset is released, the logic holds cal_l high
 // and the gain stage in auto-zero for WAIT_CYCLES clocks (16 us at 2 MHz), so the analog
 // blocks have started before the first decision (second plan review, case 2). Then two SAR
 // passes of five trials each run; the second with swap_l high and the comparator's decision
@@ -116,7 +117,8 @@ module kowgain_cal #(
         swap_l   = 1'b0;
         done_l   = 1'b0;
         case (state)
-            S_IDLE: ;  // in reset: the column belongs to the readout, trim at mid-code
+            S_IDLE: crst_l = 1'b1;  // in reset: readout owns the column, trim at mid-code,
+                                    // comparator inputs held on VREF (never floating)
             S_WAIT: begin  // start-up hold: gain stage auto-zeroed at gain 5 on TAP2
                 cal_l  = 1'b1;
                 g5_l   = 1'b1;
@@ -135,6 +137,7 @@ module kowgain_cal #(
             end
             default: begin  // S_DONE
                 trim_l = trim_done;
+                crst_l = 1'b1;
                 done_l = 1'b1;
             end
         endcase

@@ -1,0 +1,124 @@
+* cal: power-up gain calibration with the logic in the loop (rows gain5_cal, gain5_precal).
+* rtl/kowgain_cal.sv runs in Icarus through ngspice's d_cosim (compiled by `make rtl` into
+* build/rtl/kowgain_cal). Its outputs leave through bridges to 1.2 V and kit standard-cell
+* buffers (sg13g2_buf_1 on VDDD), then the IP's own level shifters (lsup); the comparator's
+* decision returns through lsdown and a standard-cell buffer.
+* Sequence (second plan review, case 2: the supplies ramp, reset is released at the end of the
+* ramp and the logic's own hold covers the analog start-up):
+*   0-2 us     VDDA, VDDD and VREF ramp from 0; RSTL_N low, released at 2 us
+*   2-53.5 us  calibration: hold, two 5-trial SAR passes, trim = mean code, done
+*   55-58 us   readout at gain 5 with the calibrated trim: a column step of about 0.16 V;
+*              cal.gain5 = dOUT / dCOL
+*   58.5 us    RSTL_N low again: the trim returns to mid-code 16 (the logic's reset state)
+*   58.5-62 us the same readout at mid-code: cal.err_precal_pct = 100 (dOUT / dCOL / 5 - 1)
+* The CDS and the bus amplifier sit idle (CLAMP, SAMPLE, BRST, BAZ high; COLSEL low).
+.param isig=6n tr=5n
+.include cells/pixel3t.spice
+.include cells/kowgain.spice
+* supplies and reference ramp up together in 2 us
+VDDA_SRC VDDA_S 0 pwl(0 0 2u {vdd})
+RDDA VDDA_S VDDA 0.5
+VDDD_SRC VDDD_S 0 pwl(0 0 2u {vddd})
+RDDD VDDD_S VDDD 0.5
+IBIAS_SRC VDDA IBIAS 10u
+RBIAS VDDA IBIAS 10Meg
+VREF_SRC VREF_S 0 pwl(0 0 2u 1.2)
+RREF VREF_S VREF 100
+* photodiode: 10 fF and two signal pulses (the two readouts)
+CPD PD 0 10f
+IPD PD 0 pwl(0 0 56u 0 {56u+tr} {isig} 56.5u {isig} {56.5u+tr} 0 60.5u 0 {60.5u+tr} {isig} 61u {isig} {61u+tr} 0)
+* analog phases at VDDA (ramping with it), through 100 ohm
+VSEL SELPIX_S 0 0
+RSEL SELPIX_S SELPIX_N 100
+VRST RSTPIX_S 0 pwl(0 0 55u 0 {55u+tr} {vdd} 58.5u {vdd} {58.5u+tr} 0 59.5u 0 {59.5u+tr} {vdd})
+RRST RSTPIX_S RSTPIX_N 100
+VAZ AZ_S 0 pwl(0 0 2u {vdd} 55.3u {vdd} {55.3u+tr} 0 58.5u 0 {58.5u+tr} {vdd} 59.8u {vdd} {59.8u+tr} 0)
+RAZ AZ_S AZ 100
+VG5 G5_S 0 pwl(0 0 2u {vdd})
+RG5 G5_S G5 100
+VHI HI_S 0 pwl(0 0 2u {vdd})
+RCLAMP HI_S CLAMP 100
+RSAMPLE HI_S SAMPLE 100
+RBRST HI_S BRST 100
+RBAZ HI_S BAZ 100
+RCSEL 0 COLSEL 100
+RPSEL 0 PREV_COLSEL 100
+VPREV PREV_S 0 pwl(0 0 2u 1.5)
+RPREV PREV_S PREV_IN 1k
+* logic clock (2 MHz) and reset at VDDD, through 100 ohm, each through a kit buffer
+VCLK CLK_S 0 pulse(0 {vddd} 2.1u {tr} {tr} {250n-tr} 500n)
+RCLK CLK_S CLK_A 100
+VRSTL RSTL_S 0 pwl(0 0 2u 0 {2u+tr} {vddd} 58.5u {vddd} {58.5u+tr} 0)
+RRSTL RSTL_S RSTL_A 100
+XBCLK CLK_B CLK_A VDDD 0 sg13g2_buf_1
+XBRST RSTL_B RSTL_A VDDD 0 sg13g2_buf_1
+XBCMP CMP_B CMP_L VDDD 0 sg13g2_buf_1
+* the logic: inputs through bridges at half VDDD, outputs to 0 / VDDD
+AIN [CLK_B RSTL_B CMP_B] [d_clk d_rstl d_cmp] bridge_in
+.model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1e-10 fall_delay=1e-10)
+ALOGIC [d_clk d_rstl d_cmp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_az d_g5 d_step d_crst d_strobe d_swap d_done] kowgain_cal
+.model kowgain_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kowgain_cal"]
+AOUT [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_az d_g5 d_step d_crst d_strobe d_swap d_done]
++ [Q_T4 Q_T3 Q_T2 Q_T1 Q_T0 Q_CAL Q_AZ Q_G5 Q_STEP Q_CRST Q_STROBE Q_SWAP DONE_L] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n)
+* kit buffers drive the IP's logic inputs (the 1.2 V boundary)
+XB0 T4_L Q_T4 VDDD 0 sg13g2_buf_1
+XB1 T3_L Q_T3 VDDD 0 sg13g2_buf_1
+XB2 T2_L Q_T2 VDDD 0 sg13g2_buf_1
+XB3 T1_L Q_T1 VDDD 0 sg13g2_buf_1
+XB4 T0_L Q_T0 VDDD 0 sg13g2_buf_1
+XB5 CAL_L Q_CAL VDDD 0 sg13g2_buf_1
+XB6 AZ_L Q_AZ VDDD 0 sg13g2_buf_1
+XB7 G5_L Q_G5 VDDD 0 sg13g2_buf_1
+XB8 STEP_L Q_STEP VDDD 0 sg13g2_buf_1
+XB9 CRST_L Q_CRST VDDD 0 sg13g2_buf_1
+XB10 STROBE_L Q_STROBE VDDD 0 sg13g2_buf_1
+XB11 SWAP_L Q_SWAP VDDD 0 sg13g2_buf_1
+XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
+XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
++ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
+CVOUT VOUT 0 1p
+.save v(col) v(xdut.xcol.out) v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l) v(done_l) v(cal_l)
+.control
+set num_threads=1
+tran 5n 62.5u
+* the trim and done flag after calibration (read at 54.5 us, logic levels of VDDD)
+meas tran t4 find v(t4_l) at=54.5u
+meas tran t3 find v(t3_l) at=54.5u
+meas tran t2 find v(t2_l) at=54.5u
+meas tran t1 find v(t1_l) at=54.5u
+meas tran t0 find v(t0_l) at=54.5u
+meas tran done find v(done_l) at=54.5u
+meas tran calon find v(cal_l) at=30u
+let h = {vddd}/2
+let code = 16*(t4 > h) + 8*(t3 > h) + 4*(t2 > h) + 2*(t1 > h) + (t0 > h)
+let isdone = done > h
+echo "trim_code = $&code"
+echo "done = $&isdone"
+* readout with the calibrated trim
+meas tran col_a0 find v(col) at=55.9u
+meas tran col_a1 find v(col) at=57.9u
+meas tran out_a0 find v(xdut.xcol.out) at=55.9u
+meas tran out_a1 find v(xdut.xcol.out) at=57.9u
+* readout at mid-code (trim 16, logic in reset)
+meas tran col_b0 find v(col) at=60.4u
+meas tran col_b1 find v(col) at=62.4u
+meas tran out_b0 find v(xdut.xcol.out) at=60.4u
+meas tran out_b1 find v(xdut.xcol.out) at=62.4u
+meas tran m4 find v(t4_l) at=60u
+let dcol_a = col_a0 - col_a1
+let dcol_b = col_b0 - col_b1
+let gain_cal = (out_a1 - out_a0) / dcol_a
+let gain_pre = (out_b1 - out_b0) / dcol_b
+let err_pre = 100 * (gain_pre / 5 - 1)
+let midcode = m4 > h
+echo "dcol_v = $&dcol_a"
+echo "midcode_in_reset = $&midcode"
+echo "err_precal_pct = $&err_pre"
+if isdone
+  echo "gain5 = $&gain_cal"
+else
+  echo "calibration did not finish: no gain5"
+end
+.endc
+.end

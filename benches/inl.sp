@@ -1,0 +1,36 @@
+* inl: endpoint INL of the bus output over a 0.8 V column swing at gain 1 (row inl_g1).
+* Nine rows, each a whole readout with the photodiode current stepped so that the column
+* falls 0 to 0.8 V; for each: dCOL (reset level at 2.9 us minus signal level at 5.9 us), the
+* bus amplifier's reset level (VOUT at 6.24 us, during the measured column's BRST) and its
+* signal (VOUT at 6.39 us). The post script (kowgain.measure inl) fits the endpoints to the
+* CDS difference and prints inl_pct. Review R3: the Vds of the sfbuf current source at the top
+* of the swing (VDDA - SFO at the largest signal), and its margin over the 0.15 V design Vdsat.
+.param g5on=0 isig=0 prev_amp=0 tsig_end=4u
+.include benches/row.inc
+.save v(col) v(vout) v(vdda) v(xdut.xcol.sfo)
+.control
+set num_threads=1
+echo "# dcol vout_reset vout_signal" > inl_points.txt
+let k = 0
+foreach i 0 2 4 6 8 10 12 14 16
+  alterparam isig = {$i * 1n}
+  reset
+  tran 4n 6.4u
+  meas tran col_rst find v(col) at=2.9u
+  meas tran col_sig find v(col) at=5.9u
+  meas tran vout_rst find v(vout) at=6.24u
+  meas tran vout_sig find v(vout) at=6.39u
+  meas tran sfo_top find v(xdut.xcol.sfo) at=5.9u
+  meas tran vdda_top find v(vdda) at=5.9u
+  let dcol = col_rst - col_sig
+  echo "$&dcol $&vout_rst $&vout_sig" >> inl_points.txt
+  let k = k + 1
+end
+let vds_top = vdda_top - sfo_top
+let margin = vds_top - 0.15
+echo "inl_points = $&k"
+echo "dcol_max_v = $&dcol"
+echo "sfbuf_cs_vds_top_v = $&vds_top"
+echo "sfbuf_cs_margin_v = $&margin"
+.endc
+.end

@@ -1,0 +1,137 @@
+* ctia: the charge-dump bus amplifier (CTIA) of Kowgain, on VDDA (sg13_hv devices)
+*
+* A Miller two-stage op-amp with a PMOS input pair at VREF, an auto-zero capacitor CA in series
+* with its inverting input, and a feedback capacitor CO from VOUT to BUS. One column's CS dumps
+* its charge onto BUS; VOUT = VREF - (CS/CO) x dS.
+*
+* Phases (VDDA level, from the parent or the bench):
+*   BRST high: VOUT and BUS on VREF (so CO is shorted through VREF: the hard reset of review R8).
+*   BAZ  high: after an early phase of about 20 ns (made inside from BAZ), the amplifier output
+*              leaves VOUT and closes onto its inverting input INM only; CA (INM to BUS) stores
+*              the offset while BUS and VOUT sit on VREF (second plan review, issue 4, case 1).
+*   BRST and BAZ rise and fall together in this readout; the sequence is at the switches below.
+*
+* Ports:
+*   BUS   horizontal bus, the inverting side (CO and CA meet here)
+*   VOUT  output, 1.2 V (reset) down to about 0.6 V; loaded by the next stage's sampling input
+*   LBO   loop break, output side: the second stage's drain (Miller capacitor side)
+*   LBI   loop break, input side: the node that the output switch and the auto-zero switch see
+*         LBO and LBI are one net in the parent (cells/kowgain.spice joins them); they are split
+*         only so that benches/stab_ctia.sp can insert a Tian probe between them.
+*   BRST, BAZ  VDDA-level phases (0 to VDDA)
+*   VREF  1.2 V reference (non-inverting input and reset level)
+*   IBCT  bias input: the bias block's NMOS mirror sinks 10 uA here (node sits near VDDA - 0.85 V)
+*   VDDA, VSS
+*
+* Current: 10 uA bias diode + 150 uA tail + 150 uA second stage by design; 328 uA at tt from the
+* operating point (benches/stab_ctia.sp idd_ua). The delay's 10 uA unit draws only while it charges Cd.
+* Sizes from the tt gm/ID tables (build/gmid/*_tt.csv, W = 10 um, |Vds| = 1 V).
+
+.subckt ctia BUS VOUT LBO LBI BRST BAZ VREF IBCT VDDA VSS
+
+* ---- bias: PMOS diode receives the 10 uA from IBCT; unit 14u/1u, mirrored x15 twice ----
+* gm/ID 8.1 at L 1u (pmos tt): 0.745 uA/um -> W 14u for 10 uA; strong inversion for mirror accuracy
+XMB   IBCT IBCT VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+* tail: 15 units -> 150 uA; Vdsat about 0.25 V, Vsd 1.35 V at VREF 1.2 V
+XM5   tail IBCT VDDA VDDA sg13_hv_pmos w=210u l=1u as=60.9p ad=60.9p ps=420.58u pd=420.58u
+
+* ---- first stage: PMOS pair at VREF, bodies on the common source (own n-well) ----
+* gm/ID 11 at L 0.6u (pmos tt): 0.58 uA/um -> W 130u for 75 uA; gm1 about 0.8 mS (R4: >= 0.7 mS);
+* gm/gds about 340. GBW = gm1/(2 pi Cc) about 37 MHz; slew = 150 uA / Cc about 43 V/us.
+XM1   mir  INM  tail tail sg13_hv_pmos w=130u l=0.6u as=37.7p ad=37.7p ps=260.58u pd=260.58u
+XM2   x1   VREF tail tail sg13_hv_pmos w=130u l=0.6u as=37.7p ad=37.7p ps=260.58u pd=260.58u
+* NMOS mirror load: gm/ID 10 at L 1u (nmos tt): 1.54 uA/um -> W 50u for 75 uA; gm/gds 107
+XM3   mir  mir  VSS  VSS  sg13_hv_nmos w=50u l=1u as=14.5p ad=14.5p ps=100.58u pd=100.58u
+XM4   x1   mir  VSS  VSS  sg13_hv_nmos w=50u l=1u as=14.5p ad=14.5p ps=100.58u pd=100.58u
+
+* ---- second stage: NMOS common source, PMOS current source ----
+* same density as XM3/XM4 (2 x W) so x1 sits at the mirror's Vgs with no systematic offset:
+* gm/ID 10 at L 1u: W 100u for 150 uA, gm2 about 1.5 mS, gm/gds 107
+XM6   LBO  x1   VSS  VSS  sg13_hv_nmos w=100u l=1u as=29p ad=29p ps=200.58u pd=200.58u
+* 15 bias units -> 150 uA; Vsd 2.1 V at VOUT 1.2 V
+XM7   LBO  IBCT VDDA VDDA sg13_hv_pmos w=210u l=1u as=60.9p ad=60.9p ps=420.58u pd=420.58u
+
+* ---- Miller compensation: Cc 3.46 pF with nulling resistor Rz ----
+* Cc = gm1 / (2 pi 37 MHz); 48u x 48u MIM. Top plate on the Rz side (x1 is the high-impedance node)
+XCC   cz   LBO  cap_cmim w=48u l=48u
+* Rz about 1.7 kohm: (1 + CL/Cc)/gm2 puts the LHP zero near the second pole at the auto-zero load
+XRZ   x1   cz   VSS rppd w=1u l=6.4u
+* estimated wire load until drawn: Cc bottom plate, 10 % of 3.46 pF
+cw_cc LBO  VSS  0.35p
+
+* ---- auto-zero capacitor CA (R4: >= 4 pF), INM to BUS ----
+* 52u x 52u MIM: 4.06 pF. Top plate on INM (floating, high impedance)
+XCA   INM  BUS  cap_cmim w=52u l=52u
+* estimated wire load until drawn: CA bottom plate on BUS, 10 % of 4.06 pF
+cw_ca BUS  VSS  0.41p
+
+* ---- feedback capacitor CO, BUS to VOUT ----
+* CO = CS x (dS / dOUT) / 0.75, so VOUT moves 0.75 x the gain-stage step: with the measured
+* dS/dOUT of 0.741 (sfbuf 0.99 x CC/(CC + CS + Cx)) and charge transfer, 2.06 pF (37u x 37u),
+* retuned from 1.90 pF on the chain bench at tt (doc/failures.md, F6).
+XCO   BUS  VOUT cap_cmim w=37u l=37u
+* estimated wire load until drawn: CO bottom plate on VOUT, 10 % of 2.06 pF
+cw_co VOUT VSS  0.21p
+
+* ---- switches (NMOS only: every switched node sits between 0.6 and 1.25 V) ----
+* Reset sequence (BRST and BAZ rise together; dly is BAZ delayed by about 20 ns on its rising edge):
+*   early (BAZ high, dly low): output switch still closed, so VOUT's reset switch drags VOUT and the
+*     amplifier output from the last column's level back to VREF; x1 is shorted to the mirror
+*     node so the second stage sits at its quiescent current and Cc takes its auto-zero charge
+*     through switches instead of slewing; the auto-zero switch is still open, so INM (which
+*     kept VREF + Vos through the transfer) is not disturbed.
+*   auto-zero (BAZ high, dly high): output switch open, auto-zero switch closed, x1 released;
+*     the amplifier settles INM to VREF + Vos on CA while BUS and VOUT sit on VREF (so CA stores
+*     Vos: second plan review, issue 4, case 1).
+*   transfer (BAZ low): auto-zero switch opens first, then the output switch closes.
+* auto-zero: LBI to INM, gate az_h. 10u/0.45u: about 300 ohm at tt, so its pole with CA (about
+* 130 MHz) stays well above the 33 MHz unity-gain frequency in auto-zero
+XSAZ  LBI  az_h INM  VSS  sg13_hv_nmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* half-size dummy on INM driven by the complement (sout_h): takes back the switch's channel charge
+XSAZD INM  sout_h INM VSS sg13_hv_nmos w=5u l=0.45u as=1.45p ad=1.45p ps=10.58u pd=10.58u
+* output switch: LBI to VOUT, gate sout_h. 30u/0.45u, about 100 ohm: its pole with VOUT's 2.3 pF
+* load sits near 700 MHz. With the VOUT reset switch it moves the amplifier output 0.6 V back to
+* VREF in the early phase: about 7 pF there, plus about 3.5 pF more because x1 (held only through
+* the mirror diodes, about 650 ohm) lets the second stage sink harder while the output rises;
+* with the bench's 100 ohm VREF source, 300 ohm x 11 pF: a 3.5 ns time constant
+XSOUT LBI  sout_h VOUT VSS sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
+* hard reset of VOUT: 30u/0.45u, about 100 ohm; its channel charge at release goes into the
+* amplifier output (the output switch is closed by then), not into CO
+XSRO  VOUT BRST VREF VSS  sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
+* hard reset of BUS: 12u/0.45u, about 270 ohm: BUS carries about 7 pF in reset (CA and CO to
+* driven nodes, bus, idle columns), so 2 ns; its channel charge at release ends on CO, a fixed
+* dark offset of a few mV, the same in every column
+XSRB  BUS  BRST VREF VSS  sg13_hv_nmos w=12u l=0.45u as=3.48p ad=3.48p ps=24.58u pd=24.58u
+* early-phase short of the first stage's output to the mirror node: 10u/0.45u, about 300 ohm, so
+* the output's 0.6 V move does not kick x1 (through Cc) far from the mirror's Vgs
+XSX1  x1   early_h mir VSS  sg13_hv_nmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+
+* ---- phase logic on VDDA (small hv gates; they only drive switch gates) ----
+* bazn_h = NOT BAZ
+XIAP  bazn_h BAZ VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XIAN  bazn_h BAZ VSS  VSS  sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* rising-edge delay of BAZ, about 20 ns: a 10 uA bias unit charges Cd (about 135 fF with the
+* gates and junctions on dly) to the gates' threshold (about 1.5 V); BAZ falling discharges it at once
+XDP1  dsrc   IBCT   VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XDP2  dly    bazn_h dsrc VDDA sg13_hv_pmos w=2u l=0.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XDN   dly    bazn_h VSS  VSS  sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Cd: 9u x 9u MIM, 123 fF; top plate on dly, bottom plate on VSS
+XCD   dly    VSS    cap_cmim w=9u l=9u
+* azn_h = NAND(BAZ, dly)
+XNP1  azn_h  BAZ  VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XNP2  azn_h  dly  VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XNN1  azn_h  BAZ  nand VSS  sg13_hv_nmos w=2u l=0.45u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XNN2  nand   dly  VSS  VSS  sg13_hv_nmos w=2u l=0.45u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* az_h = NOT azn_h (auto-zero switch); sout_h = NOT az_h (output switch and dummy): the output
+* switch closes one gate after the auto-zero switch opens (break before make at BAZ's fall)
+XAZP  az_h   azn_h VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XAZN  az_h   azn_h VSS  VSS  sg13_hv_nmos w=2u l=0.45u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSOP  sout_h az_h  VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XSON  sout_h az_h  VSS  VSS  sg13_hv_nmos w=2u l=0.45u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* early_h = NOR(bazn_h, dly) = BAZ and not dly (x1 short)
+XEP1  enor   bazn_h VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XEP2  early_h dly  enor VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XEN1  early_h bazn_h VSS VSS  sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XEN2  early_h dly  VSS  VSS  sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+.ends ctia

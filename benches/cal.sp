@@ -91,8 +91,8 @@ meas tran t0 find v(t0_l) at=54.5u
 meas tran done find v(done_l) at=54.5u
 meas tran calon find v(cal_l) at=30u
 let h = {vddd}/2
-let code = 16*(t4 > h) + 8*(t3 > h) + 4*(t2 > h) + 2*(t1 > h) + (t0 > h)
-let isdone = done > h
+let code = 16*(t4 gt h) + 8*(t3 gt h) + 4*(t2 gt h) + 2*(t1 gt h) + (t0 gt h)
+let isdone = done gt h
 echo "trim_code = $&code"
 echo "done = $&isdone"
 * readout with the calibrated trim
@@ -111,7 +111,7 @@ let dcol_b = col_b0 - col_b1
 let gain_cal = (out_a1 - out_a0) / dcol_a
 let gain_pre = (out_b1 - out_b0) / dcol_b
 let err_pre = 100 * (gain_pre / 5 - 1)
-let midcode = m4 > h
+let midcode = m4 gt h
 echo "dcol_v = $&dcol_a"
 echo "midcode_in_reset = $&midcode"
 echo "err_precal_pct = $&err_pre"

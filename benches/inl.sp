@@ -12,8 +12,8 @@
 set num_threads=1
 echo "# dcol vout_reset vout_signal" > inl_points.txt
 let k = 0
-foreach i 0 2 4 6 8 10 12 14 16
-  alterparam isig = {$i * 1n}
+foreach i 0 1 2 3 4 5 6 7 8
+  alterparam isig = {$i * 1.54n}
   reset
   tran 4n 6.4u
   meas tran col_rst find v(col) at=2.9u

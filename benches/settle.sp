@@ -2,7 +2,7 @@
 * its final value (row settle_g5). The photodiode current makes a near-step of the column
 * (0.16 V within 20 ns at 3.0 us); S is written on a 1 ns grid and the post script
 * (kowgain.measure settle) finds the time from 3.0 us after which S stays in the band.
-.param g5on=1 isig=140n prev_amp=0 tsig_end=3.02u
+.param g5on=1 isig=122n prev_amp=0 tsig_end=3.02u
 .include benches/row.inc
 .save v(col) v(xdut.xcol.xcds.s)
 .control

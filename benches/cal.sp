@@ -11,10 +11,17 @@
 *              cal.gain5 = dOUT / dCOL
 *   58.5 us    RSTL_N low again: the trim returns to mid-code 16 (the logic's reset state)
 *   58.5-62 us the same readout at mid-code: cal.err_precal_pct = 100 (dOUT / dCOL / 5 - 1)
-* The CDS and the bus amplifier sit idle (CLAMP, SAMPLE, BRST, BAZ high; COLSEL low).
+* The bench holds the column (cells/column.spice), the bias and the divider: the bus, its other
+* CDS cells and the bus amplifier take no part in calibration and are left out to keep the run
+* near its CPU budget. The column's CDS sits clamped and sampling (CLAMP, SAMPLE high, COLSEL
+* low), its bus node held on VREF through 100 ohm, as the bus amplifier's hard reset holds BUS.
+* The logic's clock runs from the start of the ramp, so its asynchronous reset acts during the
+* power-up reset (in simulation the RTL's reset acts on a clock edge or on reset's falling edge).
 .param isig=6n tr=5n
 .include cells/pixel3t.spice
-.include cells/kowgain.spice
+.include cells/column.spice
+.include cells/bias.spice
+.include cells/divider.spice
 * supplies and reference ramp up together in 2 us
 VDDA_SRC VDDA_S 0 pwl(0 0 2u {vdd})
 RDDA VDDA_S VDDA 0.5
@@ -39,28 +46,27 @@ RG5 G5_S G5 100
 VHI HI_S 0 pwl(0 0 2u {vdd})
 RCLAMP HI_S CLAMP 100
 RSAMPLE HI_S SAMPLE 100
-RBRST HI_S BRST 100
-RBAZ HI_S BAZ 100
 RCSEL 0 COLSEL 100
-RPSEL 0 PREV_COLSEL 100
-VPREV PREV_S 0 pwl(0 0 2u 1.5)
-RPREV PREV_S PREV_IN 1k
-* logic clock (2 MHz) and reset at VDDD, through 100 ohm, each through a kit buffer
-VCLK CLK_S 0 pulse(0 {vddd} 2.1u {tr} {tr} {250n-tr} 500n)
+RBUS VREF BUS 100
+* logic clock (2 MHz) at VDDD through 100 ohm with 5 ns edges, running from the start; it reaches
+* only the logic (the RTL in d_cosim), through the input bridge. An analog clock makes each logic
+* event fall on an accepted analog time point: a digital clock source (d_osc) let the solver
+* step back past a clock event, which the Icarus shim refuses ("time reversal", doc/failures.md).
+* The reset at VDDD through 100 ohm and a kit buffer.
+VCLK CLK_S 0 pulse(0 {vddd} 0.1u {tr} {tr} {250n-tr} 500n)
 RCLK CLK_S CLK_A 100
 VRSTL RSTL_S 0 pwl(0 0 2u 0 {2u+tr} {vddd} 58.5u {vddd} {58.5u+tr} 0)
 RRSTL RSTL_S RSTL_A 100
-XBCLK CLK_B CLK_A VDDD 0 sg13g2_buf_1
 XBRST RSTL_B RSTL_A VDDD 0 sg13g2_buf_1
 XBCMP CMP_B CMP_L VDDD 0 sg13g2_buf_1
 * the logic: inputs through bridges at half VDDD, outputs to 0 / VDDD
-AIN [CLK_B RSTL_B CMP_B] [d_clk d_rstl d_cmp] bridge_in
+AIN [CLK_A RSTL_B CMP_B] [d_clk d_rstl d_cmp] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1e-10 fall_delay=1e-10)
 ALOGIC [d_clk d_rstl d_cmp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_az d_g5 d_step d_crst d_strobe d_swap d_done] kowgain_cal
 .model kowgain_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kowgain_cal"]
 AOUT [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_az d_g5 d_step d_crst d_strobe d_swap d_done]
 + [Q_T4 Q_T3 Q_T2 Q_T1 Q_T0 Q_CAL Q_AZ Q_G5 Q_STEP Q_CRST Q_STROBE Q_SWAP DONE_L] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n)
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 * kit buffers drive the IP's logic inputs (the 1.2 V boundary)
 XB0 T4_L Q_T4 VDDD 0 sg13g2_buf_1
 XB1 T3_L Q_T3 VDDD 0 sg13g2_buf_1
@@ -75,13 +81,16 @@ XB9 CRST_L Q_CRST VDDD 0 sg13g2_buf_1
 XB10 STROBE_L Q_STROBE VDDD 0 sg13g2_buf_1
 XB11 SWAP_L Q_SWAP VDDD 0 sg13g2_buf_1
 XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
-+ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
-CVOUT VOUT 0 1p
-.save v(col) v(xdut.xcol.out) v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l) v(done_l) v(cal_l)
+XBIAS IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA 0 bias
+XDIV VREF CAL_H TAP2 TAP10 0 divider
+* the bus amplifier's bias sink, unused here, ends on a kit PMOS diode as in the bus amplifier
+XMCT IBCT IBCT VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XCOL COL VBN VBNC VBPS VOS IBGS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
++ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 column
+.save v(vddd) v(col) v(xcol.out) v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l) v(done_l) v(cal_l)
 .control
 set num_threads=1
-tran 5n 62.5u
+tran 20n 62.5u
 * the trim and done flag after calibration (read at 54.5 us, logic levels of VDDD)
 meas tran t4 find v(t4_l) at=54.5u
 meas tran t3 find v(t3_l) at=54.5u
@@ -90,7 +99,8 @@ meas tran t1 find v(t1_l) at=54.5u
 meas tran t0 find v(t0_l) at=54.5u
 meas tran done find v(done_l) at=54.5u
 meas tran calon find v(cal_l) at=30u
-let h = {vddd}/2
+meas tran vdddv find v(vddd) at=54.5u
+let h = vdddv / 2
 let code = 16*(t4 gt h) + 8*(t3 gt h) + 4*(t2 gt h) + 2*(t1 gt h) + (t0 gt h)
 let isdone = done gt h
 echo "trim_code = $&code"
@@ -98,13 +108,13 @@ echo "done = $&isdone"
 * readout with the calibrated trim
 meas tran col_a0 find v(col) at=55.9u
 meas tran col_a1 find v(col) at=57.9u
-meas tran out_a0 find v(xdut.xcol.out) at=55.9u
-meas tran out_a1 find v(xdut.xcol.out) at=57.9u
+meas tran out_a0 find v(xcol.out) at=55.9u
+meas tran out_a1 find v(xcol.out) at=57.9u
 * readout at mid-code (trim 16, logic in reset)
 meas tran col_b0 find v(col) at=60.4u
 meas tran col_b1 find v(col) at=62.4u
-meas tran out_b0 find v(xdut.xcol.out) at=60.4u
-meas tran out_b1 find v(xdut.xcol.out) at=62.4u
+meas tran out_b0 find v(xcol.out) at=60.4u
+meas tran out_b1 find v(xcol.out) at=62.4u
 meas tran m4 find v(t4_l) at=60u
 let dcol_a = col_a0 - col_a1
 let dcol_b = col_b0 - col_b1

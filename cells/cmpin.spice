@@ -2,10 +2,15 @@
 * OUT side: CO (8 MIM units) from the gain-stage output to node NA. Reference side: CR (8 equal
 * units) from BOTR to node NB; BOTR sits on VSS while STEP_H is low and on TAP10 (0.8 V) while it is
 * high, so NB takes the reference step when OUT takes the gain stage's step. CRST_H resets NA and
-* NB to VREF. Both nodes carry CL (5 units) to VSS; NA alone carries CH, one minimum MIM (2.15 fF).
-*   alpha_out = CO / (CT + CH),  alpha_ref = CO / CT,  CT = CO + CL + Cpar (each node)
-*   alpha_ref / alpha_out = 1 + CH / CT = 1 + 2.15 fF / 1.4 pF = 1.0016 (simulated 1.00158) (half an LSB, review R6)
-* so the reference side couples half an LSB more than the OUT side and the search rounds. CL is
+* NB to VREF. Both nodes carry CL (5 units) to VSS; NB alone carries CH, one minimum MIM (2.15 fF).
+*   alpha_out = CO / CT,  alpha_ref = CO / (CT + CH),  CT = CO + CL + Cpar (each node)
+*   alpha_out / alpha_ref = 1 + CH / CT = 1 + 2.15 fF / 1.4 pF = 1.0016 (half an LSB)
+* so the reference side couples half an LSB LESS than the OUT side. The logic keeps a trial bit
+* (more feedback, less gain) while the OUT step exceeds the reference, so it ends on the largest
+* code whose gain is above the threshold: a threshold half an LSB below 5.00 centres the result
+* on 5.00 (rounding). The plan's R6 put the reference half an LSB HIGH, which with this search
+* ends 0.5 to 1.5 LSB high: the cal bench at tt chose code 15 (+0.26 %) over 16 (-0.06 %)
+* (doc/design_review.rst, R6; doc/failures.md). CL is
 * what makes CT large enough for one minimum MIM to be half an LSB; it costs 40 % of the step
 * at the comparator (0.8 V -> about 0.48 V, 1 LSB about 1.5 mV there).
 * SWAP_H low: NA -> INP, NB -> INM (INP > INM when the OUT step is the larger);
@@ -49,8 +54,9 @@ XCLB2 NB VSS cap_cmim w=8.6u l=8.6u
 XCLB3 NB VSS cap_cmim w=8.6u l=8.6u
 XCLB4 NB VSS cap_cmim w=8.6u l=8.6u
 XCLB5 NB VSS cap_cmim w=8.6u l=8.6u
-* CH: the half-LSB cap, minimum MIM (1.14u x 1.15u, 1.31 um2 -> 1.97 fF + 0.18 fF edge).
-XCH NA VSS cap_cmim w=1.14u l=1.15u
+* CH: the half-LSB cap, minimum MIM (1.14u x 1.15u, 1.31 um2 -> 1.97 fF + 0.18 fF edge), on the
+* reference node.
+XCH NB VSS cap_cmim w=1.14u l=1.15u
 * ---- reset to VREF: NMOS W 1u L 0.45u (Vgs about 1.8 V at 3.0 V); small for small charge
 * injection (about 1 fC, common to both nodes; what differs is cancelled by the swap) ----
 XMRA NA CRST_H VREF VSS sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u

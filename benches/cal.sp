@@ -17,7 +17,7 @@
 * low), its bus node held on VREF through 100 ohm, as the bus amplifier's hard reset holds BUS.
 * The logic's clock runs from the start of the ramp, so its asynchronous reset acts during the
 * power-up reset (in simulation the RTL's reset acts on a clock edge or on reset's falling edge).
-.param isig=6n tr=5n
+.param isig=4.9n tr=5n
 .include cells/pixel3t.spice
 .include cells/column.spice
 .include cells/bias.spice

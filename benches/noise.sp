@@ -84,7 +84,7 @@ set num_threads=1
 let cc = 6e-12
 let cs = 2e-12
 let ca = 4.06e-12
-let co = 2.06e-12
+let co = 2.0e-12
 * bus: 0.5 pF wire, CA's bottom plate 0.41 pF, 15 off bus switches and cds wiring (~0.3 pF)
 let cbus = 1.2e-12
 let ng = (co + cs + cbus) / co

@@ -67,11 +67,12 @@ cw_ca BUS  VSS  0.41p
 
 * ---- feedback capacitor CO, BUS to VOUT ----
 * CO = CS x (dS / dOUT) / 0.75, so VOUT moves 0.75 x the gain-stage step: with the measured
-* dS/dOUT of 0.741 (sfbuf 0.99 x CC/(CC + CS + Cx)) and charge transfer, 2.06 pF (37u x 37u),
-* retuned from 1.90 pF on the chain bench at tt (doc/failures.md, F6).
-XCO   BUS  VOUT cap_cmim w=37u l=37u
-* estimated wire load until drawn: CO bottom plate on VOUT, 10 % of 2.06 pF
-cw_co VOUT VSS  0.21p
+* dS/dOUT of 0.741 (sfbuf 0.99 x CC/(CC + CS + Cx)) and charge transfer, 2.00 pF (36.45u
+* square), retuned from 1.90 pF on the chain bench and then on the inl bench's endpoint slope
+* at tt (doc/failures.md).
+XCO   BUS  VOUT cap_cmim w=36.45u l=36.45u
+* estimated wire load until drawn: CO bottom plate on VOUT, 10 % of 2.0 pF
+cw_co VOUT VSS  0.2p
 
 * ---- switches (NMOS only: every switched node sits between 0.6 and 1.25 V) ----
 * Reset sequence (BRST and BAZ rise together; dly is BAZ delayed by about 20 ns on its rising edge):

@@ -19,6 +19,8 @@
 * power-up reset (in simulation the RTL's reset acts on a clock edge or on reset's falling edge).
 .param isig=4.9n tr=5n
 .include cells/pixel3t.spice
+* KLU: the default sparse solver was about 10x slower at -20 C (doc/failures.md, F16)
+.option klu
 .include cells/column.spice
 .include cells/bias.spice
 .include cells/divider.spice

@@ -1,15 +1,19 @@
 * row.inc: one row of Kowgain readout around the IP, shared by the transistor benches.
-* The pixel (cells/pixel3t.spice) drives COL; the bench's photodiode is 10 fF plus a current.
+* The deck places what drives COL: the pixel (cells/pixel3t.spice, with the bench's photodiode
+* of 10 fF plus a current on PD) or, in settle, a bench step source.
 * Supplies at the corner ({vdd}, {vddd}); IBIAS 10 uA with 10 Mohm parallel; VREF 1.2 V through
 * 100 ohm; every phase at the corner's VDDA, through 100 ohm with 5 ns edges (architecture,
 * review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
 * signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2 (BRST and BAZ 50 ns,
 * then its COLSEL), the measured column's 6.2-6.4.
-* Parameters (set by the deck before this include): g5on (0 or 1), isig (PD current in A from
-* 3.0 us to tsig_end, normally 4.0 us), prev_amp (the previous column's input step in V at 3.0 us).
-.include cells/pixel3t.spice
+* Parameters (set by the deck before this include): g5on (0 or 1), prev_amp (the previous
+* column's input step in V at 3.0 us); decks with the pixel also use isig (PD current in A from
+* 3.0 us to tsig_end, normally 4.0 us).
 .include cells/kowgain.spice
 .param tr=5n
+* KLU: the default sparse solver's pivoting made each cold (-20 C) iteration about 10x dearer
+* (doc/failures.md, F16); transient decks only (KLU breaks .noise)
+.option klu
 VDDA_SRC VDDA_S 0 {vdd}
 RDDA VDDA_S VDDA 0.5
 VDDD_SRC VDDD_S 0 {vddd}
@@ -20,9 +24,6 @@ RBIAS VDDA IBIAS 10Meg
 * reference voltage: 1.2 V through 100 ohm
 VREF_SRC VREF_S 0 1.2
 RREF VREF_S VREF 100
-* photodiode: 10 fF and the signal current (bench stimulus)
-CPD PD 0 10f
-IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
 * phases (VDDA level), each through 100 ohm
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
@@ -63,7 +64,6 @@ RSTBL 0 STROBE_L 100
 RSWL 0 SWAP_L 100
 * the comparator's shifted decision, loaded by a logic input (estimated 5 fF)
 CCMPL CMP_L 0 5f
-XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
 XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
 * VOUT's next stage: the sampling input of a column ADC, estimated 1 pF

@@ -1,9 +1,15 @@
 * settle: full-scale column step at gain 5 until the sample capacitor S stays within 0.1 % of
-* its final value (row settle_g5). The photodiode current makes a near-step of the column
-* (0.16 V within 20 ns at 3.0 us); S is written on a 1 ns grid and the post script
-* (kowgain.measure settle) finds the time from 3.0 us after which S stays in the band.
-.param g5on=1 isig=122n prev_amp=0 tsig_end=3.02u
+* its final value (row settle_g5). The column steps 0.16 V down at 3.0 us with a 5 ns edge from
+* a bench source through 10 kohm (the pixel follower's output impedance), against the column
+* load: the pixel itself is left out because its hot leakage (about 15 pA on PD at ff_hot) moves
+* the column 0.8 mV/us, which reads as S never settling (doc/failures.md, F13); the chain bench
+* keeps the pixel. S is written on a 1 ns grid and the post script (kowgain.measure settle)
+* finds the time from 3.0 us after which S stays in the band.
+.param g5on=1 prev_amp=0
 .include benches/row.inc
+* the column's reset level (about VDDA - 1.1 V) and its full-scale step at gain 5
+VCOLSTEP COL_S 0 pwl(0 {vdd-1.1} 3u {vdd-1.1} {3u+tr} {vdd-1.26})
+RCOLSTEP COL_S COL 10k
 .save v(col) v(xdut.xcol.xcds.s)
 .control
 set num_threads=1

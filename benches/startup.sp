@@ -1,14 +1,18 @@
 * startup: from the supply ramp until both auto-zeroed amplifiers sit within 1 mV of their
 * bias, worst starting state (row startup). The gain stage sits in auto-zero (AZ high: its output
 * at its own Vgs) and the bus amplifier in auto-zero with its hard reset (BAZ, BRST high): the
-* states the logic and the readout hold them in after power-up. VDDA, VDDD, VREF and the phases
-* ramp from 0 in 1 us (the phases and IBIAS follow VDDA). Two starts: every node at 0 V (start = 0), and the
-* amplifiers' outputs and the gain stage's input at the top rail (start = 1: .ic at VDDA, held through
-* the operating point at t = 0 and then released).
+* states the logic and the readout hold them in after power-up. VDDA, VDDD, VREF and IBIAS ramp
+* from 0 in 1 us. Two starts: (start = 0) the phases follow VDDA, so the amplifiers come up from
+* 0 V in their auto-zero loops; (start = 1) the phases rise only at 3 us, so both amplifiers
+* first run open-loop to a rail (the gain stage's output to the top rail) and must recover.
+* (Forcing the outputs to 3.6 V by .ic while VDDA is still 0 V forward-biases the junctions into
+* VDDA and stops the solver at ss_hot and ff_hot: no physical state, doc/failures.md F14.)
 * t_ready_us: the later of the two amplifiers, worst of the two starts, measured from t = 0 as the
 * last time the output is more than 1 mV from its value at 20 us.
 .param start=0 tr=5n
 .include cells/pixel3t.spice
+* KLU: the default sparse solver was about 10x slower at -20 C (doc/failures.md, F16)
+.option klu
 .include cells/kowgain.spice
 VDDA_SRC VDDA_S 0 pwl(0 0 1u {vdd})
 RDDA VDDA_S VDDA 0.5
@@ -21,7 +25,7 @@ RREF VREF_S VREF 100
 CPD PD 0 10f
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
-VHI HI_S 0 pwl(0 0 1u {vdd})
+VHI HI_S 0 pwl(0 0 1u {vdd*(1-start)} 3u {vdd*(1-start)} {3u+tr} {vdd})
 RRST 0 RSTPIX_N 100
 RAZ HI_S AZ 100
 RG5 0 G5 100
@@ -50,8 +54,6 @@ XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
 XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
 CVOUT VOUT 0 1p
-* start at the top rail (start = 1): the amplifiers' outputs and the gain stage's input node
-.ic v(xdut.xcol.out)={start*vdd} v(xdut.xcol.xgs.g)={start*vdd} v(xdut.ctao)={start*vdd}
 .save v(xdut.xcol.out) v(xdut.ctao)
 .control
 set num_threads=1

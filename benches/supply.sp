@@ -2,7 +2,12 @@
 * at gain 1 with a mid-scale signal (row supply). The bias reference (IBIAS) is drawn from VDDA
 * and counts; the comparator and divider are off outside calibration.
 .param g5on=0 isig=7n prev_amp=0 tsig_end=4u
+.include cells/pixel3t.spice
 .include benches/row.inc
+* the pixel on COL; its photodiode: 10 fF and the signal current from 3.0 us to tsig_end
+XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
+CPD PD 0 10f
+IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
 .save i(vdda_src) i(vddd_src)
 .control
 set num_threads=1

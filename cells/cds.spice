@@ -1,9 +1,10 @@
 * cds: capacitor-coupled correlated double sampling of one column, and its bus switch.
 * IN -CC- X; CLAMP: TG X to VREF; SAMPLE: TG X to S; CS from S to VSS; COLSEL: TG S to BUS.
 * CC 6 pF, CS 2 pF (review R4: kT/C on them is referred to the input by the gain).
-* Reference: S.-H. Jo et al., "Dual sampling-based CMOS active pixel sensor with a novel
-* correlated double sampling circuit", sec. 2 (the coupling-capacitor CDS with a clamp to a
-* reference). The same cell serves the 15 idle columns on the bus.
+* References: Z. Zhou et al., "A CMOS active pixel image sensor with amplification and reduced
+* fixed pattern noise", sec. II (the a.c.-coupled sampling capacitor clamped to Vref, dumped on
+* the bus); S.-H. Jo et al., "Dual sampling-based CMOS active pixel sensor with a novel
+* correlated double sampling circuit", sec. 2.1 (the coupling-capacitor CDS with its clamp). The same cell serves the 15 idle columns on the bus.
 * Ports: IN (sfbuf output), BUS, CLAMP, SAMPLE, COLSEL (VDDA phases, high = closed), VREF,
 * VDDA, VSS. Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29 um).
 .subckt cds IN BUS CLAMP SAMPLE COLSEL VREF VDDA VSS

@@ -3,7 +3,7 @@
 * reference for five times that step); TAP10/TAP2 = 5 by unit count alone, whatever VREF or the
 * switch resistance. Units of 8 um x 75 um = 600 um2 (rppd mismatch 1.5 % um / sqrt(area):
 * 0.06 % a unit, ratio sigma about 0.05 %), about 2.44 kohm each; to be drawn common centroid
-* with a dummy at each end (the dummies below, both ends on VSS).
+* with a dummy at each end.
 * Off outside calibration: an NMOS switch at the VREF end, gate CAL_H (VDDA phase).
 * Ports: VREF, CAL_H, TAP2, TAP10, VSS.
 .subckt divider VREF CAL_H TAP2 TAP10 VSS
@@ -25,9 +25,10 @@ XR4 N4 N3 VSS rppd w=8u l=75u
 XR3 N3 TAP2 VSS rppd w=8u l=75u
 XR2 TAP2 N1 VSS rppd w=8u l=75u
 XR1 N1 VSS VSS rppd w=8u l=75u
-* dummies at the ends of the common-centroid row
-XRDA VSS VSS VSS rppd w=8u l=75u
-XRDB VSS VSS VSS rppd w=8u l=75u
+* The row's two end dummies (8u x 75u, both ends and body on VSS) are drawn in the layout only:
+* they carry no current, LVS drops shorted dummies, and as simulated devices with all three
+* terminals on one node the kit's r3_cmc model went singular on some mismatch draws
+* (doc/failures.md, F15).
 * estimated wire loads: the tap lines to calmux and cmpin
 cw_tap2 TAP2 VSS 50f
 cw_tap10 TAP10 VSS 50f

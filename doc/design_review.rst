@@ -1,0 +1,95 @@
+Kowgain design review table
+===========================
+
+The findings of the plan's review (shared/design-review.md, R1 to R8) and of the second review
+(issue 4, cases S1 and S2), each with the failing case, the fix in this design, the bench or test
+that shows it, and its status. Figures are from the schematic; "tt" figures come from
+``signoff sim signoff/kowgain.toml BENCH --corner tt`` runs, the corner figures from the same
+command at the named corner (no mismatch samples unless said). Where a run is not built yet,
+the item stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 25 22 23
+
+   * - Finding
+     - Failing case
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - R1 one net, three signals
+     - Pixel reset and logic reset, the two amplifiers' auto-zeros and the logic's az fold into
+       one net in ngspice; the bus amplifier's auto-zero at 6.0 us also auto-zeroes the gain
+       stage while SAMPLE falls (6-12 % error).
+     - Names by purpose and domain: RSTPIX_N / RSTL_N, AZ / BAZ / BRST, logic nets ``*_L``,
+       shifted ``*_H``; phasemux placed in cells/column.spice.
+     - chain (function_tt): conv_err_pct.
+     - Fixed: 2.5 % at tt (limit 5 %).
+   * - R2 phases short of VDDA
+     - At ff_hot a PMOS switch whose gate stops at 3.3 V leaks; PD droops tens of mV before
+       SAMPLE.
+     - Every bench phase swings to the corner's {vdd}; the IP's own phases are made on VDDA
+       (lsup, phasemux, the switch inverters).
+     - chain and inl at ff_hot; chain prints pd_droop_mv_g1 and _g5 between reset and SAMPLE.
+     - Fixed; tt droop 0.3 mV (g1) and -1.2 mV (g5); ff_hot in the CI run.
+   * - R3 sfbuf headroom at ss_cold
+     - OUT topping at 1.7 V drives the follower's source into triode: INL 0.8-1 % FS.
+     - OUT starts at VOS (about 0.53 V) whatever Vth is (feedback plates on VOS during AZ);
+       sfbuf on its own bias VBPS, current source Vdsat about 0.13 V.
+     - inl prints sfbuf_cs_vds_top_v and sfbuf_cs_margin_v at the top of the swing; inl at
+       ss_cold.
+     - Fixed at tt: Vds 1.24 V at the top, 1.09 V over the 0.15 V Vdsat; ss_cold in the CI run.
+   * - R4 noise sum and dynamic range
+     - Back-end kT/C and the bus amplifier referred at gain 1; CA of 1 pF gives 66.3 dB at
+       ff_hot.
+     - CC 6 pF, CS 2 pF, CO 2.0 pF, CA 4.06 pF, bus amplifier gm1 0.85 mS.
+     - noise prints every term (an estimate); model.dr_g1_db (the model is not built yet).
+     - Open: noise_g5 167.6 uV at tt (limit 300); gain 1 sums to 375 uV at tt (66.6 dB), the
+       bus amplifier's own noise dominating (280 uV referred); dr_g1 pending with the model.
+   * - R5 divider ratio mismatch
+     - 2 kohm units at 1 um give a TAP10/TAP2 ratio sigma of 0.42 %.
+     - 15 rppd units of 8 um x 75 um (600 um2), dummies at both ends, common centroid when drawn.
+     - cal with 8 mismatch samples (resistor mismatch included) at each corner.
+     - In the CI run (gain5_cal).
+   * - R6 the SAR truncates
+     - Both passes stop on the same side; the mean is biased half an LSB.
+     - The plan put cmpin's reference side half an LSB HIGH. With this logic (keep a trial bit
+       while the output step exceeds the reference: the largest code above the threshold) that
+       biases the result 0.5 to 1.5 LSB high; the reference side is instead half an LSB LOW.
+     - cal at tt: with the plan's fix trim 15, gain5 5.0128 (+0.26 %) against 4.9971 at 16;
+       with the reference low, trim 16, gain5 4.9972 (doc/failures.md F11). The logic bench
+       with ideal codes swept through every fraction of an LSB is not built yet.
+     - Fixed at tt; the logic bench pending.
+   * - R7 finite gain at gain 5
+     - The gain-1 extension idle on G: beta 0.1, 60 dB, a 1 % error that moves with
+       temperature.
+     - X moves to the input side at gain 5 (Cin = C + X); A0 at least 70 dB.
+     - stab_gs prints a0_db, beta_g1, beta_g5 and a0beta_g5_db; the recorded make target
+       (calibrate at ss_cold, read at ss_hot) is not built yet.
+     - Fixed: a0_db 78.0 at tt, 75.5 at ff_hot, beta_g5 0.114 (the input device's Miller
+       capacitance on G lowers it from 1/6), a0beta_g5 59 dB; the make target pending.
+   * - R8 bus amplifier recovery
+     - A 50 ns auto-zero after a full-scale or over-range column leaves the output slewing.
+     - BRST shorts CO and puts VOUT and BUS on VREF with switches; an early phase inside the
+       cell pulls the amplifier output to VREF before its auto-zero (S1).
+     - chain transfers the measured column right after an over-range previous column.
+     - Fixed at tt (function_tt 2.5 %). Open: 2.4 mV column-to-column memory in a scratch run
+       of the cell (doc/failures.md F6), 0.4 % FS; inl reads after a constant dark column, so
+       it does not show there.
+   * - S1 the hard reset stops the auto-zero
+     - BRST holds VOUT and BUS on VREF while BAZ closes the amplifier: CA stores about 0 V and
+       dark VOUT is off by about 2.5 Vos.
+     - A switch from the amplifier output to VOUT, open during the auto-zero; the output closes
+       only onto its inverting input through CA while VOUT and BUS sit on VREF; reconnected
+       after BAZ opens (cells/ctia.spice).
+     - Scratch transient of the cell with a 5 mV offset planted in a copy: dark error 1.96 and
+       4.04 mV before, -0.004 and 0.06 mV after (build/work/ctia, not committed); offset with
+       20 mismatch samples (offset_dark, sigma) at each corner.
+     - Fixed; offset sigma in the CI run.
+   * - S2 calibration before start-up
+     - The logic starts its first trial at once after reset; amplifiers ready at 8 us reject
+       bits 16 and 8 and the mean lands 2.2-2.6 % high.
+     - The logic holds CAL high with the gain stage in auto-zero for 32 clocks (16 us) after
+       reset before the first trial (rtl/kowgain_cal.sv).
+     - cal starts from a supply ramp with RSTL_N released at its end.
+     - Fixed: trim 16, gain5 4.9972 at tt; corners and samples in the CI run.

@@ -1,0 +1,125 @@
+# Design failures met on the way
+
+Each: symptom, cause, fix, and the run that showed it. Runs named `signoff sim ... BENCH --corner C`
+are `signoff sim signoff/kowgain.toml BENCH --corner C` from the project root; scratch decks
+lived in build/work/ (not committed). All on the schematic.
+
+## F1 Gain stage A0 only 73 dB with OUT at VOS
+- Symptom: 73 dB of open-loop gain at OUT = 0.5 V at tt, too little margin for review R7's
+  70 dB at every corner (scratch DC sweep of G at OUT = VOS, build/work/gainstage/a0.sp).
+- Cause: at the bottom of the swing the NMOS input and cascode are squeezed (input Vds 0.22 V,
+  gm1 ro1 about 53) and the 1 um cascode had gm/gds of only about 68.
+- Fix: NMOS cascode M2 to 148u/2u, its bias replicas to 37u/2u: 78.0 dB at tt and at least
+  75.5 dB at every corner (`signoff sim ... stab_gs` at tt, ss_cold, ss_hot, ff_hot: a0_db).
+
+## F2 stab_gs gain-mode operating point unsolved at ff_hot and ss_cold
+- Symptom: vout_g1_v = 0.0148 at ff_hot; gmin and source stepping failed; the UGF measures
+  found nothing (`signoff sim ... stab_gs --corner ff_hot`, likewise ss_cold).
+- Cause: the bench's DC path for the gain stage's input node G was 1 Tohm, weaker than the off
+  AZ switch's leakage when hot.
+- Fix: a 100 Gohm bench path, the AC sweep from 100 Hz (its corner is 0.4 Hz): all four corners
+  solve.
+
+## F3 Comparator decisions at random in scratch runs
+- Symptom: at -10 mV input the comparator decided high on many strobes (scratch
+  build/work/comparator/v_1.sp, v_2.sp).
+- Cause: ngspice's default trapezoidal integration with a 1 ns step rings in the StrongARM latch;
+  not the circuit (a 0.2 ns step decided correctly).
+- Fix: the project's `method=gear reltol=1e-4` (signoff/kowgain.toml [spice]) in every deck.
+
+## F4 Comparator offset +2.06 mV with no mismatch
+- Symptom: a systematic offset that depended on the last decision (scratch v_nom2.sp, v_nom3.sp).
+- Cause: the NAND SR latch hung straight on the StrongARM outputs; its gate load depended on its
+  state.
+- Fix: an equal buffer inverter on each latch output, then a NOR SR latch: offset -0.04 mV,
+  hysteresis under 0.1 mV (scratch v_nom.sp).
+
+## F5 cmpin ratio excess 0.171 % instead of 0.160 %
+- Symptom: first scratch run of cmpin with the comparator (ci_tt.sp), CL = 4 units.
+- Cause: the node parasitics were smaller than estimated, so CT was smaller.
+- Fix: CL = 5 units: 0.1596 %.
+
+## F6 Bus amplifier: memory through the auto-zero after the output switch was added
+- Symptom: after a full-scale column the next one read 228 mV off; INM ended the auto-zero at
+  1.2835 V against 1.200 V (scratch build/work/ctia/tran_fix_0_d57.sp at tt).
+- Cause: with the output switch open (second plan review, issue 4, case 1) the auto-zero switch
+  shorted the amplifier's output, still near 0.59 V from the last column, onto INM; recovery is
+  slew- and ringing-limited beyond 50 ns.
+- Fix: an early phase of about 20 ns inside the cell at the start of BAZ (output switch still
+  closed, VOUT reset pulls VOUT and the amplifier output to VREF, the Miller node is shorted to
+  the mirror), then the auto-zero proper; wider reset and output switches (30u), a 12u BUS reset
+  switch. Residual: 2.4 mV column-to-column memory at tt (scratch tran_B.sp / tran_C.sp): still
+  open, listed in doc/design_review.rst (R8).
+
+## F7 Whole-chain operating point failed
+- Symptom: `signoff sim ... chain --corner tt`: "singular matrix: check node xdut.xdiv.n11",
+  gmin and source stepping failed, no transient.
+- Cause: outside calibration CRST was low, so the comparator's input nodes in cmpin sat only on
+  coupling capacitors: no DC path (found by removing blocks one at a time in a scratch copy).
+- Fix: the logic holds crst_l high whenever no trial runs (reset, hold, done); the benches tie
+  CRST_L high at rest. The chain then solves: function_tt 8.5 % before the CO retune (F8).
+
+## F8 Conversion gain 8.5 % high
+- Symptom: `signoff sim ... chain --corner tt`: conv_g1 0.814 against 0.75 (gain stage exact at
+  0.9998 and 4.997).
+- Cause: CO of 1.90 pF; CS x dS/dOUT / 0.75 with the measured dS/dOUT of 0.741 needs about 2 pF.
+- Fix: CO 2.06 pF (chain: 1.23 %), then 2.00 pF from the inl bench's endpoint slope (0.7276 ->
+  0.7497 V/V; `signoff sim ... inl --corner tt`).
+
+## F9 The calibration logic never saw its reset in the cal bench
+- Symptom: done high and trim 0 or 31 from t = 0, CAL never high (scratch copy of the cal run,
+  build/work/lead/cal/cal_dbg.sp, at tt).
+- Cause: the bench started the logic clock after RSTL_N rose; in simulation the RTL's
+  asynchronous reset acts on a clock edge or on reset's falling edge, and RSTL_N was low from
+  t = 0 with neither.
+- Fix: the clock runs from the start of the supply ramp, as on a part.
+
+## F10 The d_cosim shim refused a step back ("time reversal")
+- Symptom: "Error: time reversal (2.2249999e-05->2.224622809e-05) in Icarus Shim VPI!" in
+  `signoff sim ... cal --corner tt` with the logic clock made by a digital d_osc.
+- Cause: with digital clock events scheduled on their own, the analog solver rejected a step
+  across a clock edge and went back in time, which the Icarus shim cannot follow.
+- Fix: the clock is an analog source (100 ohm, 5 ns edges) into the logic's input bridge, so
+  each logic event falls on an accepted analog time point.
+
+## F11 Calibration rounded the wrong way (review R6 as planned)
+- Symptom: `signoff sim ... cal --corner tt`: trim 15 and gain5 5.0128 (+0.26 %), while
+  mid-code 16 gave 4.9971 (-0.06 %).
+- Cause: the search keeps a trial bit while the gain is above the threshold, so it ends on the
+  largest code above it, 0 to 1 LSB high; the plan's reference half an LSB HIGH moved the
+  threshold up, biasing the result to 0.5 to 1.5 LSB high.
+- Fix: the half-LSB capacitor moved to cmpin's reference node: the threshold sits half an LSB
+  below 5.00 and the search rounds: trim 16, gain5 4.9972 (same run after the change).
+
+## F12 Noise deck without an operating point
+- Symptom: `signoff sim ... noise --corner tt`: transient op failed, every .noise aborted.
+- Cause: with CLAMP open and SAMPLE closed, X and S (and every idle column's) sit only on
+  capacitors.
+- Fix: CLAMP closed for the operating point; the front end's noise is read at the follower
+  output SFO, which the clamp's release samples.
+
+## F13 Settling "missed" at ff_hot: the pixel's hot leakage
+- Symptom: `signoff sim ... settle --corner ff_hot`: t_settle_us 2.81 (limit 2); S settled by
+  3.5 us and then drooped linearly, 3.1 mV/us, until SAMPLE.
+- Cause: the pixel's leakage at 85 C on the fast corner (about 15 pA on PD) moves the column
+  about 0.8 mV/us; through gain 5 and the CDS that drifts S through the 0.1 % band around its
+  6 us value. Not settling of the chain.
+- Fix: the settle bench steps the column from a bench source through 10 kohm (the pixel
+  follower's output impedance) against the column load; the pixel stays in chain, inl, offset
+  and supply. Same run after the change: 0.50 us.
+
+## F14 Start-up bench stopped at its first step at ss_hot and ff_hot
+- Symptom: `signoff sim ... startup --corner ss_hot` (and ff_hot): "Timestep too small;
+  time = 1e-10 ... trouble with node vdda" (scratch build/work/lead/su/e.sp).
+- Cause: the second start forced the amplifiers' outputs to 3.6 V by .ic while VDDA was still
+  0 V: the junctions to VDDA forward-biased, a state no part can be in.
+- Fix: the second start holds the phases low until 3 us, so both amplifiers first run open-loop
+  to a rail and then recover in their auto-zero loops.
+
+## F15 Operating point lost on one mismatch sample
+- Symptom: `signoff sim ... offset --corner tt` (20 samples): sample 15 failed, "singular
+  matrix: check node xdut.xdiv.n12", gmin and source stepping failed.
+- Cause: the divider's two end dummies were simulated as rppd devices with both ends and body on
+  VSS; the kit's r3_cmc model went singular for that draw (scratch build/work/lead/s15: the same
+  deck without them solves).
+- Fix: the dummies stay in the layout only (they carry no current; LVS drops shorted dummies).

@@ -24,33 +24,38 @@ the item stands on signoff/pending.
      - Names by purpose and domain: RSTPIX_N / RSTL_N, AZ / BAZ / BRST, logic nets ``*_L``,
        shifted ``*_H``; phasemux placed in cells/column.spice.
      - chain (function_tt): conv_err_pct.
-     - Fixed: 2.5 % at tt (limit 5 %).
+     - Fixed: 2.5 % at tt (limit 5 %); 2.0 % ss_cold, 3.3 % ss_hot, 2.7 % ff_hot (function,
+       limit 10 %).
    * - R2 phases short of VDDA
      - At ff_hot a PMOS switch whose gate stops at 3.3 V leaks; PD droops tens of mV before
        SAMPLE.
      - Every bench phase swings to the corner's {vdd}; the IP's own phases are made on VDDA
        (lsup, phasemux, the switch inverters).
      - chain and inl at ff_hot; chain prints pd_droop_mv_g1 and _g5 between reset and SAMPLE.
-     - Fixed; tt droop 0.3 mV (g1) and -1.2 mV (g5); ff_hot in the CI run.
+     - Fixed: droop 0.3 / -1.2 mV at tt, -0.8 / -1.9 mV at ff_hot (g1 / g5); function 2.7 % and
+       inl 0.0175 % FS at ff_hot.
    * - R3 sfbuf headroom at ss_cold
      - OUT topping at 1.7 V drives the follower's source into triode: INL 0.8-1 % FS.
      - OUT starts at VOS (about 0.53 V) whatever Vth is (feedback plates on VOS during AZ);
        sfbuf on its own bias VBPS, current source Vdsat about 0.13 V.
      - inl prints sfbuf_cs_vds_top_v and sfbuf_cs_margin_v at the top of the swing; inl at
        ss_cold.
-     - Fixed at tt: Vds 1.24 V at the top, 1.09 V over the 0.15 V Vdsat; ss_cold in the CI run.
+     - Fixed: margin over the 0.15 V Vdsat 1.09 V at tt, 0.65 V at ss_cold, 0.74 V at
+       ss_hot; inl 0.0052 % FS at ss_cold.
    * - R4 noise sum and dynamic range
      - Back-end kT/C and the bus amplifier referred at gain 1; CA of 1 pF gives 66.3 dB at
        ff_hot.
      - CC 6 pF, CS 2 pF, CO 2.0 pF, CA 4.06 pF, bus amplifier gm1 0.85 mS.
      - noise prints every term (an estimate); model.dr_g1_db (the model is not built yet).
-     - Open: noise_g5 167.6 uV at tt (limit 300); gain 1 sums to 375 uV at tt (66.6 dB), the
-       bus amplifier's own noise dominating (280 uV referred); dr_g1 pending with the model.
+     - Open: noise_g5 167.6 uV at tt, 205 uV at ss_hot, 177 uV at ff_hot (limit 300); gain 1
+       sums to 375 uV at tt (66.6 dB), the bus amplifier's own noise dominating (280 uV
+       referred); dr_g1 pending with the model.
    * - R5 divider ratio mismatch
      - 2 kohm units at 1 um give a TAP10/TAP2 ratio sigma of 0.42 %.
      - 15 rppd units of 8 um x 75 um (600 um2), dummies at both ends, common centroid when drawn.
      - cal with 8 mismatch samples (resistor mismatch included) at each corner.
-     - In the CI run (gain5_cal).
+     - Fixed at tt: 8 samples, gain5 4.994 to 5.0006 after trim (limit 4.95 to 5.05); the other
+       corners in the CI run.
    * - R6 the SAR truncates
      - Both passes stop on the same side; the mean is biased half an LSB.
      - The plan put cmpin's reference side half an LSB HIGH. With this logic (keep a trial bit
@@ -85,11 +90,13 @@ the item stands on signoff/pending.
      - Scratch transient of the cell with a 5 mV offset planted in a copy: dark error 1.96 and
        4.04 mV before, -0.004 and 0.06 mV after (build/work/ctia, not committed); offset with
        20 mismatch samples (offset_dark, sigma) at each corner.
-     - Fixed; offset sigma in the CI run.
+     - Fixed: offset at tt, 19 of 20 samples 7.6 to 9.0 mV (sigma 0.32 mV, limit 1 mV; the 20th
+       lost its operating point before F15's fix); all corners and samples in the CI run.
    * - S2 calibration before start-up
      - The logic starts its first trial at once after reset; amplifiers ready at 8 us reject
        bits 16 and 8 and the mean lands 2.2-2.6 % high.
      - The logic holds CAL high with the gain stage in auto-zero for 32 clocks (16 us) after
        reset before the first trial (rtl/kowgain_cal.sv).
      - cal starts from a supply ramp with RSTL_N released at its end.
-     - Fixed: trim 16, gain5 4.9972 at tt; corners and samples in the CI run.
+     - Fixed: nominal runs at every corner end on trim 16, gain5 4.9972 (tt), 4.9983 (ss_cold),
+       4.9987 (ss_hot), 4.9975 (ff_hot); the samples in the CI run.

@@ -123,3 +123,14 @@ lived in build/work/ (not committed). All on the schematic.
   VSS; the kit's r3_cmc model went singular for that draw (scratch build/work/lead/s15: the same
   deck without them solves).
 - Fix: the dummies stay in the layout only (they carry no current; LVS drops shorted dummies).
+
+## F16 Transient decks ten times slower at -20 C
+- Symptom: `signoff sim ... inl --corner ss_cold` ran past its 20-minute time-out (9 rows; 15 s a
+  row at tt); the chain took 8.6 minutes at ss_cold against about 70 s at tt.
+- Cause: not the devices (100 of each kit device ran as fast at -20 C as at 27 C in scratch
+  decks, build/work/lead/cold) but the default sparse solver: with the same number of time
+  points and iterations, each iteration of the whole chain cost about 60 ms at -20 C against
+  2.3 ms at 27 C (scratch build/work/lead/sc/sc1.sp), its pivot order filling in.
+- Fix: `.option klu` in the transient decks (row.inc, cal, startup): the same cold deck in 6.6 s
+  instead of 39 s, the chain at tt in 47 s instead of 71 s with the same figures (2.54 % against
+  2.53 %). The noise deck keeps the default solver, since KLU breaks .noise.

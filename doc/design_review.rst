@@ -90,7 +90,7 @@ the item stands on signoff/pending.
      - Scratch transient of the cell with a 5 mV offset planted in a copy: dark error 1.96 and
        4.04 mV before, -0.004 and 0.06 mV after (build/work/ctia, not committed); offset with
        20 mismatch samples (offset_dark, sigma) at each corner.
-     - Fixed: offset at tt, 19 of 20 samples 7.6 to 9.0 mV (sigma 0.32 mV, limit 1 mV; the 20th
+     - Fixed: offset at tt, 19 of 20 samples 7.6 to 9.0 mV (sigma 0.33 mV, limit 1 mV; the 20th
        lost its operating point before F15's fix); all corners and samples in the CI run.
    * - S2 calibration before start-up
      - The logic starts its first trial at once after reset; amplifiers ready at 8 us reject
@@ -100,3 +100,51 @@ the item stands on signoff/pending.
      - cal starts from a supply ramp with RSTL_N released at its end.
      - Fixed: nominal runs at every corner end on trim 16, gain5 4.9972 (tt), 4.9983 (ss_cold),
        4.9987 (ss_hot), 4.9975 (ff_hot); the samples in the CI run.
+
+Findings of this build
+----------------------
+
+Found while building the first cut (block runs at tt unless said); none is hidden by a figure
+above, and each stays open until a run shows it closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 32
+
+   * - Finding
+     - What was seen
+     - Consequence
+     - Status
+   * - B1 cmpin ratio mismatch
+     - The kit's MIM mismatch gives cmpin's half-LSB ratio a sigma of 0.031 % (12 scratch seeds
+       of the comparator path), 0.09 % at 3 sigma against the 0.05 % line of the gain-after-trim
+       budget; the OUT-side capacitor is held under 1 pF by the gain stage's load.
+     - The 0.45 % budget becomes about 0.5 %, inside the 1 % limit.
+     - Open; gain5_cal with 8 samples at each corner in CI carries the capacitor mismatch.
+   * - B2 bus amplifier memory
+     - 2.4 mV from one column to the next in a scratch run of the cell (the amplifier output
+       reaches only about VREF - 20 mV in the 20 ns early phase).
+     - 0.4 % FS between columns of different level; not seen by inl, which reads after a dark
+       column each time.
+     - Open (R8 row).
+   * - B3 dark offset mean
+     - The dark output sits 3.7 to 10.9 mV below VREF over the corners (offset bench, nominal),
+       mostly the bus switches' charge on CO.
+     - Uses part of the output range; the offset row judges its sigma only.
+     - Open.
+   * - B4 margins of the bus amplifier
+     - gm1 0.737 mS at ss_hot, 5 % over review R4's 0.7 mS; slew designed at 46 V/us (tail over
+       Cc), not measured, about 42 V/us with the slow corner's MIM.
+     - Little room at ss_hot.
+     - Open; a slew measurement is not built yet.
+   * - B5 gain stage beta below the capacitor ratio
+     - beta_g5 0.114 against 1/6: the input device's gate-drain capacitance, multiplied by its
+       gain into the cascode, adds about 1.6 pF on G at low frequency.
+     - 1/(A0 beta) 0.1-0.15 %, inside the 0.2 % budget; trimmed by the calibration.
+     - Accepted (R7 row figures).
+   * - B6 bench-only DC paths
+     - stab_gs, stab_ctia and noise give the capacitively fed nodes (G; INM and BUS) a DC point
+       with 100 Gohm or 1 Gohm bench resistors and DC sources, and stab_gs loads OUT with a
+       transistor copy of the follower and the cmpin capacitor rather than the cells.
+     - Measurement fixtures, not part of the IP; their corners sit far below the AC sweeps.
+     - Accepted; stab_gs to move to the real sfbuf and cmpin cells with the next step.

@@ -2,7 +2,10 @@
 * The deck places what drives COL: the pixel (cells/pixel3t.spice, with the bench's photodiode
 * of 10 fF plus a current on PD) or, in settle, a bench step source.
 * Supplies at the corner ({vdd}, {vddd}); IBIAS 10 uA with 10 Mohm parallel; VREF 1.2 V through
-* 100 ohm; every phase at the corner's VDDA, through 100 ohm with 5 ns edges (architecture,
+* 100 ohm. Every source ramps up from 0 in the first 0.5 us (tramp), so the operating point at
+* t = 0 is all zero and the transient brings the circuit up: the whole circuit's DC operating
+* point failed on 2 of 80 mismatch samples (doc/failures.md, F17); the IP is ready about 1 us
+* after the ramp (startup), well inside the 2 us pixel reset. every phase at the corner's VDDA, through 100 ohm with 5 ns edges (architecture,
 * review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
 * signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2 (BRST and BAZ 50 ns,
 * then its COLSEL), the measured column's 6.2-6.4.
@@ -10,43 +13,43 @@
 * column's input step in V at 3.0 us); decks with the pixel also use isig (PD current in A from
 * 3.0 us to tsig_end, normally 4.0 us).
 .include cells/kowgain.spice
-.param tr=5n
+.param tr=5n tramp=0.5u
 * KLU: the default sparse solver's pivoting made each cold (-20 C) iteration about 10x dearer
 * (doc/failures.md, F16); transient decks only (KLU breaks .noise)
 .option klu
-VDDA_SRC VDDA_S 0 {vdd}
+VDDA_SRC VDDA_S 0 pwl(0 0 {tramp} {vdd})
 RDDA VDDA_S VDDA 0.5
-VDDD_SRC VDDD_S 0 {vddd}
+VDDD_SRC VDDD_S 0 pwl(0 0 {tramp} {vddd})
 RDDD VDDD_S VDDD 0.5
 * bias reference: 10 uA, 10 Mohm parallel
-IBIAS_SRC VDDA IBIAS 10u
+IBIAS_SRC VDDA IBIAS pwl(0 0 {tramp} 10u)
 RBIAS VDDA IBIAS 10Meg
 * reference voltage: 1.2 V through 100 ohm
-VREF_SRC VREF_S 0 1.2
+VREF_SRC VREF_S 0 pwl(0 0 {tramp} 1.2)
 RREF VREF_S VREF 100
 * phases (VDDA level), each through 100 ohm
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
 VRST RSTPIX_S 0 pwl(0 0 2u 0 {2u+tr} {vdd})
 RRST RSTPIX_S RSTPIX_N 100
-VAZ AZ_S 0 pwl(0 {vdd} 2.2u {vdd} {2.2u+tr} 0)
+VAZ AZ_S 0 pwl(0 0 {tramp} {vdd} 2.2u {vdd} {2.2u+tr} 0)
 RAZ AZ_S AZ 100
-VG5 G5_S 0 {g5on*vdd}
+VG5 G5_S 0 pwl(0 0 {tramp} {g5on*vdd})
 RG5 G5_S G5 100
-VCLAMP CLAMP_S 0 pwl(0 {vdd} 2.4u {vdd} {2.4u+tr} 0)
+VCLAMP CLAMP_S 0 pwl(0 0 {tramp} {vdd} 2.4u {vdd} {2.4u+tr} 0)
 RCLAMP CLAMP_S CLAMP 100
-VSAMPLE SAMPLE_S 0 pwl(0 {vdd} 6u {vdd} {6u+tr} 0)
+VSAMPLE SAMPLE_S 0 pwl(0 0 {tramp} {vdd} 6u {vdd} {6u+tr} 0)
 RSAMPLE SAMPLE_S SAMPLE 100
-VBRST BRST_S 0 pwl(0 {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
+VBRST BRST_S 0 pwl(0 0 {tramp} {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
 RBRST BRST_S BRST 100
-VBAZ BAZ_S 0 pwl(0 {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
+VBAZ BAZ_S 0 pwl(0 0 {tramp} {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
 RBAZ BAZ_S BAZ 100
 VPSEL PSEL_S 0 pwl(0 0 {6.05u+tr} 0 {6.05u+2*tr} {vdd} 6.195u {vdd} {6.195u+tr} 0)
 RPSEL PSEL_S PREV_COLSEL 100
 VCSEL CSEL_S 0 pwl(0 0 {6.25u+tr} 0 {6.25u+2*tr} {vdd} 6.395u {vdd} {6.395u+tr} 0)
 RCSEL CSEL_S COLSEL 100
 * the previous column's follower output (about 1.5 V), stepped by prev_amp with the signal
-VPREV PREV_S 0 pwl(0 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})
+VPREV PREV_S 0 pwl(0 0 {tramp} 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})
 RPREV PREV_S PREV_IN 1k
 * logic side at rest (no logic in this bench): trim at mid-code 16, calibration off, the
 * comparator inputs held on VREF (CRST high), as the logic leaves them outside calibration

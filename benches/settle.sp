@@ -8,7 +8,7 @@
 .param g5on=1 prev_amp=0
 .include benches/row.inc
 * the column's reset level (about VDDA - 1.1 V) and its full-scale step at gain 5
-VCOLSTEP COL_S 0 pwl(0 {vdd-1.1} 3u {vdd-1.1} {3u+tr} {vdd-1.26})
+VCOLSTEP COL_S 0 pwl(0 0 {tramp} {vdd-1.1} 3u {vdd-1.1} {3u+tr} {vdd-1.26})
 RCOLSTEP COL_S COL 10k
 .save v(col) v(xdut.xcol.xcds.s)
 .control

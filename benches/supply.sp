@@ -1,6 +1,7 @@
 * supply: mean VDDA plus VDDD current over one row, one active column with the bus amplifier,
 * at gain 1 with a mid-scale signal (row supply). The bias reference (IBIAS) is drawn from VDDA
-* and counts; the comparator and divider are off outside calibration.
+* and counts; the comparator and divider are off outside calibration. The mean runs from 1 us,
+* after the bench's 0.5 us supply ramp and the IP's start-up, to the end of the row.
 .param g5on=0 isig=7n prev_amp=0 tsig_end=4u
 .include cells/pixel3t.spice
 .include benches/row.inc
@@ -12,8 +13,8 @@ IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
 .control
 set num_threads=1
 tran 4n 6.4u
-meas tran ia avg i(vdda_src) from=0.1u to=6.4u
-meas tran id avg i(vddd_src) from=0.1u to=6.4u
+meas tran ia avg i(vdda_src) from=1u to=6.4u
+meas tran id avg i(vddd_src) from=1u to=6.4u
 let idd = -1000 * (ia + id)
 let idda = -1000 * ia
 let iddd = -1000 * id

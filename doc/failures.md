@@ -134,3 +134,16 @@ lived in build/work/ (not committed). All on the schematic.
 - Fix: `.option klu` in the transient decks (row.inc, cal, startup): the same cold deck in 6.6 s
   instead of 39 s, the chain at tt in 47 s instead of 71 s with the same figures (2.54 % against
   2.53 %). The noise deck keeps the default solver, since KLU breaks .noise.
+
+## F17 Operating point lost on 2 of 80 offset samples
+- Symptom: the whole CI run (`make test` in a clean clone): offset_dark, "2 of 80 runs gave no
+  value" (tt sample 20, ss_cold sample 16): "singular matrix: check node xdut.xdiv.n1" and at a
+  gain-stage trim switch's inner node; gmin and source stepping failed, then the transient
+  fallback. signoff also noted settle and offset operating points that converged only by the
+  transient fallback.
+- Cause: the whole column's DC operating point at t = 0, with every phase and supply already up,
+  is hard for ngspice on some mismatch draws (F15 removed one cause, not all).
+- Fix: every source of the readout row (benches/row.inc, and the settle bench's column source)
+  ramps up from 0 in its first 0.5 us, so the operating point at t = 0 is all zero and the
+  transient brings the circuit up, as in a part; the IP is ready within about 1 us (startup),
+  inside the 2 us pixel reset. The supply bench's mean starts at 1 us.

@@ -54,8 +54,8 @@ the item stands on signoff/pending.
      - 2 kohm units at 1 um give a TAP10/TAP2 ratio sigma of 0.42 %.
      - 15 rppd units of 8 um x 75 um (600 um2), dummies at both ends, common centroid when drawn.
      - cal with 8 mismatch samples (resistor mismatch included) at each corner.
-     - Fixed at tt: 8 samples, gain5 4.994 to 5.0006 after trim (limit 4.95 to 5.05); the other
-       corners in the CI run.
+     - Fixed: gain5 4.9868 to 5.0018 over 8 samples at each of the four corners (limit 4.95 to
+       5.05; the 0.3 % stretch met too), CI run of commit f3bc89c.
    * - R6 the SAR truncates
      - Both passes stop on the same side; the mean is biased half an LSB.
      - The plan put cmpin's reference side half an LSB HIGH. With this logic (keep a trial bit
@@ -90,8 +90,8 @@ the item stands on signoff/pending.
      - Scratch transient of the cell with a 5 mV offset planted in a copy: dark error 1.96 and
        4.04 mV before, -0.004 and 0.06 mV after (build/work/ctia, not committed); offset with
        20 mismatch samples (offset_dark, sigma) at each corner.
-     - Fixed: offset at tt, 19 of 20 samples 7.6 to 9.0 mV (sigma 0.33 mV, limit 1 mV; the 20th
-       lost its operating point before F15's fix); all corners and samples in the CI run.
+     - Fixed: offset_dark sigma over 20 samples 0.36 mV at tt, 0.35 ss_cold, 0.54 ss_hot,
+       0.74 mV ff_hot (limit 1 mV), CI run f3bc89c.
    * - S2 calibration before start-up
      - The logic starts its first trial at once after reset; amplifiers ready at 8 us reject
        bits 16 and 8 and the mean lands 2.2-2.6 % high.
@@ -99,7 +99,7 @@ the item stands on signoff/pending.
        reset before the first trial (rtl/kowgain_cal.sv).
      - cal starts from a supply ramp with RSTL_N released at its end.
      - Fixed: nominal runs at every corner end on trim 16, gain5 4.9972 (tt), 4.9983 (ss_cold),
-       4.9987 (ss_hot), 4.9975 (ff_hot); the samples in the CI run.
+       4.9987 (ss_hot), 4.9975 (ff_hot); 32 samples within 4.9868 to 5.0018 (CI run f3bc89c).
 
 Findings of this build
 ----------------------
@@ -120,7 +120,8 @@ above, and each stays open until a run shows it closed.
        of the comparator path), 0.09 % at 3 sigma against the 0.05 % line of the gain-after-trim
        budget; the OUT-side capacitor is held under 1 pF by the gain stage's load.
      - The 0.45 % budget becomes about 0.5 %, inside the 1 % limit.
-     - Open; gain5_cal with 8 samples at each corner in CI carries the capacitor mismatch.
+     - Open against its budget line; gain5_cal, whose samples draw the capacitor mismatch, holds
+       4.9868 to 5.0018 over 32 samples (CI run f3bc89c).
    * - B2 bus amplifier memory
      - 2.4 mV from one column to the next in a scratch run of the cell (the amplifier output
        reaches only about VREF - 20 mV in the 20 ns early phase).

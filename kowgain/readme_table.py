@@ -2,11 +2,10 @@
 
 Usage: python3 -m kowgain.readme_table [build/signoff/kowgain/spec/values.csv] [limits.toml]
 Prints a Markdown table: row, limit, figure at tt (every sample's range where the row takes
-mismatch samples; the sample sigma for a sigma row), and the netlist the figure came from.
+mismatch samples; signoff's sigma for a sigma row), and the netlist the figure came from.
 Rows with no figure at tt say so.
 """
 import csv
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -34,22 +33,24 @@ def table(values: Path, limits: Path) -> str:
     with values.open() as f:
         for rec in csv.DictReader(f):
             where = rec["where"]
-            if where == "tt" or where.startswith("tt sample"):
-                at_tt.setdefault(rec["row"], []).append((float(rec["value"]), rec["netlist"]))
+            if where.startswith("tt, sigma of"):   # a sigma row: signoff gives the statistic
+                at_tt[rec["row"]] = [(float(rec["value"]), rec["netlist"], where[4:])]
+            elif where == "tt" or where.startswith("tt sample"):
+                at_tt.setdefault(rec["row"], []).append((float(rec["value"]), rec["netlist"], ""))
     lines = ["| row | limit | figure at tt | from |", "|---|---|---|---|"]
     for spec in specs:
         vals = at_tt.get(spec["name"])
         if not vals:
             lines.append(f"| {spec['name']} | {limit_text(spec)} | no figure at tt in this run | - |")
             continue
-        nums = sorted(v for v, _ in vals)
-        if spec.get("statistic") == "sigma" and len(nums) > 1:
-            shown = f"sigma {statistics.stdev(nums):.3g} ({len(nums)} samples, {nums[0]:.4g} to {nums[-1]:.4g})"
+        nums = sorted(v for v, _, _ in vals)
+        if vals[0][2]:
+            shown = f"{nums[0]:.4g} ({vals[0][2]})"
         elif len(nums) == 1:
             shown = f"{nums[0]:.4g}"
         else:
             shown = f"{nums[0]:.4g} to {nums[-1]:.4g} ({len(nums)} samples)"
-        source = sorted({n for _, n in vals})
+        source = sorted({n for _, n, _ in vals})
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {shown} | {', '.join(source)} |")
     return "\n".join(lines)
 

@@ -33,10 +33,42 @@ in kowgain/gmid.py); the reason for each size stands beside the device.
 ## Results at the typical corner
 
 The figures below are from the schematic (no layout is drawn yet), at tt (3.3 V, 27 C), from
-RESULTS_RUN. A figure marked "estimate" is the noise bench's sum of .noise and kT/C terms (ngspice
-has no periodic noise analysis).
+the whole CI run (`bash .ci/run`, that is `make test`, with an empty HOME) of commit f3bc89c in a
+clean clone on 2026-12-22, on 8 cores: 847 s wall for the whole run. noise_g5 is an estimate:
+the noise bench's sum of .noise and kT/C terms (ngspice has no periodic noise analysis). The
+table was made by `python3 -m kowgain.readme_table` from that run's
+build/signoff/kowgain/spec/values.csv. Rows with no figure stand on signoff/pending (their
+benches are later steps); the run ended SIGNOFF OPEN.
 
-RESULTS_TABLE
+| row | limit | figure at tt | from |
+|---|---|---|---|
+| inl_g1 | <= 0.5 % FS | 0.0062 | schematic |
+| gain5_cal | >= 4.95 and <= 5.05 V/V | 4.994 to 5.001 (8 samples) | schematic |
+| gain5_cal_stretch | >= 4.985 and <= 5.015 (stretch) V/V | 4.994 to 5.001 (8 samples) | schematic |
+| gain5_precal | printed only (stretch) % | -0.1195 to 0.01109 (8 samples) | schematic |
+| noise_g5 | <= 300 uV rms | 167.9 | schematic |
+| dr_g1 | >= 66 dB | no figure at tt in this run | - |
+| dr_g1_stretch | >= 72 (stretch) dB | no figure at tt in this run | - |
+| offset_dark | sigma <= 1 mV | 0.3621 (sigma of 20 samples) | schematic |
+| settle_g5 | <= 2 us | 0.5288 | schematic |
+| supply | <= 0.75 mA | 0.4418 | schematic |
+| pm_gainstage | >= 60 deg | 101.1 | schematic |
+| pm_ctia | >= 60 deg | 74.54 | schematic |
+| startup | <= 10 us | 3.331 | schematic |
+| function_tt | <= 5 % | 2.528 | schematic |
+| function | <= 10 % | 2.528 | schematic |
+| model_agree | <= 0.5 % | no figure at tt in this run | - |
+| logic_bench | <= 0 count | no figure at tt in this run | - |
+| logic_reset | <= 0 count | no figure at tt in this run | - |
+| flow_setup | >= 0 ns | no figure at tt in this run | - |
+| flow_hold | >= 0 ns | no figure at tt in this run | - |
+| flow_route | <= 0 count | no figure at tt in this run | - |
+
+At the other corners of the same run (ss_cold, ss_hot, ff_hot; worst first): inl_g1 0.0186 % FS
+(ff_hot); gain5_cal 4.9868 to 5.0018 over 32 samples; noise_g5 205 uV (ss_hot); offset_dark
+sigma 0.741 mV (ff_hot); settle_g5 0.627 us (ss_hot); pm_gainstage 98.5 deg and pm_ctia 67.0 deg
+(ff_hot); startup 3.37 us (ff_hot); function 3.33 % (ss_hot). The noise bench's gain-1 terms sum
+to 375 uV at tt (66.6 dB over 0.8 V), the figure the model's dynamic-range row will take up.
 
 ## Commands
 

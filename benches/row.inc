@@ -12,7 +12,6 @@
 * Parameters (set by the deck before this include): g5on (0 or 1), prev_amp (the previous
 * column's input step in V at 3.0 us); decks with the pixel also use isig (PD current in A from
 * 3.0 us to tsig_end, normally 4.0 us).
-.include cells/kowgain.spice
 .param tr=5n tramp=0.5u
 * KLU: the default sparse solver's pivoting made each cold (-20 C) iteration about 10x dearer
 * (doc/failures.md, F16); transient decks only (KLU breaks .noise)
@@ -51,23 +50,5 @@ RCSEL CSEL_S COLSEL 100
 * the previous column's follower output (about 1.5 V), stepped by prev_amp with the signal
 VPREV PREV_S 0 pwl(0 0 {tramp} 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})
 RPREV PREV_S PREV_IN 1k
-* logic side at rest (no logic in this bench): trim at mid-code 16, calibration off, the
-* comparator inputs held on VREF (CRST high), as the logic leaves them outside calibration
-RT4 VDDD T4_L 100
-RT3 0 T3_L 100
-RT2 0 T2_L 100
-RT1 0 T1_L 100
-RT0 0 T0_L 100
-RCAL 0 CAL_L 100
-RAZL 0 AZ_L 100
-RG5L 0 G5_L 100
-RSTPL 0 STEP_L 100
-RCRL VDDD CRST_L 100
-RSTBL 0 STROBE_L 100
-RSWL 0 SWAP_L 100
-* the comparator's shifted decision, loaded by a logic input (estimated 5 fF)
-CCMPL CMP_L 0 5f
-XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
-+ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
-* VOUT's next stage: the sampling input of a column ADC, estimated 1 pF
-CVOUT VOUT 0 1p
+* the IP, its logic side at rest, and its output load
+.include benches/ip_at_rest.inc

@@ -13,7 +13,6 @@
 .include cells/pixel3t.spice
 * KLU: the default sparse solver was about 10x slower at -20 C (doc/failures.md, F16)
 .option klu
-.include cells/kowgain.spice
 VDDA_SRC VDDA_S 0 pwl(0 0 1u {vdd})
 RDDA VDDA_S VDDA 0.5
 VDDD_SRC VDDD_S 0 pwl(0 0 1u {vddd})
@@ -37,23 +36,9 @@ RCSEL 0 COLSEL 100
 RPSEL 0 PREV_COLSEL 100
 VPREV PREV_S 0 pwl(0 0 1u 1.5)
 RPREV PREV_S PREV_IN 1k
-RT4 VDDD T4_L 100
-RT3 0 T3_L 100
-RT2 0 T2_L 100
-RT1 0 T1_L 100
-RT0 0 T0_L 100
-RCAL 0 CAL_L 100
-RAZL 0 AZ_L 100
-RG5L 0 G5_L 100
-RSTPL 0 STEP_L 100
-RCRL VDDD CRST_L 100
-RSTBL 0 STROBE_L 100
-RSWL 0 SWAP_L 100
-CCMPL CMP_L 0 5f
 XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
-+ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
-CVOUT VOUT 0 1p
+* the IP, its logic side at rest, and its output load
+.include benches/ip_at_rest.inc
 .save v(xdut.xcol.out) v(xdut.ctao)
 .control
 set num_threads=1

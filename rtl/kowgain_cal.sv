@@ -46,12 +46,14 @@ module kowgain_cal #(
 
     logic [4:0] trial_code;
     logic       keep;
+    logic [4:0] decided;    // this pass's code once the current trial is decided
     logic [5:0] sum_codes;  // code0 + code1 + 1, for the rounded mean
     logic [4:0] mean_code;
 
     assign trial_code = code | (5'd1 << bitn);
     assign keep       = pass ? ~cmp_l : cmp_l;
-    assign sum_codes  = {1'b0, code0} + {1'b0, (keep ? trial_code : code)} + 6'd1;
+    assign decided    = keep ? trial_code : code;
+    assign sum_codes  = {1'b0, code0} + {1'b0, decided} + 6'd1;
     assign mean_code  = 5'(sum_codes >> 1);
 
     always_ff @(posedge clk or negedge rstl_n) begin
@@ -87,10 +89,10 @@ module kowgain_cal #(
                     end else begin
                         cyc <= '0;
                         if (bitn != 3'd0) begin
-                            code <= keep ? trial_code : code;
+                            code <= decided;
                             bitn <= bitn - 3'd1;
                         end else if (!pass) begin
-                            code0 <= keep ? trial_code : code;
+                            code0 <= decided;
                             code  <= '0;
                             bitn  <= 3'd4;
                             pass  <= 1'b1;

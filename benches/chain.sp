@@ -5,12 +5,8 @@
 * where dCOL is the column step between the reset level (2.9 us) and the signal level (5.9 us)
 * and dVOUT = VREF - VOUT at the end of the measured column's transfer (6.39 us).
 .param g5on=0 isig=12.3n prev_amp=1.5 tsig_end=4u
-.include cells/pixel3t.spice
 .include benches/row.inc
-* the pixel on COL; its photodiode: 10 fF and the signal current from 3.0 us to tsig_end
-XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-CPD PD 0 10f
-IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
+.include benches/pixel_on_col.inc
 .save v(col) v(pd) v(vout) v(vref) v(xdut.xcol.out) v(xdut.bus)
 .control
 set num_threads=1

@@ -6,12 +6,8 @@
 * CDS difference and prints inl_pct. Review R3: the Vds of the sfbuf current source at the top
 * of the swing (VDDA - SFO at the largest signal), and its margin over the 0.15 V design Vdsat.
 .param g5on=0 isig=0 prev_amp=0 tsig_end=4u
-.include cells/pixel3t.spice
 .include benches/row.inc
-* the pixel on COL; its photodiode: 10 fF and the signal current from 3.0 us to tsig_end
-XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-CPD PD 0 10f
-IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
+.include benches/pixel_on_col.inc
 .save v(col) v(vout) v(vdda) v(xdut.xcol.sfo)
 .control
 set num_threads=1

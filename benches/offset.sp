@@ -4,12 +4,8 @@
 * column's BRST (6.24 us) minus its level at the end of the transfer (6.39 us). The post script
 * (kowgain.measure offset) prints vos_mv.
 .param g5on=0 isig=0 prev_amp=0 tsig_end=4u
-.include cells/pixel3t.spice
 .include benches/row.inc
-* the pixel on COL; its photodiode: 10 fF and the signal current from 3.0 us to tsig_end
-XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-CPD PD 0 10f
-IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
+.include benches/pixel_on_col.inc
 .save v(vout)
 .control
 set num_threads=1

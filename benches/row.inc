@@ -1,12 +1,12 @@
 * row.inc: one row of Kowgain readout around the IP, shared by the transistor benches.
-* The deck places what drives COL: the pixel (cells/pixel3t.spice, with the bench's photodiode
-* of 10 fF plus a current on PD) or, in settle, a bench step source.
+* The deck places what drives COL: the pixel (benches/pixel_on_col.inc) or, in settle, a bench
+* step source.
 * Supplies at the corner ({vdd}, {vddd}); IBIAS 10 uA with 10 Mohm parallel; VREF 1.2 V through
 * 100 ohm. Every source ramps up from 0 in the first 0.5 us (tramp), so the operating point at
 * t = 0 is all zero and the transient brings the circuit up: the whole circuit's DC operating
 * point failed on 2 of 80 mismatch samples (doc/failures.md, F17); the IP is ready about 1 us
-* after the ramp (startup), well inside the 2 us pixel reset. every phase at the corner's VDDA, through 100 ohm with 5 ns edges (architecture,
-* review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
+* after the ramp (startup), well inside the 2 us pixel reset. Every phase swings to the
+* corner's VDDA, through 100 ohm with 5 ns edges (architecture, review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
 * signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2 (BRST and BAZ 50 ns,
 * then its COLSEL), the measured column's 6.2-6.4.
 * Parameters (set by the deck before this include): g5on (0 or 1), prev_amp (the previous

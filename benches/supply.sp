@@ -3,12 +3,8 @@
 * and counts; the comparator and divider are off outside calibration. The mean runs from 1 us,
 * after the bench's 0.5 us supply ramp and the IP's start-up, to the end of the row.
 .param g5on=0 isig=7n prev_amp=0 tsig_end=4u
-.include cells/pixel3t.spice
 .include benches/row.inc
-* the pixel on COL; its photodiode: 10 fF and the signal current from 3.0 us to tsig_end
-XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-CPD PD 0 10f
-IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
+.include benches/pixel_on_col.inc
 .save i(vdda_src) i(vddd_src)
 .control
 set num_threads=1

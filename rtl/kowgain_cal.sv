@@ -2,8 +2,8 @@
 //
 // From reset (rstl_n low, asynchronous): every output defined, trim at 16 (mid-code), the
 // column left to the readout (cal_l low), crst_l high: outside the trials the comparator's
-// input nodes are held on VREF, never left floating on their coupling capacitors. One clock after reset is released, the logic holds cal_l high
-// and the gain stage in auto-zero for WAIT_CYCLES clocks (16 us at 2 MHz), so the analog
+// input nodes are held on VREF, never left floating on their coupling capacitors. One clock
+// after reset is released, the logic holds cal_l high and the gain stage in auto-zero for WAIT_CYCLES clocks (16 us at 2 MHz), so the analog
 // blocks have started before the first decision (second plan review, case 2). Then two SAR
 // passes of five trials each run; the second with swap_l high and the comparator's decision
 // inverted, so the comparator's offset moves its code the other way; the trim is then set to

@@ -92,8 +92,9 @@ that failed is on signoff/pending, which `make test` prints.
 
 - cells/: the blocks (SPICE subcircuits) and their parents.
 - benches/: one plain ngspice deck per transistor row (chain, inl, noise, offset, settle,
-  supply, stab_gs, stab_ctia, startup, cal), row.inc (the readout row they share) and
-  ip_at_rest.inc (the IP with its logic side at rest, used by row.inc, noise and startup).
+  supply, stab_gs, stab_ctia, startup, cal), row.inc (the readout row they share),
+  ip_at_rest.inc (the IP with its logic side at rest, used by row.inc, noise and startup) and
+  pixel_on_col.inc (the pixel and its photodiode, used by chain, inl, offset and supply).
 - rtl/kowgain_cal.sv: the calibration logic (synthesisable SystemVerilog).
 - kowgain/: gm/ID tables (gmid.py) and the measurements the decks can't make (measure.py:
   endpoint INL, CDS difference, settling, noise sum), with tests in tests/ on inputs in

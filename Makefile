@@ -2,6 +2,8 @@
 #   make        the main job: signoff run signoff/kowgain.toml, with its table
 #   make test   pytest, the RTL lint, and signoff run on every configuration in signoff/
 #   make gmid   the gm/ID tables in build/gmid/
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges
+#               (outside CI; logs in build/crossings/, recorded in doc/crossings.md)
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -10,7 +12,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean
+.PHONY: all signoff test pytest lint rtl gmid venv clean crossings
 
 all: signoff
 
@@ -42,6 +44,22 @@ pytest: $(VPY)
 test: pytest lint rtl
 	@cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# crossings: signoff/crossings/kowgain_crossings.toml adds the crossing corners to the project's
+# configuration. A bench's run folder is named by the bench alone, so two runs of one bench never
+# overlap: the chain runs in one lane, the other benches in a second. One log a run.
+XCONF     := signoff/crossings/kowgain_crossings.toml
+X_SHIFT   := sf_cold_3v0 sf_hot_3v6 fs_cold_3v0 fs_hot_3v6
+X_WIDE    := ff_hot_3v0 ss_cold_3v6 ss_hot_bcs ff_hot_wcs
+X_LANE1   := $(foreach c,$(X_SHIFT) $(X_WIDE),chain.$(c))
+X_LANE2   := $(foreach c,$(X_SHIFT),cmp_path.$(c) offset.$(c)) \
+             $(foreach c,$(X_WIDE),cmp_path.$(c) stab_gs.$(c) stab_ctia.$(c) startup.$(c) settle.$(c) offset.$(c))
+X_ONE      = b=$${r%%.*}; c=$${r\#*.}; signoff sim $(XCONF) $$b --corner $$c > build/crossings/$$r.log 2>&1; \
+             grep "^$$b $$c:\|^row " build/crossings/$$r.log
+crossings: rtl
+	mkdir -p build/crossings
+	@(for r in $(X_LANE1); do $(X_ONE); done) & \
+	 (for r in $(X_LANE2); do $(X_ONE); done); wait
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 * build/rtl/kowgain_cal). Its outputs leave through bridges to 1.2 V and kit standard-cell
 * buffers (sg13g2_buf_1 on VDDD), then the IP's own level shifters (lsup); the comparator's
 * decision returns through lsdown and a standard-cell buffer.
-* Sequence (second plan review, case 2: the supplies ramp, reset is released at the end of the
+* Sequence (design review S2: the supplies ramp, reset is released at the end of the
 * ramp and the logic's own hold covers the analog start-up):
 *   0-2 us     VDDA, VDDD and VREF ramp from 0; RSTL_N low, released at 2 us
 *   2-53.5 us  calibration: hold, two 5-trial SAR passes, trim = mean code, done

@@ -1,8 +1,8 @@
 Kowgain design review table
 ===========================
 
-The findings of the plan's review (shared/design-review.md, R1 to R8) and of the second review
-(issue 4, cases S1 and S2), each with the failing case, the fix in this design, the bench or test
+The findings of the plan's design review (R1 to R8), of its second review (S1 and S2) and of the
+review of the first cut (C1 to C6), each with the failing case, the fix in this design, the bench or test
 that shows it, and its status. Figures are from the schematic; "tt" figures come from
 ``signoff sim signoff/kowgain.toml BENCH --corner tt`` runs, the corner figures from the same
 command at the named corner (no mismatch samples unless said). Where a run is not built yet,

@@ -137,10 +137,19 @@ def read_terms(path: Path) -> dict:
 
 # ---- post scripts ---------------------------------------------------------------------------
 
+# the specification's INL row holds over a 0.8 V column swing: a shorter sweep gives no figure
+INL_MIN_SWING_V = 0.8
+
+
 def post_inl(run: Path) -> None:
-    """inl_points.txt: 'dcol vout_reset vout_signal' per point (V); output = CDS difference."""
+    """inl_points.txt: 'dcol vout_reset vout_signal' per point (V); output = CDS difference.
+
+    The column swing (largest minus smallest dcol) must reach INL_MIN_SWING_V."""
     rows = read_table(run / "inl_points.txt", 3)
     x = [r[0] for r in rows]
+    swing = max(x) - min(x)
+    if swing < INL_MIN_SWING_V:
+        raise MeasureError(f"INL: column swing {swing:.4f} V is under {INL_MIN_SWING_V} V")
     y = [cds_difference(r[1], r[2]) for r in rows]
     print(f"inl_pct = {endpoint_inl_pct(x, y):.4f}")
     slope = (y[-1] - y[0]) / (x[-1] - x[0])

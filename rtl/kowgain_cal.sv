@@ -4,7 +4,7 @@
 // column left to the readout (cal_l low), crst_l high: outside the trials the comparator's
 // input nodes are held on VREF, never left floating on their coupling capacitors. One clock
 // after reset is released, the logic holds cal_l high and the gain stage in auto-zero for WAIT_CYCLES clocks (16 us at 2 MHz), so the analog
-// blocks have started before the first decision (second plan review, case 2). Then two SAR
+// blocks have started before the first decision (design review S2). Then two SAR
 // passes of five trials each run; the second with swap_l high and the comparator's decision
 // inverted, so the comparator's offset moves its code the other way; the trim is then set to
 // the mean of the two codes (cancelling that offset), done_l rises and cal_l falls.
@@ -14,7 +14,7 @@
 //   1: az_l low          2: crst_l low          3: step_l high (input steps TAP2 -> VSS)
 //   4, 5: settle         6: strobe_l high; the decision cmp_l is taken at the next edge.
 // cmp_l high means the output step exceeded the reference step (gain above 5.00, with the
-// reference half an LSB high so the search rounds): the trial bit is kept (more feedback
+// reference half an LSB low so the search rounds): the trial bit is kept (more feedback
 // capacitance, less gain). A higher trim code means a lower gain.
 `timescale 1ns/1ps
 module kowgain_cal #(

@@ -84,6 +84,14 @@ def test_post_inl_with_swapped_samples_flips_the_gain_sign(tmp_path):
         assert abs(fig["inl_fit_gain"]) == pytest.approx(1.0, rel=1e-6)
 
 
+def test_post_inl_refuses_a_swing_under_0v8(tmp_path):
+    (tmp_path / "inl_points.txt").write_text((CASES / "inl_short_swing.txt").read_text())
+    code, fig, err = run_post("inl", tmp_path)
+    assert code == 1
+    assert "inl_pct" not in fig
+    assert "swing" in err
+
+
 def test_offset_sign_and_scale(tmp_path):
     (tmp_path / "offset_samples.txt").write_text((CASES / "offset_samples.txt").read_text())
     code, fig, err = run_post("offset", tmp_path)

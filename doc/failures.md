@@ -42,7 +42,7 @@ lived in build/work/ (not committed). All on the schematic.
 ## F6 Bus amplifier: memory through the auto-zero after the output switch was added
 - Symptom: after a full-scale column the next one read 228 mV off; INM ended the auto-zero at
   1.2835 V against 1.200 V (scratch build/work/ctia/tran_fix_0_d57.sp at tt).
-- Cause: with the output switch open (second plan review, issue 4, case 1) the auto-zero switch
+- Cause: with the output switch open (design review S1) the auto-zero switch
   shorted the amplifier's output, still near 0.59 V from the last column, onto INM; recovery is
   slew- and ringing-limited beyond 50 ns.
 - Fix: an early phase of about 20 ns inside the cell at the start of BAZ (output switch still
@@ -68,7 +68,7 @@ lived in build/work/ (not committed). All on the schematic.
 
 ## F9 The calibration logic never saw its reset in the cal bench
 - Symptom: done high and trim 0 or 31 from t = 0, CAL never high (scratch copy of the cal run,
-  build/work/lead/cal/cal_dbg.sp, at tt).
+  build/work/cal/cal_dbg.sp, at tt).
 - Cause: the bench started the logic clock after RSTL_N rose; in simulation the RTL's
   asynchronous reset acts on a clock edge or on reset's falling edge, and RSTL_N was low from
   t = 0 with neither.
@@ -110,7 +110,7 @@ lived in build/work/ (not committed). All on the schematic.
 
 ## F14 Start-up bench stopped at its first step at ss_hot and ff_hot
 - Symptom: `signoff sim ... startup --corner ss_hot` (and ff_hot): "Timestep too small;
-  time = 1e-10 ... trouble with node vdda" (scratch build/work/lead/su/e.sp).
+  time = 1e-10 ... trouble with node vdda" (scratch build/work/su/e.sp).
 - Cause: the second start forced the amplifiers' outputs to 3.6 V by .ic while VDDA was still
   0 V: the junctions to VDDA forward-biased, a state no part can be in.
 - Fix: the second start holds the phases low until 3 us, so both amplifiers first run open-loop
@@ -120,7 +120,7 @@ lived in build/work/ (not committed). All on the schematic.
 - Symptom: `signoff sim ... offset --corner tt` (20 samples): sample 15 failed, "singular
   matrix: check node xdut.xdiv.n12", gmin and source stepping failed.
 - Cause: the divider's two end dummies were simulated as rppd devices with both ends and body on
-  VSS; the kit's r3_cmc model went singular for that draw (scratch build/work/lead/s15: the same
+  VSS; the kit's r3_cmc model went singular for that draw (scratch build/work/s15: the same
   deck without them solves).
 - Fix: the dummies stay in the layout only (they carry no current; LVS drops shorted dummies).
 
@@ -128,9 +128,9 @@ lived in build/work/ (not committed). All on the schematic.
 - Symptom: `signoff sim ... inl --corner ss_cold` ran past its 20-minute time-out (9 rows; 15 s a
   row at tt); the chain took 8.6 minutes at ss_cold against about 70 s at tt.
 - Cause: not the devices (100 of each kit device ran as fast at -20 C as at 27 C in scratch
-  decks, build/work/lead/cold) but the default sparse solver: with the same number of time
+  decks, build/work/cold) but the default sparse solver: with the same number of time
   points and iterations, each iteration of the whole chain cost about 60 ms at -20 C against
-  2.3 ms at 27 C (scratch build/work/lead/sc/sc1.sp), its pivot order filling in.
+  2.3 ms at 27 C (scratch build/work/sc/sc1.sp), its pivot order filling in.
 - Fix: `.option klu` in the transient decks (row.inc, cal, startup): the same cold deck in 6.6 s
   instead of 39 s, the chain at tt in 47 s instead of 71 s with the same figures (2.54 % against
   2.53 %). The noise deck keeps the default solver, since KLU breaks .noise.

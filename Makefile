@@ -2,6 +2,8 @@
 #   make        the main job: signoff run signoff/kowgain.toml, with its table
 #   make test   pytest, the RTL lint, and signoff run on every configuration in signoff/
 #   make gmid   the gm/ID tables in build/gmid/
+#   make layout the gain stage drawn: build/gds/gainstage.gds (layout/gainstage.py, gdstk)
+#   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -10,11 +12,11 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png
 
 all: signoff
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/kowgain.toml
 
 $(VPY):
@@ -36,10 +38,29 @@ lint:
 gmid:
 	$(PYTHON) -m kowgain.gmid --out build/gmid
 
+# the gain stage's layout: gdstk in its own venv, which also sees $(PYTHON_EXE)'s klayout module
+# (the kit's PCells); one PCell process at a time, so no parallel make inside this recipe
+PYTHON_EXE ?= $(PYTHON)
+LVENV   := build/layout-venv
+LPY     := $(LVENV)/bin/python
+GDS     := build/gds/gainstage.gds
+
+$(LPY):
+	$(PYTHON_EXE) -m venv --system-site-packages $(LVENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(LPY) -m pip install --no-cache-dir --quiet gdstk
+
+layout: $(GDS)
+$(GDS): layout/gainstage.py | $(LPY)
+	$(LPY) layout/gainstage.py $@
+
+# generated: the committed picture of the layout (regenerate after a layout change)
+layout-png: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=doc/gainstage_layout.png -r layout/gainstage_png.py
+
 pytest: $(VPY)
 	$(VPY) -m pytest -q tests
 
-test: pytest lint rtl
+test: pytest lint rtl layout
 	@cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 

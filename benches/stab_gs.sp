@@ -14,12 +14,22 @@ stab_gs: gain-stage loop gain by the Tian method in auto-zero, gain 1 and gain 5
 * (1 Tohm left the op unsolved at ff_hot and ss_cold: the off AZ switch's leakage outweighed it.)
 * Low-frequency figures (a0_db, beta_*, a0beta_g5_db) are read at 100 Hz, 20x below the
 * amplifier's own pole (about 2 kHz).
-* Loads: sfbuf stand-in (sg13_hv_pmos 20u/0.4u in its own well, 20 uA from a kit PMOS mirror,
-* driving the cds coupling cap 6 pF to a 1.2 V clamp through 1 kohm) and the cmpin coupling cap
-* (1 pF MIM to a node held at 1.2 V through 10 kohm). CB from the column source through 100 ohm
-* and a kit transmission gate standing in for calmux. VOS 0.5 V through 10 kohm.
+* Loads (review C5: the real cells, as cells/column.spice wires them): OUT drives
+*   - cells/sfbuf.spice, the column follower, biased on VBPS from a bench replica of the bias
+*     block's 60u/1u PMOS diode at 10 uA, and loaded by its next stage: cells/cds.spice with
+*     CLAMP and SAMPLE closed (X on VREF, CS behind the sample gate, as from AZ until the clamp's
+*     release), COLSEL open, its BUS side on a bench 1.2 V through 100 ohm with the bus's
+*     estimated 0.5 pF;
+*   - cells/cmpin.spice at rest: CRST_H high (NA and NB on VREF), STEP_H and SWAP_H low, TAP10 on
+*     the off divider's lower ten units (24.4 kohm to VSS, its 50 fF tap wire), INP and INM on an
+*     estimated 60 fF each of the comparator's input gates (30u/1u hv NMOS, off outside CAL).
+* CB from the column source through 100 ohm and a kit transmission gate standing in for calmux.
+* VOS 0.5 V through 10 kohm. VREF 1.2 V through 100 ohm.
 
 .include cells/gainstage.spice
+.include cells/sfbuf.spice
+.include cells/cds.spice
+.include cells/cmpin.spice
 
 VDDA vdda 0 {vdd}
 
@@ -65,20 +75,37 @@ IPRB 0 out DC 0 AC 0
 RDC xgs.g gdc 1e11
 VSH gdc outf 0
 
-* load 1: sfbuf stand-in, PMOS follower in its own well, 20 uA from a kit PMOS mirror
+* reference 1.2 V through 100 ohm (cds clamp, cmpin reset)
+VVREF vref_s 0 1.2
+RVREF vref_s vref 100
+
+* load 1: the column follower (cells/sfbuf.spice) on VBPS from a bench replica of the bias
+* block's diode (60u/1u at 10 uA, so the follower gets its 20 uA)
 ISF nsfr 0 10u
 RSF nsfr 0 10meg
-XMSR nsfr nsfr vdda vdda sg13_hv_pmos w=20u l=2u as=5.8p ad=5.8p ps=40.58u pd=40.58u
-XMSC sfo nsfr vdda vdda sg13_hv_pmos w=40u l=2u as=11.6p ad=11.6p ps=80.58u pd=80.58u
-XMSF 0 out sfo sfo sg13_hv_pmos w=20u l=0.4u as=5.8p ad=5.8p ps=40.58u pd=40.58u
-XCCS ncx sfo cap_cmim w=63.2u l=63.2u
-VCLP vclp 0 1.2
-RCLP vclp ncx 1k
+XMSR nsfr nsfr vdda vdda sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.58u pd=120.58u
+XSF out sfo nsfr vdda 0 sfbuf
+* its next stage: the CDS cell with CLAMP and SAMPLE closed, COLSEL open; BUS held at 1.2 V
+VCLP clp_s 0 {vdd}
+RCLP clp_s clp 100
+VSMP smp_s 0 {vdd}
+RSMP smp_s smp 100
+RCSL 0 csl 100
+VBUS bus_s 0 1.2
+RBUS bus_s bus 100
+cw_bus bus 0 0.5p
+XCDS sfo bus clp smp csl vref vdda 0 cds
 
-* load 2: cmpin coupling cap, 1 pF MIM to a node held at 1.2 V through 10 kohm
-XCCM ncm out cap_cmim w=25.77u l=25.77u
-VCMR vcmr 0 1.2
-RCMR vcmr ncm 10k
+* load 2: the comparator input network (cells/cmpin.spice) at rest, CRST_H high
+VCRS crs_s 0 {vdd}
+RCRS crs_s crs 100
+RSTP 0 stp 100
+RSWP 0 swp 100
+RTAP tap10 0 24.4k
+cw_tap tap10 0 50f
+XCIN out tap10 cinp cinm crs stp swp vref vdda 0 cmpin
+cw_cinp cinp 0 60f
+cw_cinm cinm 0 60f
 
 .save out outf xgs.g vos vdda i(vprb)
 

@@ -1,39 +1,56 @@
 * noise: input-referred noise of the Kowgain chain at gain 5 (row noise_g5) and gain 1 (feeds
 * the model's dynamic range), an ESTIMATE: ngspice has no periodic noise analysis and its
 * devices are silent in transient, so the clocked chain is estimated from .noise runs at the
-* phases' operating points plus the sampled kT/C terms, each printed, all referred to the column
-* line (the gain stage's input) by the measured gain from COL to the follower output SFO (times
-* CC/(CC + CS) for the nodes X and S behind the coupling capacitor).
+* operating point of each phase in which a capacitor takes its sample, with that phase's switch
+* closed. Every run lists each device's own noise at the sampled quantity (ngspice's per-device
+* contributions), so each block's term is its own devices through its own transfer; nothing is
+* obtained by subtracting one total from another. The post script kowgain.measure noise groups
+* the devices into terms, refers them to the column line, prints every term and sums them.
 * Photodiode reset noise is excluded (specification row 3): PD is held by a bench DC source.
-* Terms (uV rms at the input; the post script kowgain.measure noise sums them):
-*   pixel      pixel follower and column load: total noise at COL, sampled twice by CDS (x sqrt2)
-*   gainstage  gain stage (gain mode, after AZ): noise at OUT referred by its gain, less pixel,
-*              sampled twice; the AZ switch's own kT/C sits in both samples and cancels
-*   sfbuf      follower: noise at its output SFO referred, less the two above, x sqrt2 (the
-*              clamp's release samples SFO's noise onto CC; S carries it x 0.74 at SAMPLE)
-*   clamp      kT/(CC + CS) on X when CLAMP opens
-*   sample     kT/CS x CC/(CC + CS) on S when SAMPLE opens
-*   ctia_amp   bus amplifier: noise at its output in auto-zero (beta 1) x sqrt(noise gain NG)
-*              in transfer, NG = (CO + CS + C_bus)/CO, referred by 0.75 x gain
-*   ctia_ca    kT/CA sampled at the end of auto-zero, times NG at the output
-*   ctia_co    kT/CO left by the hard reset, at the output
-* kT is measured in the same run from a bench RC (1 kohm, 1 pF: its total noise is kT/1 pF), so
-* every term follows the corner's temperature. The gain-mode operating point uses the stab_gs
-* method: a 100 Gohm bench resistor from G to OUT through a DC source of V(G) - V(VOS) taken
-* from the AZ operating point (bench elements, not part of the IP).
+*
+* Phases (each .noise from 10 kHz to 1 GHz; below 10 kHz CDS over the 3.6 us from the clamp's
+* release to SAMPLE rejects the noise, above it the two samples are counted as uncorrelated, which
+* overstates flicker noise between 10 and about 100 kHz):
+*   P1 clamp release (2.4 us), gain mode, CLAMP and SAMPLE closed. What CLAMP leaves behind is the
+*      charge of the floating node X + S: after the release S = Q/Ctot + k v(SFO), Q/Ctot =
+*      v(X) - k v(SFO), k = CC/Ctot. .noise at a bench probe node PRB = v(X) - k v(SFO) (two
+*      sensing VCVS, a measurement element that loads no node of the IP), k measured in P2.
+*      Each front-end device counts here through the clamp's low-pass; the active column's cds
+*      devices give the clamp's kT/C.
+*   P2 SAMPLE falls (6.0 us), gain mode, CLAMP open, SAMPLE closed: .noise across CS, v(S).
+*      Front-end devices a second time; the active cds devices give the sample's kT/C.
+*   P3 end of the bus amplifier's auto-zero, BRST and BAZ closed: .noise across CA, v(INM, BUS),
+*      the amplifier's own integrated noise, its switches and the bus reset. In transfer the held
+*      voltage reaches VOUT times the noise gain NG = (CO + C_bus + CS)/CO.
+*   P4 charge transfer, BRST and BAZ open, COLSEL closed: .noise at VOUT (with its 1 pF next stage).
+*   CO reset: kT (CO + C_bus)/CO^2 at VOUT, the charge that the bus reset leaves (kT on CO + C_bus)
+*      and that the transfer puts on CO. C_bus is measured: NG from an AC run of VREF to VOUT in
+*      transfer (INM follows VREF, so VOUT moves NG times), C_bus = CO (NG - 1) - CS, with CO and CS
+*      the MIM elements' capacitance at the corner. This term and P3 both hold the bus reset
+*      switch's noise (it is in CA's held voltage too): the sum counts it twice, on the high side.
+* Referral to COL: the LF gain COL -> S in P2 (G_s), and S -> VOUT = CS/CO for VOUT quantities.
+* kT is measured in the same run from a bench RC (1 kohm, 1 pF: its total noise is kT/1 pF).
+* Files for the post script (run folder): noise_meta.txt (gains, k, NG, capacitances, kT) and
+* noise_p1_g5.raw, noise_p2_g5.raw, noise_p1_g1.raw, noise_p2_g1.raw, noise_p3.raw,
+* noise_p4.raw (ngspice ASCII raw of each integrated-noise plot, one value per device source).
+* Bench fixtures, named RFX* (excluded from the sum; the post script prints their share):
+*   RFXG: the gain-mode DC path of G (stab_gs method): 100 Gohm from G to OUT through a DC source
+*   VSH of V(G) - V(VOS) from the AZ operating point, so OUT sits at VOS as after AZ.
+*   RFXS*: 1 Gohm from each column's S to VREF, and RFXINM 1 Gohm from the amplifier output to
+*   INM: DC paths of the nodes that only capacitors hold in P2 to P4 (corners near 20 Hz, 500x
+*   below the lowest frequency used).
+* KLU breaks .noise: this deck keeps the default solver.
 .param g5on=1
 .include cells/pixel3t.spice
 VDDA_SRC VDDA 0 {vdd}
 VDDD_SRC VDDD 0 {vddd}
 IBIAS_SRC VDDA IBIAS 10u
 RBIAS VDDA IBIAS 10Meg
-VREF_SRC VREF_S 0 1.2
+VREF_SRC VREF_S 0 dc 1.2 ac 0
 RREF VREF_S VREF 100
 * photodiode node held (reset noise excluded); AC input for the COL -> S gain
 VPD PD 0 dc {vdd-0.3} ac 1
-* phases as DC levels through 100 ohm: readout after AZ; CLAMP and SAMPLE closed, so X and S
-* (capacitive nodes in readout) have a DC point and the front end is read at SFO; the bus
-* amplifier in auto-zero with its hard reset (BRST, BAZ high), the column not selected
+* phases as DC levels through 100 ohm, altered per phase in .control
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
 VRST RSTPIX_S 0 {vdd}
@@ -49,44 +66,67 @@ RSAMPLE SAMPLE_S SAMPLE 100
 VBRST BRST_S 0 {vdd}
 RBRST BRST_S BRST 100
 RBAZ BRST_S BAZ 100
-RCSEL 0 COLSEL 100
+VCSEL CSEL_S 0 0
+RCSEL CSEL_S COLSEL 100
 RPSEL 0 PREV_COLSEL 100
 VPREV PREV_S 0 1.5
 RPREV PREV_S PREV_IN 1k
 XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
 * the IP, its logic side at rest, and its output load
 .include benches/ip_at_rest.inc
-* gain-mode DC path of G (bench only, see header)
-RDC xdut.xcol.xgs.g GDC 1e11
+* gain-mode DC path of G (bench fixture, see header)
+RFXG xdut.xcol.xgs.g GDC 1e11
 VSH GDC xdut.xcol.out 0
-* kT reference: 1 kohm and 1 pF (bench only)
+* DC paths of S (every column) and INM (bench fixtures, see header)
+RFXS0 xdut.xcol.xcds.s VREF 1e9
+RFXSP xdut.xprev.s VREF 1e9
+RFXS1 xdut.xidl1.s VREF 1e9
+RFXS2 xdut.xidl2.s VREF 1e9
+RFXS3 xdut.xidl3.s VREF 1e9
+RFXS4 xdut.xidl4.s VREF 1e9
+RFXS5 xdut.xidl5.s VREF 1e9
+RFXS6 xdut.xidl6.s VREF 1e9
+RFXS7 xdut.xidl7.s VREF 1e9
+RFXS8 xdut.xidl8.s VREF 1e9
+RFXS9 xdut.xidl9.s VREF 1e9
+RFXS10 xdut.xidl10.s VREF 1e9
+RFXS11 xdut.xidl11.s VREF 1e9
+RFXS12 xdut.xidl12.s VREF 1e9
+RFXS13 xdut.xidl13.s VREF 1e9
+RFXS14 xdut.xidl14.s VREF 1e9
+RFXINM xdut.ctao xdut.xctia.inm 1e9
+* P1 probe: PRB = v(X) - k v(SFO) (bench measurement, senses only; k set in .control)
+EPX PRBX 0 xdut.xcol.xcds.x 0 1
+EPS PRB PRBX xdut.xcol.sfo 0 -0.75
+* kT reference: 1 kohm and 1 pF (bench fixture)
 VKT KTIN 0 dc 0 ac 1
-RKT KTIN KT 1k
+RFXKT KTIN KT 1k
 CKT KT 0 1p
 .control
 set num_threads=1
-* nominal capacitances of the sampled terms (cells/cds.spice, cells/ctia.spice)
-let cc = 6e-12
-let cs = 2e-12
-let ca = 4.06e-12
-let co = 2.0e-12
-* bus: 0.5 pF wire, CA's bottom plate 0.41 pF, 15 off bus switches and cds wiring (~0.3 pF)
-let cbus = 1.2e-12
-let ng = (co + cs + cbus) / co
-set ngv = "$&ng"
-echo "ctia_noise_gain = $&ng"
+set filetype=ascii
+set mf = noise_meta.txt
 op
 let vddn = v(vdda)
 set vddv = "$&vddn"
 noise v(kt) VKT dec 20 1k 10g
 let ktn = onoise_total
-set ktv = "$&ktn"
+echo "kt_rms_1p $&ktn" > $mf
+* capacitances of the MIM elements at this corner
+let c_co = @c.xdut.xctia.xco.c1[capacitance]
+let c_cs = @c.xdut.xcol.xcds.xcs.c1[capacitance]
+let c_ca = @c.xdut.xctia.xca.c1[capacitance]
+let c_cc = @c.xdut.xcol.xcds.xcc.c1[capacitance]
+echo "co $&c_co" >> $mf
+echo "cs $&c_cs" >> $mf
+echo "ca $&c_ca" >> $mf
+echo "cc $&c_cc" >> $mf
 foreach g 5 1
-  set tf = noise_terms_g5.txt
   if $g = 1
     alter VG5 dc=0
-    set tf = noise_terms_g1.txt
   end
+  * AZ operating point, then the gain mode after AZ (OUT at VOS)
+  alter VCLAMP dc=$vddv
   alter VAZ dc=$vddv
   alter VSH dc=0
   op
@@ -94,54 +134,46 @@ foreach g 5 1
   set vshv = "$&vsh"
   alter VAZ dc=0
   alter VSH dc=$vshv
+  * ---- P2: SAMPLE closed, CLAMP open ----
+  alter VCLAMP dc=0
   op
   let vout_gm = v(xdut.xcol.out)
   echo "out_gain_mode_v_g$g = $&vout_gm"
-  ac dec 1 10k 10k
-  let gs = mag(v(xdut.xcol.sfo) / v(col))
-  let gout = mag(v(xdut.xcol.out) / v(col))
-  set gsv = "$&gs"
-  set goutv = "$&gout"
-  echo "gain_col_to_sfo_g$g = $&gs"
-  echo "gain_col_to_out_g$g = $&gout"
-  noise v(col) VPD dec 20 10k 1g
-  let nn = onoise_total
-  set ncolv = "$&nn"
-  noise v(xdut.xcol.out) VPD dec 20 10k 1g
-  let nn = onoise_total
-  set noutv = "$&nn"
-  noise v(xdut.xcol.sfo) VPD dec 20 10k 1g
-  let nn = onoise_total
-  set nsv = "$&nn"
-  noise v(xdut.ctao) VPD dec 20 10k 1g
-  let nn = onoise_total
-  set nctv = "$&nn"
-  let kt = ($ktv)^2 * 1e-12
-  let ng = $ngv
-  let gs = $gsv
-  let n_col = $ncolv
-  let n_out = $noutv / $goutv
-  let n_s = $nsv / $gsv
-  let n_ct = $nctv
-  let refer = 0.75 * $g
-  let t_pix = 1e6 * sqrt(2) * n_col
-  let t_gs = 1e6 * sqrt(2) * sqrt(abs(n_out^2 - n_col^2))
-  let t_sf = 1e6 * sqrt(2) * sqrt(abs(n_s^2 - n_out^2))
-  let gx = gs * cc / (cc + cs)
-  let t_clamp = 1e6 * sqrt(kt / (cc + cs)) / gx
-  let t_sample = 1e6 * sqrt(kt / cs * cc / (cc + cs)) / gx
-  let t_ctamp = 1e6 * n_ct * sqrt(ng) / refer
-  let t_ctca = 1e6 * sqrt(kt / ca) * ng / refer
-  let t_ctco = 1e6 * sqrt(kt / co) / refer
-  echo "# input-referred terms at gain $g, uV rms (estimate)" >  $tf
-  echo "pixel $&t_pix" >>  $tf
-  echo "gainstage $&t_gs" >>  $tf
-  echo "sfbuf $&t_sf" >>  $tf
-  echo "clamp $&t_clamp" >>  $tf
-  echo "sample $&t_sample" >>  $tf
-  echo "ctia_amp $&t_ctamp" >>  $tf
-  echo "ctia_ca $&t_ctca" >>  $tf
-  echo "ctia_co $&t_ctco" >>  $tf
+  ac lin 1 30k 30k
+  let g_s = mag(v(xdut.xcol.xcds.s) / v(col))
+  let g_sfo = mag(v(xdut.xcol.sfo) / v(col))
+  let k_x = real(v(xdut.xcol.xcds.x) / v(xdut.xcol.sfo))
+  set kxv = "$&k_x"
+  echo "g_s_g$g $&g_s" >> $mf
+  echo "g_sfo_g$g $&g_sfo" >> $mf
+  echo "k_x_g$g $&k_x" >> $mf
+  noise v(xdut.xcol.xcds.s) VPD dec 20 10k 1g 1
+  write noise_p2_g{$g}.raw
+  * ---- P1: CLAMP and SAMPLE closed, probe PRB = v(X) - k v(SFO) ----
+  alter VCLAMP dc=$vddv
+  alter EPS gain=-$kxv
+  op
+  noise v(prb) VPD dec 20 10k 1g 1
+  write noise_p1_g{$g}.raw
 end
+* ---- P3: end of the bus amplifier's auto-zero (BRST, BAZ high), COLSEL low, SAMPLE open ----
+alter VSAMPLE dc=0
+op
+noise v(xdut.xctia.inm, xdut.bus) VPD dec 20 10k 1g 1
+write noise_p3.raw
+* ---- P4: charge transfer (BRST, BAZ low), COLSEL high ----
+alter VBRST dc=0
+alter VCSEL dc=$vddv
+op
+let vout_xf = v(vout)
+echo "vout_transfer_v = $&vout_xf"
+noise v(vout) VPD dec 20 10k 1g 1
+write noise_p4.raw
+* noise gain of the bus: VREF to VOUT in transfer
+alter VPD acmag=0
+alter VREF_SRC acmag=1
+ac lin 1 30k 30k
+let ng = mag(v(vout) / v(vref))
+echo "ng $&ng" >> $mf
 .endc
 .end

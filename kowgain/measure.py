@@ -3,7 +3,8 @@
 - endpoint INL of a transfer curve, in % of full scale;
 - the CDS difference (reset sample minus signal sample: positive for a falling column);
 - settling into a band around the final value;
-- noise summed from uncorrelated terms (root of the sum of squares).
+- the noise estimate: per-device .noise contributions of each phase grouped into terms by block,
+  referred to the column line and summed (root of the sum of squares).
 
 Post scripts: `python3 -m kowgain.measure inl|settle|noise|offset` runs after a deck, reads the
 file that the deck wrote in $SIGNOFF_DIR (the run folder; the current folder if unset), and
@@ -114,11 +115,209 @@ def noise_sum(terms: dict) -> float:
     return math.sqrt(sum(v * v for v in terms.values()))
 
 
-def read_terms(path: Path) -> dict:
-    """Lines `name value` (rms, one unit for all)."""
+def read_noise_raw(path: Path) -> tuple:
+    """An ngspice ASCII raw file of one integrated-noise plot (`write` after `noise ... 1`).
+
+    Returns (total, entries): the output noise total onoise_total (V rms) and the list of
+    (name, V rms) of every onoise_total_<source> vector, the prefix removed. Anything else in
+    the plot (inoise_*) is read and checked, not returned."""
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    try:
+        nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        kvar = lines.index("Variables:")
+        kval = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file") from None
+    if npts != 1:
+        raise MeasureError(f"{path}: {npts} points, expected the 1 of an integrated-noise plot")
+    names = []
+    for n, line in enumerate(lines[kvar + 1:kval], kvar + 2):
+        parts = line.split("\t")
+        if len(parts) != 4 or parts[0] != "" or parts[1] != str(len(names)):
+            raise MeasureError(f"{path}:{n}: garbled variable line {line!r}")
+        name = parts[2]
+        if not (name.startswith("v(") and name.endswith(")")):
+            raise MeasureError(f"{path}:{n}: garbled variable name {name!r}")
+        names.append(name[2:-1])
+    if len(names) != nvars:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {nvars}")
+    tokens = " ".join(lines[kval + 1:]).split()
+    if len(tokens) != nvars + 1 or tokens[0] != "0":
+        raise MeasureError(f"{path}: {len(tokens) - 1} values for {nvars} variables")
+    try:
+        values = [float(t) for t in tokens[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    total = None
+    entries = []
+    for name, value in zip(names, values):
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}: {name} is {value}")
+        if name == "onoise_total":
+            total = value
+        elif name.startswith("onoise_total_"):
+            entries.append((name[len("onoise_total_"):], value))
+    if total is None:
+        raise MeasureError(f"{path}: no onoise_total")
+    if not entries:
+        raise MeasureError(f"{path}: no per-device noise (run .noise with pts_per_summary)")
+    return total, entries
+
+
+def device_noise(total: float, entries: list, where: str = "noise") -> dict:
+    """Each device's rms noise from its own noise sources.
+
+    ngspice lists a device (name) and each of its sources (name_source). The device's own line
+    is not used (for the kit's OSDI devices it is not the sum of its sources): a device's noise is
+    the root sum of squares of its leaf sources, those whose name no other entry extends. The
+    leaves must add up to onoise_total within 1 %, else something is missing or garbled."""
+    names = {name for name, _ in entries}
+    parents = set()
+    for name in names:
+        cut = name.rfind("_")
+        while cut > 0:
+            if name[:cut] in names:
+                parents.add(name[:cut])
+            cut = name.rfind("_", 0, cut)
+    dev2 = {}
+    for name, value in entries:
+        if name in parents:
+            continue
+        owner = name
+        cut = name.rfind("_")
+        while cut > 0:
+            if name[:cut] in parents:
+                owner = name[:cut]
+                break
+            cut = name.rfind("_", 0, cut)
+        dev2[owner] = dev2.get(owner, 0.0) + value * value
+    leaves2 = sum(dev2.values())
+    if total <= 0:
+        raise MeasureError(f"{where}: onoise_total is {total}")
+    if abs(math.sqrt(leaves2) / total - 1) > 0.01:
+        raise MeasureError(f"{where}: the devices' sources add up to {math.sqrt(leaves2):.4g} V, "
+                           f"onoise_total is {total:.4g} V")
+    return {dev: math.sqrt(v2) for dev, v2 in dev2.items()}
+
+
+def device_path(device: str) -> str:
+    """Instance path of an ngspice device name: 'n.xdut.xcol.xgs.xm1.nsg13_hv_nmos' ->
+    'xdut.xcol.xgs.xm1.nsg13_hv_nmos' (the leading type letter of a subcircuit device dropped)."""
+    if len(device) > 2 and device[1] == "." and device[0].isalpha():
+        return device[2:]
+    return device
+
+
+# Blocks of the chain, by instance path (cells/kowgain.spice, cells/column.spice, the bench):
+# first match wins. 'fixture': the noise bench's own DC paths and kT reference (RFX*).
+NOISE_BLOCKS = (
+    ("fixture", "rfx"),
+    ("pixel", "xpix."),
+    ("colload", "xdut.xcol.xload."),
+    ("calmux", "xdut.xcol.xmux."),
+    ("gainstage", "xdut.xcol.xgs."),
+    ("sfbuf", "xdut.xcol.xsf."),
+    ("cds", "xdut.xcol.xcds."),
+    ("bias", "xdut.xbias."),
+    ("ctia", "xdut.xctia."),
+    ("ip_other", "xdut."),
+)
+
+
+def noise_block(device: str) -> str:
+    path = device_path(device)
+    for block, prefix in NOISE_BLOCKS:
+        if path.startswith(prefix):
+            return block
+    return "sources"
+
+
+def block_noise(devices: dict) -> dict:
+    """Root sum of squares of the devices of each block (V rms)."""
+    out = {}
+    for dev, value in devices.items():
+        b = noise_block(dev)
+        out[b] = out.get(b, 0.0) + value * value
+    return {b: math.sqrt(v2) for b, v2 in out.items()}
+
+
+def short_device(device: str) -> str:
+    """A figure-name form of a device: 'n.xdut.xctia.xm1.nsg13_hv_pmos' -> 'xctia_xm1'."""
+    path = device_path(device)
+    parts = path.split(".")
+    if parts[0] == "xdut":
+        parts = parts[1:]
+    if len(parts) > 1 and (parts[-1].startswith("nsg13") or parts[-1] in ("nr1", "r1", "c1")):
+        parts = parts[:-1]
+    return "_".join(p.replace(" ", "") for p in parts)
+
+
+FRONT_BLOCKS = ("pixel", "colload", "calmux", "gainstage", "sfbuf", "bias")
+META_KEYS = ("kt_rms_1p", "co", "cs", "ca", "cc", "ng", "g_s_g5", "g_s_g1", "k_x_g5", "k_x_g1")
+
+
+def noise_estimate(meta: dict, phases: dict) -> dict:
+    """The input-referred noise terms (V rms) of one gain, from the noise bench's phases.
+
+    meta: kt_rms_1p (V rms of kT/1 pF), co, cs (F), ng (noise gain VREF -> VOUT in transfer),
+    g_s (LF gain COL -> S). phases: 'p1', 'p2', 'p3', 'p4', each {device: V rms} at its sampled
+    quantity (benches/noise.sp). Returns (terms, extra): terms summed, and extra figures."""
+    for key in ("kt_rms_1p", "co", "cs", "ng", "g_s"):
+        v = meta.get(key)
+        if v is None:
+            raise MeasureError(f"noise: {key} missing")
+        if not math.isfinite(v) or v <= 0:
+            raise MeasureError(f"noise: {key} is {v}")
+    kt = meta["kt_rms_1p"] ** 2 * 1e-12
+    co, cs, ng, g_s = meta["co"], meta["cs"], meta["ng"], meta["g_s"]
+    c_bus = co * (ng - 1) - cs
+    if c_bus <= 0:
+        raise MeasureError(f"noise: C_bus = CO (NG - 1) - CS is {c_bus:.4g} F (NG {ng})")
+    to_in_s = 1 / g_s                 # S (or the P1 probe) to the column line
+    to_in_out = co / (cs * g_s)       # VOUT to the column line
+    blocks = {p: block_noise(devs) for p, devs in phases.items()}
+    for p in ("p1", "p2"):
+        for b in FRONT_BLOCKS + ("cds",):
+            if b not in blocks[p]:
+                raise MeasureError(f"noise: phase {p} has no device of block {b}")
+    for p in ("p3", "p4"):
+        if "ctia" not in blocks[p]:
+            raise MeasureError(f"noise: phase {p} has no device of the bus amplifier")
     terms = {}
+    for b in FRONT_BLOCKS:
+        terms[b] = math.hypot(blocks["p1"][b], blocks["p2"][b]) * to_in_s
+    terms["clamp"] = blocks["p1"]["cds"] * to_in_s
+    terms["sample"] = blocks["p2"]["cds"] * to_in_s
+    rest = [blocks[p].get(b, 0.0) for p in ("p1", "p2") for b in ("ctia", "ip_other", "sources")]
+    terms["other"] = math.sqrt(sum(v * v for v in rest)) * to_in_s
+    p3 = [v for b, v in blocks["p3"].items() if b != "fixture"]
+    terms["ctia_ca"] = math.sqrt(sum(v * v for v in p3)) * ng * to_in_out
+    terms["ctia_amp"] = blocks["p4"]["ctia"] * to_in_out
+    p4 = [v for b, v in blocks["p4"].items() if b not in ("fixture", "ctia")]
+    terms["transfer_other"] = math.sqrt(sum(v * v for v in p4)) * to_in_out
+    terms["ctia_co"] = math.sqrt(kt * (co + c_bus)) / co * to_in_out
+    fix = [blocks["p1"].get("fixture", 0.0) * to_in_s, blocks["p2"].get("fixture", 0.0) * to_in_s,
+           blocks["p3"].get("fixture", 0.0) * ng * to_in_out,
+           blocks["p4"].get("fixture", 0.0) * to_in_out]
+    extra = {"c_bus": c_bus, "fixture": math.sqrt(sum(v * v for v in fix))}
+    return terms, extra
+
+
+def top_devices(devices: dict, scale: float, n: int) -> list:
+    """The n largest (device, scaled noise), fixtures left out, largest first."""
+    ranked = sorted(((scale * v, d) for d, v in devices.items() if noise_block(d) != "fixture"),
+                    key=lambda t: (-t[0], t[1]))
+    return [(d, v) for v, d in ranked[:n]]
+
+
+def read_meta(path: Path) -> dict:
+    """Lines `name value` (the noise bench's meta file); every name once."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    meta = {}
     for n, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
@@ -127,12 +326,18 @@ def read_terms(path: Path) -> dict:
         if len(parts) != 2:
             raise MeasureError(f"{path}:{n}: expected 'name value', got {text!r}")
         try:
-            terms[parts[0]] = float(parts[1])
+            value = float(parts[1])
         except ValueError:
             raise MeasureError(f"{path}:{n}: not a number in {text!r}") from None
-    if not terms:
-        raise MeasureError(f"{path}: no terms")
-    return terms
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{n}: not finite: {text!r}")
+        if parts[0] in meta:
+            raise MeasureError(f"{path}:{n}: {parts[0]} given twice")
+        meta[parts[0]] = value
+    for key in META_KEYS:
+        if key not in meta:
+            raise MeasureError(f"{path}: {key} missing")
+    return meta
 
 
 # ---- post scripts ---------------------------------------------------------------------------
@@ -156,14 +361,36 @@ def post_settle(run: Path) -> None:
 
 
 def post_noise(run: Path) -> None:
-    """noise_terms_g5.txt and noise_terms_g1.txt: 'name uV' input-referred terms."""
+    """benches/noise.sp's files: noise_meta.txt and the ASCII raw files noise_p1_g5.raw,
+    noise_p2_g5.raw, noise_p1_g1.raw, noise_p2_g1.raw, noise_p3.raw, noise_p4.raw."""
+    meta = read_meta(run / "noise_meta.txt")
+    phases = {}
+    for name in ("p1_g5", "p2_g5", "p1_g1", "p2_g1", "p3", "p4"):
+        total, entries = read_noise_raw(run / f"noise_{name}.raw")
+        phases[name] = device_noise(total, entries, f"noise_{name}.raw")
+    out = []
     for tag in ("g5", "g1"):
-        terms = read_terms(run / f"noise_terms_{tag}.txt")
+        m = dict(meta, g_s=meta[f"g_s_{tag}"])
+        terms, extra = noise_estimate(m, {"p1": phases[f"p1_{tag}"], "p2": phases[f"p2_{tag}"],
+                                          "p3": phases["p3"], "p4": phases["p4"]})
         for name, value in terms.items():
-            print(f"term_{tag}_{name}_uv = {value:.3f}")
+            out.append(f"term_{tag}_{name}_uv = {1e6 * value:.3f}")
         total = noise_sum(terms)
-        print(f"vin_{tag}_uv = {total:.3f}")
-    print("noise_is_estimate = 1")
+        out.append(f"vin_{tag}_uv = {1e6 * total:.3f}")
+        out.append(f"fixture_{tag}_uv = {1e6 * extra['fixture']:.4f}")
+        if tag == "g1":
+            out.append(f"dr_g1_est_db = {20 * math.log10(0.8 / total):.3f}")
+            to_in_out = meta["co"] / (meta["cs"] * meta["g_s_g1"])
+            for d, v in top_devices(phases["p3"], meta["ng"] * to_in_out, 6):
+                out.append(f"ctia_az_{short_device(d)}_g1_uv = {1e6 * v:.3f}")
+            for d, v in top_devices(phases["p4"], to_in_out, 6):
+                out.append(f"ctia_xfer_{short_device(d)}_g1_uv = {1e6 * v:.3f}")
+    out.append(f"c_bus_pf = {1e12 * extra['c_bus']:.4f}")
+    out.append(f"noise_gain = {meta['ng']:.4f}")
+    out.append(f"k_x = {meta['k_x_g1']:.4f}")
+    out.append("noise_is_estimate = 1")
+    # print only once every figure was made: a failure leaves no partial figures
+    print("\n".join(out))
 
 
 def post_offset(run: Path) -> None:

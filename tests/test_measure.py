@@ -122,24 +122,120 @@ def test_settling_that_never_ends_fails():
         m.settle_time([0, 1, 2, 3], [0, 0, 1, 0.5], 0.5, 1e-3)
 
 
-# ---- noise ------------------------------------------------------------------------------
+# ---- noise ----------------------------------------------------------------------------
+# tests/cases/noise_*: the noise bench's files for a made-up chain with round terms (uV at the
+# column line): front end pixel 60 (clamp) and 80 (sample) -> 100, gain stage 80 and 60 -> 100,
+# sfbuf 30 and 40 -> 50, calmux 10, bias 10, colload 0; clamp 40, sample 50, other 5 (a bench
+# source); bus amplifier: CA 32 and 9.6 uV across CA x NG 2.5 / 0.8 -> 100 and 30, transfer
+# 64 and 48 uV at VOUT / 0.8 -> 100, select switch 20; CO reset sqrt(kT (CO + C_bus)) / CO / 0.8
+# with kT 4e-21 J, CO 2 pF, C_bus = 2 pF x 1.5 - 2 pF = 1 pF: 68.465. Gain 5: front end the
+# same, the bus amplifier's terms a fifth. Sums 229.810 (gain 1) and 166.926 uV (gain 5).
+NOISE_FILES = ("noise_meta.txt", "noise_p1_g5.raw", "noise_p2_g5.raw", "noise_p1_g1.raw",
+               "noise_p2_g1.raw", "noise_p3.raw", "noise_p4.raw")
+NOISE_G1 = {"pixel": 100, "colload": 0, "calmux": 10, "gainstage": 100, "sfbuf": 50, "bias": 10,
+            "clamp": 40, "sample": 50, "other": 5, "ctia_ca": 104.403, "ctia_amp": 100,
+            "transfer_other": 20, "ctia_co": 68.465}
+
+
+def noise_run(tmp_path, edit=None):
+    for name in NOISE_FILES:
+        # the ASCII raw cases are kept as .raw.txt (the project ignores *.raw, which are outputs)
+        text = (CASES / (name + ".txt" if name.endswith(".raw") else name)).read_text()
+        if edit and name in edit:
+            text = edit[name](text)
+        (tmp_path / name).write_text(text)
+    return run_post("noise", tmp_path)
+
 
 def test_noise_sum_of_terms():
     assert m.noise_sum({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
     with pytest.raises(m.MeasureError):
         m.noise_sum({"a": float("nan")})
     with pytest.raises(m.MeasureError):
+        m.noise_sum({"a": -1.0})
+    with pytest.raises(m.MeasureError):
         m.noise_sum({})
 
 
-def test_post_noise_from_files(tmp_path):
-    for tag in ("g5", "g1"):
-        name = f"noise_terms_{tag}.txt"
-        (tmp_path / name).write_text((CASES / name).read_text())
-    code, fig, err = run_post("noise", tmp_path)
+def test_noise_estimate_known_terms(tmp_path):
+    code, fig, err = noise_run(tmp_path)
     assert code == 0, err
-    assert fig["vin_g5_uv"] == pytest.approx(130.0, rel=1e-4)
-    assert fig["vin_g1_uv"] == pytest.approx(100.0, rel=1e-4)
+    for name, value in NOISE_G1.items():
+        assert fig[f"term_g1_{name}_uv"] == pytest.approx(value, abs=0.01), name
+    for name in ("ctia_ca", "ctia_amp", "transfer_other", "ctia_co"):
+        assert fig[f"term_g5_{name}_uv"] == pytest.approx(NOISE_G1[name] / 5, abs=0.01), name
+    for name in ("pixel", "gainstage", "sfbuf", "clamp", "sample"):
+        assert fig[f"term_g5_{name}_uv"] == pytest.approx(NOISE_G1[name], abs=0.01), name
+    assert fig["vin_g1_uv"] == pytest.approx(229.810, abs=0.01)
+    assert fig["vin_g5_uv"] == pytest.approx(166.926, abs=0.01)
+    assert fig["c_bus_pf"] == pytest.approx(1.0, rel=1e-4)
+    assert fig["fixture_g1_uv"] == pytest.approx(1.0, rel=1e-3)
+    assert fig["noise_is_estimate"] == 1
+    assert fig["dr_g1_est_db"] == pytest.approx(20 * math.log10(0.8 / 229.810e-6), abs=0.01)
+
+
+def test_noise_device_line_is_not_its_sources():
+    # the device's own line (9.9 mV here, like the kit's OSDI device totals) is ignored
+    total, entries = m.read_noise_raw(CASES / "noise_p1_g1.raw.txt")
+    dev = m.device_noise(total, entries)
+    assert dev["n.xpix.xmsf.nsg13_hv_nmos"] == pytest.approx(48e-6, rel=1e-9)
+    assert m.noise_block("n.xpix.xmsf.nsg13_hv_nmos") == "pixel"
+    assert m.noise_block("n.xdut.xcol.xgs.xm1.nsg13_hv_nmos") == "gainstage"
+    assert m.noise_block("rfxg_thermal") == "fixture"
+    assert m.noise_block("rbias") == "sources"
+
+
+def test_noise_top_contributors_in_both_orders(tmp_path):
+    # xm1 (100 uV) above xsrb (30 uV) whichever comes first in the file
+    def swap(text):
+        return (text.replace("xm1.", "TMP.").replace("xsrb.", "xm1.").replace("TMP.", "xsrb.")
+                .replace("3.200000000000000e-05", "TMPV").replace("9.600000000000000e-06",
+                "3.200000000000000e-05").replace("TMPV", "9.600000000000000e-06"))
+    for edit in (None, {"noise_p3.raw": swap}):
+        code, fig, err = noise_run(tmp_path, edit)
+        assert code == 0, err
+        order = [k for k in fig if k.startswith("ctia_az_")]
+        assert order == ["ctia_az_xctia_xm1_g1_uv", "ctia_az_xctia_xsrb_g1_uv"]
+        assert fig["ctia_az_xctia_xm1_g1_uv"] == pytest.approx(100.0, abs=0.01)
+        assert fig["ctia_az_xctia_xsrb_g1_uv"] == pytest.approx(30.0, abs=0.01)
+    devs = {"a": 1.0, "b": 2.0, "rfxq": 5.0}
+    assert m.top_devices(devs, 1.0, 2) == [("b", 2.0), ("a", 1.0)]
+    assert m.top_devices(dict(reversed(list(devs.items()))), 1.0, 2) == [("b", 2.0), ("a", 1.0)]
+
+
+def test_noise_negative_bus_capacitance_fails(tmp_path):
+    # NG below 1 + CS/CO gives C_bus < 0: a wrong sign, never a figure
+    code, fig, err = noise_run(tmp_path, {"noise_meta.txt": lambda t: t.replace("ng 2.5", "ng 1.8")})
+    assert code == 1 and not fig
+    assert "C_bus" in err
+
+
+def test_noise_missing_term_fails(tmp_path):
+    # no sfbuf device in the sample phase
+    def drop(text):
+        return text.replace("xdut.xcol.xsf.xmsf", "xdut.xcol.xsq.xmsf")
+    code, fig, err = noise_run(tmp_path, {"noise_p2_g1.raw": drop})
+    assert code == 1 and not fig
+    assert "sfbuf" in err
+
+
+def test_noise_nan_or_garbled_or_short_fails(tmp_path):
+    def nan(text):
+        return text.replace("1.000000000000000e+00", "nan", 1)
+    def garble(text):
+        return text.replace("\t3\tv(", "\t3\tv", 1)
+    def short(text):
+        return text.rsplit("\n", 2)[0] + "\n"
+    def sources_off(text):
+        # a source's value changed: the leaves no longer add up to onoise_total
+        return text.replace("3.200000000000000e-05", "6.400000000000000e-05")
+    for edit in (nan, garble, short, sources_off):
+        code, fig, err = noise_run(tmp_path, {"noise_p3.raw": edit})
+        assert code == 1 and not fig, edit.__name__
+    code, fig, err = noise_run(tmp_path, {"noise_meta.txt": lambda t: t.replace("co 2e-12", "co x")})
+    assert code == 1 and not fig
+    code, fig, err = noise_run(tmp_path, {"noise_meta.txt": lambda t: t.replace("ng 2.5\n", "")})
+    assert code == 1 and not fig and "ng missing" in err
 
 
 # ---- missing or garbled input fails -----------------------------------------------------

@@ -12,9 +12,11 @@
 * release to SAMPLE rejects the noise, above it the two samples are counted as uncorrelated, which
 * overstates flicker noise between 10 and about 100 kHz):
 *   P1 clamp release (2.4 us), gain mode, CLAMP and SAMPLE closed. What CLAMP leaves behind is the
-*      charge of the floating node X + S: after the release S = Q/Ctot + k v(SFO), Q/Ctot =
-*      v(X) - k v(SFO), k = CC/Ctot. .noise at a bench probe node PRB = v(X) - k v(SFO) (two
-*      sensing VCVS, a measurement element that loads no node of the IP), k measured in P2.
+*      charge Q of the floating node X + S: after the release S = Q/Ctot + k v(SFO), k = CC/Ctot,
+*      Q/Ctot = k v(X) + (1 - k) v(S) - k v(SFO) (X's own few fF of parasitics neglected, 0.3 %
+*      of Ctot). .noise at a bench probe node PRB of that sum (three sensing VCVS, a measurement
+*      element that loads no node of the IP), k = v(X)/v(SFO) measured in P2. Noise that the
+*      sample gate moves between X and S leaves Q alone, as it should.
 *      Each front-end device counts here through the clamp's low-pass; the active column's cds
 *      devices give the clamp's kT/C.
 *   P2 SAMPLE falls (6.0 us), gain mode, CLAMP open, SAMPLE closed: .noise across CS, v(S).
@@ -95,9 +97,11 @@ RFXS12 xdut.xidl12.s VREF 1e9
 RFXS13 xdut.xidl13.s VREF 1e9
 RFXS14 xdut.xidl14.s VREF 1e9
 RFXINM xdut.ctao xdut.xctia.inm 1e9
-* P1 probe: PRB = v(X) - k v(SFO) (bench measurement, senses only; k set in .control)
-EPX PRBX 0 xdut.xcol.xcds.x 0 1
-EPS PRB PRBX xdut.xcol.sfo 0 -0.75
+* P1 probe: PRB = k v(X) + (1 - k) v(S) - k v(SFO) (bench measurement, senses only; k set in
+* .control)
+EPX PRBX 0 xdut.xcol.xcds.x 0 0.75
+EPS PRBS PRBX xdut.xcol.xcds.s 0 0.25
+EPF PRB PRBS xdut.xcol.sfo 0 -0.75
 * kT reference: 1 kohm and 1 pF (bench fixture)
 VKT KTIN 0 dc 0 ac 1
 RFXKT KTIN KT 1k
@@ -143,15 +147,19 @@ foreach g 5 1
   let g_s = mag(v(xdut.xcol.xcds.s) / v(col))
   let g_sfo = mag(v(xdut.xcol.sfo) / v(col))
   let k_x = real(v(xdut.xcol.xcds.x) / v(xdut.xcol.sfo))
+  let k_s = 1 - k_x
   set kxv = "$&k_x"
+  set ksv = "$&k_s"
   echo "g_s_g$g $&g_s" >> $mf
   echo "g_sfo_g$g $&g_sfo" >> $mf
   echo "k_x_g$g $&k_x" >> $mf
   noise v(xdut.xcol.xcds.s) VPD dec 20 10k 1g 1
   write noise_p2_g{$g}.raw
-  * ---- P1: CLAMP and SAMPLE closed, probe PRB = v(X) - k v(SFO) ----
+  * ---- P1: CLAMP and SAMPLE closed, probe PRB = k v(X) + (1 - k) v(S) - k v(SFO) ----
   alter VCLAMP dc=$vddv
-  alter EPS gain=-$kxv
+  alter EPX gain=$kxv
+  alter EPS gain=$ksv
+  alter EPF gain=-$kxv
   op
   noise v(prb) VPD dec 20 10k 1g 1
   write noise_p1_g{$g}.raw

@@ -39,7 +39,7 @@
 *   RFXG: the gain-mode DC path of G (stab_gs method): 100 Gohm from G to OUT through a DC source
 *   VSH of V(G) - V(VOS) from the AZ operating point, so OUT sits at VOS as after AZ.
 *   RFXS*: 1 Gohm from each column's S to VREF, and RFXINM 1 Gohm from the amplifier output to
-*   INM: DC paths of the nodes that only capacitors hold in P2 to P4 (corners near 20 Hz, 500x
+*   INM: DC paths of the nodes that only capacitors hold in P2 to P4 (corners 20 to 80 Hz, over 100x
 *   below the lowest frequency used).
 * KLU breaks .noise: this deck keeps the default solver.
 .param g5on=1

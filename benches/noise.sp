@@ -36,8 +36,11 @@
 * noise_p1_g5.raw, noise_p2_g5.raw, noise_p1_g1.raw, noise_p2_g1.raw, noise_p3.raw,
 * noise_p4.raw (ngspice ASCII raw of each integrated-noise plot, one value per device source).
 * Bench fixtures, named RFX* (excluded from the sum; the post script prints their share):
-*   RFXG: the gain-mode DC path of G (stab_gs method): 100 Gohm from G to OUT through a DC source
-*   VSH of V(G) - V(VOS) from the AZ operating point, so OUT sits at VOS as after AZ.
+*   RFXG: the gain-mode DC path of G (stab_gs method): 10 Gohm from G to OUT through a DC source
+*   VSH of V(G) - V(VOS) from the AZ operating point, so OUT sits at VOS as after AZ. 10 Gohm, not
+*   100: with the drawn gain stage's 135 MIM units on G the gain-1 operating point failed at tt
+*   with 100 Gohm (gmin and source stepping, then the transient op; doc/failures.md); its corner
+*   with the 5 pF on G is about 3 Hz.
 *   RFXS*: 1 Gohm from each column's S to VREF, and RFXINM 1 Gohm from the amplifier output to
 *   INM: DC paths of the nodes that only capacitors hold in P2 to P4 (corners 20 to 80 Hz, over 100x
 *   below the lowest frequency used).
@@ -77,7 +80,7 @@ XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
 * the IP, its logic side at rest, and its output load
 .include benches/ip_at_rest.inc
 * gain-mode DC path of G (bench fixture, see header)
-RFXG xdut.xcol.xgs.g GDC 1e11
+RFXG xdut.xcol.xgs.g GDC 1e10
 VSH GDC xdut.xcol.out 0
 * DC paths of S (every column) and INM (bench fixtures, see header)
 RFXS0 xdut.xcol.xcds.s VREF 1e9

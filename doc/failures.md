@@ -147,3 +147,72 @@ lived in build/work/ (not committed). All on the schematic.
   ramps up from 0 in its first 0.5 us, so the operating point at t = 0 is all zero and the
   transient brings the circuit up, as in a part; the IP is ready within about 1 us (startup),
   inside the 2 us pixel reset. The supply bench's mean starts at 1 us.
+
+## F18 The noise estimate subtracted totals and typed in kT/C
+- Symptom: the noise bench summed 375 uV at gain 1 at tt but 429 uV at ss_hot; the voltage held
+  on CA read 85 uV across CA from .noise against the kT/CA of 32 uV that the sum used; at gain 5
+  the OUT total (66 uV) lay below the COL total (90 uV), so the gain stage's and the follower's
+  terms were abs() of negative differences.
+- Cause: block terms were differences of totals at different nodes and bandwidths; CA's and
+  CO's terms were ideal kT/C with typed-in capacitances.
+- Fix: benches/noise.sp runs one .noise at each sampling phase (clamp release, SAMPLE, the end of
+  the bus amplifier's auto-zero, transfer) and kowgain.measure groups ngspice's per-device
+  contributions by block; CO's reset term is kT(CO + C_bus)/CO^2 with C_bus from the measured
+  noise gain; a missing block, a NaN or a negative C_bus fails the run.
+- Run: `signoff sim signoff/kowgain.toml noise --corner tt|ss_cold|ss_hot|ff_hot` on the first
+  cut's schematic: gain 1 417 / 368 / 414 / 478 uV (estimate).
+
+## F19 The bias block, the largest front-end noise term
+- Symptom: with the corrected estimate the bias block gave 152 uV of the gain-1 noise at tt
+  (167 uV at ff_hot), more than the gain stage (75 uV) and the follower (65 uV).
+- Cause: VBN's 50 kohm filter had only the mirror gates (under 1 pF) behind it, a corner near
+  5 MHz, and VBPS had no filter: the resistor's and the diodes' noise reached COL through the
+  column sink and the follower's current source.
+- First fix, failed: 10 pF MIM on VBN and a 50 kohm / 10 pF filter on VBPS. The bias term fell
+  to 64 uV, but at power-up IBIAS alone (10 uA) charges the 10 pF and the 50 kohm tail was slow:
+  VBN 20 mV and VBPS 0.1 V short at 3 us, VOS at 78 mV; the chain read 33 % (gain 1) and 42 %
+  (gain 5) off and the dark offset 250 mV at tt (`signoff sim ... chain|offset --corner tt`;
+  scratch build/bias-settle).
+- Fix: the same 10 pF on each, behind 5 kohm: the noise on VBN is about kT/C of what holds it,
+  whatever the resistor, and VBN, VBPS and VOS move under 1 mV from 3 to 6 us. Bias term 64 uV at
+  gain 1 (tt), mostly the diode XMN0 and the gain stage's sink XMN2 now; chain 3.00 %, startup
+  3.34 us, offset sigma 0.35 mV at tt.
+- Run: `signoff sim signoff/kowgain.toml noise|chain|offset|startup --corner tt` (extracted gain
+  stage).
+
+## F20 stab_gs without an operating point on the extracted gain stage at ss_cold
+- Symptom: `signoff run signoff/gainstage.toml` at ss_cold, gain-1 and gain-5 modes: gmin and
+  source stepping failed, OUT at 0.02 V, no unity-gain crossing; auto-zero mode and the other
+  corners solved.
+- Cause: G carries 135 cap_cmim units (each with the kit's 55 mohm series resistor) on a
+  100 Gohm bench DC path; with the default gmin of 1e-12 the operating point failed (the nine
+  capacitors of the first schematic solved).
+- Fix: `gmin=1e-15` in the [spice] options of both configurations.
+- Run: `signoff run signoff/gainstage.toml` (ss_cold), then `signoff sim signoff/kowgain.toml
+  stab_gs --corner ss_cold`: pm 107.3 deg.
+
+## F21 The noise bench's gain-1 operating point on the drawn gain stage
+- Symptom: `signoff sim signoff/kowgain.toml noise --corner tt` with the extracted gain stage
+  (and with its drawn-unit schematic) ran for over 10 minutes: the gain-1 gain-mode operating
+  point failed gmin and source stepping, then the transient op failed ("timestep too small").
+- Cause: the same 135 units on G, on the bench's 100 Gohm DC path of G.
+- Fix: that bench path (RFXG) is 10 Gohm: every operating point solves, the run takes 87 s at tt;
+  its corner with G's 5 pF is about 3 Hz (scratch op-only copies of the deck,
+  build/noise-op-check).
+
+## F22 Trim bits over-weighted by the G plate
+- Symptom: the extraction gave G to TF3 3.1 fF on 17.3 fF (+18 %) against about 2.4 % on the main
+  units, so bits 0 to 3 summed to more than bit 4.
+- Cause: the TopMetal1 sheet of G covered the trim units' Metal5 margins.
+- Fix: TopMetal1 only in a 1.64 um strip over the trim units, joined to the sheet by a bridge:
+  TF3 1.63 fF. Bits 0-3 still sum 0.65 fF (0.3 u, about 0.1 % of the gain-5 value) above bit 4
+  (open, doc/design_review.rst).
+- Run: `signoff extract signoff/gainstage.toml gainstage`.
+
+## F23 Switch gates coupling onto G
+- Symptom: AZ to G 3.27 fF and OUTF to G 3.10 fF in the extraction, about 11 fC of kick on G at
+  each AZ edge.
+- Cause: narrow devices sat at the left of a 43 um wide device column, so their gate and drain
+  wires ran beside G's track to the channel.
+- Fix: the rows are flush with the channel: AZ to G 0.34 fF, OUTF to G 0.87 fF.
+- Run: `signoff extract signoff/gainstage.toml gainstage`.

@@ -4,6 +4,11 @@
 * (review R2). conv_err_pct = worst over both gains of |dVOUT / (0.75 x gain x dCOL) - 1|,
 * where dCOL is the column step between the reset level (2.9 us) and the signal level (5.9 us)
 * and dVOUT = VREF - VOUT at the end of the measured column's transfer (6.39 us).
+* Column memory (design review C2): at each gain two more rows with the measured column dark
+* (no photodiode current), one after the over-range previous column (prev_amp 1.5 V, as above)
+* and one after a dark previous column (prev_amp 0); memory_mv = worst over both gains of the
+* |difference| of VREF - VOUT at 6.39 us between the two, in mV. The dark rows use a 4 ns step
+* (the two rows of a pair alike), the function rows 2 ns.
 .param g5on=0 isig=12.3n prev_amp=1.5 tsig_end=4u
 .include benches/row.inc
 .include benches/pixel_on_col.inc
@@ -11,12 +16,16 @@
 .control
 set num_threads=1
 let worst = 0
+let memw = 0
 foreach g 1 5
+  alterparam g5on = 0
+  alterparam isig = 12.3n
   if $g = 5
-    alterparam g5on=1
-    alterparam isig=2.46n
-    reset
+    alterparam g5on = 1
+    alterparam isig = 2.46n
   end
+  alterparam prev_amp = 1.5
+  reset
   tran 2n 6.4u
   meas tran col_rst find v(col) at=2.9u
   meas tran col_sig find v(col) at=5.9u
@@ -44,7 +53,31 @@ foreach g 1 5
   if err > worst
     let worst = err
   end
+  * memory: dark measured column after the over-range one, then after a dark one
+  alterparam isig = 0
+  reset
+  tran 4n 6.4u
+  meas tran vo_a find v(vout) at=6.39u
+  meas tran vr_a find v(vref) at=6.39u
+  let dao = vr_a - vo_a
+  set daov = "$&dao"
+  alterparam prev_amp = 0
+  reset
+  tran 4n 6.4u
+  meas tran vo_b find v(vout) at=6.39u
+  meas tran vr_b find v(vref) at=6.39u
+  let dad = vr_b - vo_b
+  let mem = 1000 * abs($daov - dad)
+  let dao_mv = 1000 * $daov
+  let dad_mv = 1000 * dad
+  echo "dark_after_over_mv_g$g = $&dao_mv"
+  echo "dark_after_dark_mv_g$g = $&dad_mv"
+  echo "memory_mv_g$g = $&mem"
+  if mem > memw
+    let memw = mem
+  end
 end
 echo "conv_err_pct = $&worst"
+echo "memory_mv = $&memw"
 .endc
 .end

@@ -7,8 +7,12 @@
 * point failed on 2 of 80 mismatch samples (doc/failures.md, F17); the IP is ready about 1 us
 * after the ramp (startup), well inside the 2 us pixel reset. Every phase swings to the
 * corner's VDDA, through 100 ohm with 5 ns edges (architecture, review R2). Timing (architecture "Readout timing"): reset to 2.0 us, AZ to 2.2, CLAMP to 2.4,
-* signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2 (BRST and BAZ 50 ns,
-* then its COLSEL), the measured column's 6.2-6.4.
+* signal 3.0-4.0, SAMPLE to 6.0; the previous column's transfer 6.0-6.2, the measured column's
+* 6.2-6.4. The bus slot (200 ns a column) starts with the bus amplifier's reset: BAZ high 110 ns
+* (the cell's own early phase, then its auto-zero), BRST high the first 100 ns of it (the bus
+* released 10 ns before the auto-zero ends, see cells/ctia.spice), then COLSEL 80 ns (from 115 to
+* 195 ns into the slot). VOUT sits on VREF while BAZ is high (the benches read its reset level at
+* 6.24 us).
 * Parameters (set by the deck before this include): g5on (0 or 1), prev_amp (the previous
 * column's input step in V at 3.0 us); decks with the pixel also use isig (PD current in A from
 * 3.0 us to tsig_end, normally 4.0 us).
@@ -39,13 +43,15 @@ VCLAMP CLAMP_S 0 pwl(0 0 {tramp} {vdd} 2.4u {vdd} {2.4u+tr} 0)
 RCLAMP CLAMP_S CLAMP 100
 VSAMPLE SAMPLE_S 0 pwl(0 0 {tramp} {vdd} 6u {vdd} {6u+tr} 0)
 RSAMPLE SAMPLE_S SAMPLE 100
-VBRST BRST_S 0 pwl(0 0 {tramp} {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
+* bus slot: BRST falls 100 ns and BAZ 110 ns into each slot; COLSEL 115-195 ns
+.param tbrst=100n tbaz=110n tsel0=115n tsel1=195n
+VBRST BRST_S 0 pwl(0 0 {tramp} {vdd} {6u+tbrst} {vdd} {6u+tbrst+tr} 0 6.2u 0 {6.2u+tr} {vdd} {6.2u+tbrst} {vdd} {6.2u+tbrst+tr} 0)
 RBRST BRST_S BRST 100
-VBAZ BAZ_S 0 pwl(0 0 {tramp} {vdd} 6.05u {vdd} {6.05u+tr} 0 6.2u 0 {6.2u+tr} {vdd} 6.25u {vdd} {6.25u+tr} 0)
+VBAZ BAZ_S 0 pwl(0 0 {tramp} {vdd} {6u+tbaz} {vdd} {6u+tbaz+tr} 0 6.2u 0 {6.2u+tr} {vdd} {6.2u+tbaz} {vdd} {6.2u+tbaz+tr} 0)
 RBAZ BAZ_S BAZ 100
-VPSEL PSEL_S 0 pwl(0 0 {6.05u+tr} 0 {6.05u+2*tr} {vdd} 6.195u {vdd} {6.195u+tr} 0)
+VPSEL PSEL_S 0 pwl(0 0 {6u+tsel0} 0 {6u+tsel0+tr} {vdd} {6u+tsel1} {vdd} {6u+tsel1+tr} 0)
 RPSEL PSEL_S PREV_COLSEL 100
-VCSEL CSEL_S 0 pwl(0 0 {6.25u+tr} 0 {6.25u+2*tr} {vdd} 6.395u {vdd} {6.395u+tr} 0)
+VCSEL CSEL_S 0 pwl(0 0 {6.2u+tsel0} 0 {6.2u+tsel0+tr} {vdd} {6.2u+tsel1} {vdd} {6.2u+tsel1+tr} 0)
 RCSEL CSEL_S COLSEL 100
 * the previous column's follower output (about 1.5 V), stepped by prev_amp with the signal
 VPREV PREV_S 0 pwl(0 0 {tramp} 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})

@@ -9,9 +9,16 @@ stab_ctia: loop gain of the bus amplifier (ctia) by the Tian method, auto-zero a
 * The transfer mode has no DC feedback (CO and CA block it), so two 1 Gohm resistors set its
 * operating point only: LBI to INM (the auto-zero point) and BUS to VREF. At the loop's unity-gain
 * frequency they are 1e5 times the impedance of CA and CO; they are bench fixtures, not IP.
+* Slew (design review C5): a third copy in its auto-zero loop (BAZ high, so the output closes onto
+* INM at beta 1); BRST low, so CA hangs on the floating loaded bus (as in the last 10 ns of the
+* auto-zero); its VREF steps 0.8 V down and back up 100 ns later (1 ns edges, 100 ohm).
+* The input pair is fully steered by the 0.8 V step, so the output slews. slew_fall_vus and
+* slew_rise_vus: 60 % of the output step over its 20 % to 80 % time; slew_vus is the falling one,
+* the direction of a column's transfer (tail current over Cc); the rising one (the reset's
+* direction, where the VOUT reset switch drags the output) is printed beside it.
 * Prints: pm_deg (worst), pm_az_deg, pm_xfer_deg, ugf_az_mhz, ugf_xfer_mhz, a0_db (auto-zero loop
 * at 10 Hz, beta 1: the open-loop gain), gm1_ms (input device gm at the auto-zero operating point,
-* review R4), idd_ua (ctia supply current at the auto-zero operating point).
+* review R4), idd_ua (ctia supply current at the auto-zero operating point), slew_vus.
 
 .include cells/ctia.spice
 
@@ -52,6 +59,7 @@ cw_bus BUS VSS 0.5p
 VDDAZ vdd_az 0 {vdd}
 VDDXF vdd_xf 0 {vdd}
 VDDBUS vdd_bus 0 {vdd}
+VDDSL vdd_sl 0 pwl(0 0 200n {vdd})
 
 * bias: the bench's 10 uA with 10 Mohm parallel into a kit NMOS mirror, one output per copy
 IBIAS 0 nbias 10u
@@ -59,6 +67,7 @@ RBIAS nbias 0 10Meg
 XMBD nbias nbias 0 0 sg13_hv_nmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMBA ibct_az nbias 0 0 sg13_hv_nmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMBX ibct_xf nbias 0 0 sg13_hv_nmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMBS ibct_sl nbias 0 0 sg13_hv_nmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * ---- auto-zero copy: BRST, BAZ at VDDA; COLSEL low; CS held on its precharge ----
 VREFA vrefa_s 0 1.2
@@ -99,11 +108,29 @@ XBUSX bus_xf sel_xf pre_xf pch_xf vref_xf vdd_bus 0 stab_ctia_bus
 cw_vout_xf vout_xf 0 1p
 VPRBX lbo_xf lbi_xf dc 0 ac 0
 IPRBX 0 lbo_xf dc 0 ac 0
+
+* ---- slew copy: its supply, VREF and phases ramp up from 0 over 200 ns (so the deck's operating
+* point sees it off), auto-zero loop, the bus released at 320 ns (BRST), VREF stepped at 400 ns ----
+VREFS vrefs_s 0 pwl(0 0 200n 1.2 400n 1.2 401n 0.4 500n 0.4 501n 1.2)
+RREFS vrefs_s vref_sl 100
+VBRSTS brsts_s 0 pwl(0 0 200n {vdd} 320n {vdd} 325n 0)
+RBRSTS brsts_s brst_sl 100
+VBAZS bazs_s 0 pwl(0 0 200n {vdd})
+RBAZS bazs_s baz_sl 100
+RSELS 0 sel_sl 100
+RPRES 0 pre_sl 100
+VPCHS pchs_s 0 pwl(0 0 200n 1.2)
+RPCHS pchs_s pch_sl 100
+XCTSL bus_sl vout_sl lbo_sl lbo_sl brst_sl baz_sl vref_sl ibct_sl vdd_sl 0 ctia
+XBUSS bus_sl sel_sl pre_sl pch_sl vref_sl vdd_sl 0 stab_ctia_bus
+* estimated wire load until drawn: the next stage's sampling input on VOUT
+cw_vout_sl vout_sl 0 1p
+
 * operating point only (see the header)
 RDCINM lbi_xf xctxf.inm 1G
 RDCBUS bus_xf vref_xf 1G
 
-.save lbo_az lbo_xf i(VPRBA) i(VPRBX) i(VDDAZ)
+.save lbo_az lbo_xf i(VPRBA) i(VPRBX) i(VDDAZ) lbo_sl
 .save @n.xctaz.xm1.nsg13_hv_pmos[gm]
 
 .control
@@ -150,5 +177,24 @@ echo "pm_xfer_deg = $&pm_xfer_deg"
 echo "ugf_az_mhz = $&ugf_az_mhz"
 echo "ugf_xfer_mhz = $&ugf_xfer_mhz"
 echo "a0_db = $&a0_db"
+* slew copy: VREF stepped in the auto-zero loop
+tran 0.1n 600n
+meas tran vs_a find v(lbo_sl) at=399n
+meas tran vs_b find v(lbo_sl) at=499n
+meas tran vs_c find v(lbo_sl) at=599n
+let vf_20 = vs_a - 0.2 * (vs_a - vs_b)
+let vf_80 = vs_a - 0.8 * (vs_a - vs_b)
+let vr_20 = vs_b + 0.2 * (vs_c - vs_b)
+let vr_80 = vs_b + 0.8 * (vs_c - vs_b)
+meas tran tf_20 when v(lbo_sl)=vf_20 fall=1 from=400n
+meas tran tf_80 when v(lbo_sl)=vf_80 fall=1 from=400n
+meas tran tr_20 when v(lbo_sl)=vr_20 rise=1 from=500n
+meas tran tr_80 when v(lbo_sl)=vr_80 rise=1 from=500n
+let slew_fall_vus = 0.6 * (vs_a - vs_b) / (tf_80 - tf_20) / 1e6
+let slew_rise_vus = 0.6 * (vs_c - vs_b) / (tr_80 - tr_20) / 1e6
+let slew_vus = slew_fall_vus
+echo "slew_fall_vus = $&slew_fall_vus"
+echo "slew_rise_vus = $&slew_rise_vus"
+echo "slew_vus = $&slew_vus"
 .endc
 .end

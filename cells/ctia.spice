@@ -33,31 +33,31 @@
 * gm/ID 8.1 at L 1u (pmos tt): 0.745 uA/um -> W 14u for 10 uA; strong inversion for mirror accuracy
 XMB   IBCT IBCT VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u
 * tail: 15 units -> 150 uA; Vdsat about 0.25 V, Vsd 1.35 V at VREF 1.2 V
-XM5   tail IBCT VDDA VDDA sg13_hv_pmos w=210u l=1u as=60.9p ad=60.9p ps=420.58u pd=420.58u
+XM5   tail IBCT VDDA VDDA sg13_hv_pmos w=336u l=1u ng=16 as=70.14p ad=63.84p ps=384.7u pd=342.1u
 
 * ---- first stage: PMOS pair at VREF, bodies on the common source (own n-well) ----
 * gm/ID 11 at L 0.6u (pmos tt): 0.58 uA/um -> W 130u for 75 uA; gm1 about 0.8 mS (R4: >= 0.7 mS);
 * gm/gds about 340. GBW = gm1/(2 pi Cc) about 37 MHz; slew = 150 uA / Cc about 43 V/us.
-XM1   mir  INM  tail tail sg13_hv_pmos w=130u l=0.6u as=37.7p ad=37.7p ps=260.58u pd=260.58u
-XM2   x1   VREF tail tail sg13_hv_pmos w=130u l=0.6u as=37.7p ad=37.7p ps=260.58u pd=260.58u
+XM1   mir  INM  tail tail sg13_hv_pmos w=180u l=0.6u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
+XM2   x1   VREF tail tail sg13_hv_pmos w=180u l=0.6u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
 * NMOS mirror load: gm/ID 10 at L 1u (nmos tt): 1.54 uA/um -> W 50u for 75 uA; gm/gds 107
-XM3   mir  mir  VSS  VSS  sg13_hv_nmos w=50u l=1u as=14.5p ad=14.5p ps=100.58u pd=100.58u
-XM4   x1   mir  VSS  VSS  sg13_hv_nmos w=50u l=1u as=14.5p ad=14.5p ps=100.58u pd=100.58u
+XM3   mir  mir  VSS  VSS  sg13_hv_nmos w=45u l=1u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
+XM4   x1   mir  VSS  VSS  sg13_hv_nmos w=45u l=1u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
 * ---- second stage: NMOS common source, PMOS current source ----
 * same density as XM3/XM4 (2 x W) so x1 sits at the mirror's Vgs with no systematic offset:
 * gm/ID 10 at L 1u: W 100u for 150 uA, gm2 about 1.5 mS, gm/gds 107
-XM6   LBO  x1   VSS  VSS  sg13_hv_nmos w=100u l=1u as=29p ad=29p ps=200.58u pd=200.58u
+XM6   LBO  x1   VSS  VSS  sg13_hv_nmos w=67.5u l=1u ng=6 as=16.2p ad=12.83p ps=92.88u pd=69.78u
 * 15 bias units -> 150 uA; Vsd 2.1 V at VOUT 1.2 V
-XM7   LBO  IBCT VDDA VDDA sg13_hv_pmos w=210u l=1u as=60.9p ad=60.9p ps=420.58u pd=420.58u
+XM7   LBO  IBCT VDDA VDDA sg13_hv_pmos w=252u l=1u ng=12 as=54.18p ad=47.88p ps=299.2u pd=256.6u
 
 * ---- Miller compensation: Cc 3.46 pF with nulling resistor Rz ----
 * Cc = gm1 / (2 pi 37 MHz); 48u x 48u MIM. Top plate on the Rz side (x1 is the high-impedance node)
-XCC   cz   LBO  cap_cmim w=48u l=48u
+XCC   cz   LBO  cap_cmim w=56.6u l=56.6u
 * Rz about 1.7 kohm: (1 + CL/Cc)/gm2 puts the LHP zero near the second pole at the auto-zero load
-XRZ   x1   cz   VSS rppd w=1u l=6.4u
+XRZ   x1   cz   VSS rppd w=1u l=4.9u
 * estimated wire load until drawn: Cc bottom plate, 10 % of 3.46 pF
-cw_cc LBO  VSS  0.35p
+cw_cc LBO  VSS  0.48p
 
 * ---- auto-zero capacitor CA (R4: >= 4 pF), INM to BUS ----
 * 52u x 52u MIM: 4.06 pF. Top plate on INM (floating, high impedance)
@@ -98,7 +98,7 @@ XSAZD INM  sout_h INM VSS sg13_hv_nmos w=5u l=0.45u as=1.45p ad=1.45p ps=10.58u 
 XSOUT LBI  sout_h VOUT VSS sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
 * hard reset of VOUT: 30u/0.45u, about 100 ohm; its channel charge at release goes into the
 * amplifier output (the output switch is closed by then), not into CO
-XSRO  VOUT BRST VREF VSS  sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
+XSRO  VOUT bazb_h VREF VSS  sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
 * hard reset of BUS: 12u/0.45u, about 270 ohm: BUS carries about 7 pF in reset (CA and CO to
 * driven nodes, bus, idle columns), so 2 ns; its channel charge at release ends on CO, a fixed
 * dark offset of a few mV, the same in every column
@@ -111,6 +111,9 @@ XSX1  x1   early_h mir VSS  sg13_hv_nmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u
 * bazn_h = NOT BAZ
 XIAP  bazn_h BAZ VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XIAN  bazn_h BAZ VSS  VSS  sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* bazb_h = BAZ buffered (VOUT reset switch gate)
+XIBP  bazb_h bazn_h VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XIBN  bazb_h bazn_h VSS  VSS  sg13_hv_nmos w=2u l=0.45u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * rising-edge delay of BAZ, about 20 ns: a 10 uA bias unit charges Cd (about 135 fF with the
 * gates and junctions on dly) to the gates' threshold (about 1.5 V); BAZ falling discharges it at once
 XDP1  dsrc   IBCT   VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u

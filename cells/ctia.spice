@@ -5,11 +5,18 @@
 * its charge onto BUS; VOUT = VREF - (CS/CO) x dS.
 *
 * Phases (VDDA level, from the parent or the bench):
-*   BRST high: VOUT and BUS on VREF (so CO is shorted through VREF: the hard reset of review R8).
-*   BAZ  high: after an early phase of about 20 ns (made inside from BAZ), the amplifier output
-*              leaves VOUT and closes onto its inverting input INM only; CA (INM to BUS) stores
-*              the offset while BUS and VOUT sit on VREF (second plan review, issue 4, case 1).
-*   BRST and BAZ rise and fall together in this readout; the sequence is at the switches below.
+*   BAZ  high: VOUT on VREF; after an early phase of about 20 ns (made inside from BAZ), the
+*              amplifier output leaves VOUT and closes onto its inverting input INM only; CA (INM
+*              to BUS) stores the offset while BUS sits on VREF (second plan review, issue 4,
+*              case 1).
+*   BRST high: BUS on VREF (with VOUT on VREF, CO is shorted through VREF: the hard reset of
+*              review R8).
+*   In one 200 ns column slot (benches/row.inc): BRST and BAZ rise together at the slot's start,
+*   BRST falls 100 ns and BAZ 110 ns into it, COLSEL 115-195 ns. The 110 ns reset and auto-zero
+*   let the amplifier come back from an over-range column (design review C2: with 50 ns, a dark
+*   column after an over-range one read 7.3 mV off at tt). BRST falls first so that BUS is
+*   released while the amplifier still holds INM: the bus reset's kT/C and channel charge are
+*   then mostly taken up on CA by the loop instead of landing on CO (see the switches below).
 *
 * Ports:
 *   BUS   horizontal bus, the inverting side (CO and CA meet here)
@@ -23,40 +30,52 @@
 *   IBCT  bias input: the bias block's NMOS mirror sinks 10 uA here (node sits near VDDA - 0.85 V)
 *   VDDA, VSS
 *
-* Current: 10 uA bias diode + 150 uA tail + 150 uA second stage by design; 328 uA at tt from the
-* operating point (benches/stab_ctia.sp idd_ua). The delay's 10 uA unit draws only while it charges Cd.
-* Sizes from the tt gm/ID tables (build/gmid/*_tt.csv, W = 10 um, |Vds| = 1 V).
+* Current: 10 uA bias diode + 240 uA tail + 180 uA second stage by design; 455.5 uA at tt from
+* the operating point (`signoff sim signoff/kowgain.toml stab_ctia --corner tt`: idd_ua, schematic).
+* The delay's 10 uA unit draws only while it charges Cd.
+* Sizes from the tt gm/ID tables (build/gmid/*_tt.csv, W = 10 um, |Vds| = 1 V). The wide devices
+* are drawn in fingers (ng): single-finger gates of 130-210 um put about 25 uV of gate-resistance
+* noise each on CA (scratch .noise of the first cut, build/busamp, tt). Junction areas of the
+* fingered devices follow the kit's own multi-finger formulas (shared source and drain strips).
+*
+* Noise (design review C1): the voltage held on CA at the end of the auto-zero is the loop's
+* integrated noise, and both it and the transfer-phase noise at VOUT go as about
+* 2 kT gamma (1 + gm3/gm1) / Cc: hence Cc 4.8 pF (first cut 3.46 pF) with gm1 raised to keep the
+* loop's speed (1.30 mS, first cut 0.85 mS), a mirror at lower gm/ID (gm3/gm1 about 0.75, first
+* cut 0.9), and the tail raised to 240 uA so that the slew (tail / Cc) stays above 40 V/us.
 
 .subckt ctia BUS VOUT LBO LBI BRST BAZ VREF IBCT VDDA VSS
 
-* ---- bias: PMOS diode receives the 10 uA from IBCT; unit 14u/1u, mirrored x15 twice ----
+* ---- bias: PMOS diode receives the 10 uA from IBCT; unit 14u/1u, mirrored x24 and x18 ----
 * gm/ID 8.1 at L 1u (pmos tt): 0.745 uA/um -> W 14u for 10 uA; strong inversion for mirror accuracy
 XMB   IBCT IBCT VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u
-* tail: 15 units -> 150 uA; Vdsat about 0.25 V, Vsd 1.35 V at VREF 1.2 V
+* tail: 24 units -> 240 uA (slew 240 uA / 4.8 pF = 50 V/us by design); Vsd about 1.3 V at VREF
 XM5   tail IBCT VDDA VDDA sg13_hv_pmos w=336u l=1u ng=16 as=70.14p ad=63.84p ps=384.7u pd=342.1u
 
 * ---- first stage: PMOS pair at VREF, bodies on the common source (own n-well) ----
-* gm/ID 11 at L 0.6u (pmos tt): 0.58 uA/um -> W 130u for 75 uA; gm1 about 0.8 mS (R4: >= 0.7 mS);
-* gm/gds about 340. GBW = gm1/(2 pi Cc) about 37 MHz; slew = 150 uA / Cc about 43 V/us.
+* 120 uA each, W 180u at L 0.6u: about 0.67 uA/um, gm/ID about 10.8 (pmos tt); gm1 1.30 mS at tt,
+* 1.13 mS at ss_hot (R4: >= 0.7 mS); GBW = gm1/(2 pi Cc) about 43 MHz by design. 12 fingers of 15u.
 XM1   mir  INM  tail tail sg13_hv_pmos w=180u l=0.6u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
 XM2   x1   VREF tail tail sg13_hv_pmos w=180u l=0.6u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
-* NMOS mirror load: gm/ID 10 at L 1u (nmos tt): 1.54 uA/um -> W 50u for 75 uA; gm/gds 107
+* NMOS mirror load: gm/ID 8 at L 1u (nmos tt): 2.64 uA/um -> W 45u for 120 uA; gm3 about 0.96 mS,
+* so gm3/gm1 about 0.75: the mirror's share of the input-referred noise (gamma gm3 / gm1^2) drops
 XM3   mir  mir  VSS  VSS  sg13_hv_nmos w=45u l=1u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 XM4   x1   mir  VSS  VSS  sg13_hv_nmos w=45u l=1u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
 * ---- second stage: NMOS common source, PMOS current source ----
-* same density as XM3/XM4 (2 x W) so x1 sits at the mirror's Vgs with no systematic offset:
-* gm/ID 10 at L 1u: W 100u for 150 uA, gm2 about 1.5 mS, gm/gds 107
+* same density as XM3/XM4 (1.5 x W for 1.5 x the current) so x1 sits at the mirror's Vgs with no
+* systematic offset: gm/ID 8 at L 1u: W 67.5u for 180 uA, gm2 about 1.45 mS
 XM6   LBO  x1   VSS  VSS  sg13_hv_nmos w=67.5u l=1u ng=6 as=16.2p ad=12.83p ps=92.88u pd=69.78u
-* 15 bias units -> 150 uA; Vsd 2.1 V at VOUT 1.2 V
+* 18 bias units -> 180 uA; Vsd 2.1 V at VOUT 1.2 V
 XM7   LBO  IBCT VDDA VDDA sg13_hv_pmos w=252u l=1u ng=12 as=54.18p ad=47.88p ps=299.2u pd=256.6u
 
-* ---- Miller compensation: Cc 3.46 pF with nulling resistor Rz ----
-* Cc = gm1 / (2 pi 37 MHz); 48u x 48u MIM. Top plate on the Rz side (x1 is the high-impedance node)
+* ---- Miller compensation: Cc 4.8 pF with nulling resistor Rz ----
+* 56.6u x 56.6u MIM: 4.8 pF, set by noise and slew (header). Top plate on the Rz side
 XCC   cz   LBO  cap_cmim w=56.6u l=56.6u
-* Rz about 1.7 kohm: (1 + CL/Cc)/gm2 puts the LHP zero near the second pole at the auto-zero load
+* Rz about 1.3 kohm: (1 + CL/Cc)/gm2 puts the LHP zero near the second pole at the auto-zero load;
+* 0.9 kohm (l 3.5u) cut the Rz noise but left 55 deg at ff_hot (stab_ctia, scratch copy)
 XRZ   x1   cz   VSS rppd w=1u l=4.9u
-* estimated wire load until drawn: Cc bottom plate, 10 % of 3.46 pF
+* estimated wire load until drawn: Cc bottom plate, 10 % of 4.8 pF
 cw_cc LBO  VSS  0.48p
 
 * ---- auto-zero capacitor CA (R4: >= 4 pF), INM to BUS ----
@@ -83,8 +102,13 @@ cw_co VOUT VSS  0.2p
 *     kept VREF + Vos through the transfer) is not disturbed.
 *   auto-zero (BAZ high, dly high): output switch open, auto-zero switch closed, x1 released;
 *     the amplifier settles INM to VREF + Vos on CA while BUS and VOUT sit on VREF (so CA stores
-*     Vos: second plan review, issue 4, case 1).
-*   transfer (BAZ low): auto-zero switch opens first, then the output switch closes.
+*     Vos: second plan review, issue 4, case 1); about 90 ns in the 200 ns slot.
+*   bus release (BRST low, BAZ still high, the last 10 ns): the BUS reset opens while the loop
+*     still holds INM; the BUS node's sampled charge (its kT/C, about kT x 7 pF, and the switch's
+*     channel charge) then divides onto CA and reaches VOUT with a weight of about 0.14 / pF
+*     instead of 1/CO = 0.5 / pF.
+*   transfer (BAZ low): auto-zero switch opens first, then the VOUT reset opens and the output
+*     switch closes.
 * auto-zero: LBI to INM, gate az_h. 10u/0.45u: about 300 ohm at tt, so its pole with CA (about
 * 130 MHz) stays well above the 33 MHz unity-gain frequency in auto-zero
 XSAZ  LBI  az_h INM  VSS  sg13_hv_nmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u
@@ -96,12 +120,12 @@ XSAZD INM  sout_h INM VSS sg13_hv_nmos w=5u l=0.45u as=1.45p ad=1.45p ps=10.58u 
 * the mirror diodes, about 650 ohm) lets the second stage sink harder while the output rises;
 * with the bench's 100 ohm VREF source, 300 ohm x 11 pF: a 3.5 ns time constant
 XSOUT LBI  sout_h VOUT VSS sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
-* hard reset of VOUT: 30u/0.45u, about 100 ohm; its channel charge at release goes into the
-* amplifier output (the output switch is closed by then), not into CO
-XSRO  VOUT bazb_h VREF VSS  sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
+* hard reset of VOUT, gate rsto_h (BAZ or az_h): 30u/0.45u, about 100 ohm; it opens just after
+* the auto-zero switch, about when the output switch closes; with INM and BUS then both floating,
+* its channel charge and any VOUT step move no charge onto CA or the BUS node
+XSRO  VOUT rsto_h VREF VSS  sg13_hv_nmos w=30u l=0.45u as=8.7p ad=8.7p ps=60.58u pd=60.58u
 * hard reset of BUS: 12u/0.45u, about 270 ohm: BUS carries about 7 pF in reset (CA and CO to
-* driven nodes, bus, idle columns), so 2 ns; its channel charge at release ends on CO, a fixed
-* dark offset of a few mV, the same in every column
+* driven nodes, bus, idle columns), so 2 ns; it opens 10 ns before the auto-zero ends (above)
 XSRB  BUS  BRST VREF VSS  sg13_hv_nmos w=12u l=0.45u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 * early-phase short of the first stage's output to the mirror node: 10u/0.45u, about 300 ohm, so
 * the output's 0.6 V move does not kick x1 (through Cc) far from the mirror's Vgs
@@ -111,9 +135,15 @@ XSX1  x1   early_h mir VSS  sg13_hv_nmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u
 * bazn_h = NOT BAZ
 XIAP  bazn_h BAZ VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XIAN  bazn_h BAZ VSS  VSS  sg13_hv_nmos w=1u l=0.45u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* bazb_h = BAZ buffered (VOUT reset switch gate)
-XIBP  bazb_h bazn_h VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XIBN  bazb_h bazn_h VSS  VSS  sg13_hv_nmos w=2u l=0.45u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* rsto_h = NAND(bazn_h, azn_h) = BAZ or az_h (VOUT reset switch gate): high while BAZ is, and it
+* falls only after the auto-zero switch has opened, so the VOUT reset's release cannot move BUS
+* (through CO) while CA is still being charged. Released with BAZ itself instead, the two
+* switches' order was left to gate delays: offset_dark's bus part rose from 0.23 to 0.48 mV
+* sigma at ff_hot (offset, 20 samples, schematic)
+XROP1 rsto_h bazn_h VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XROP2 rsto_h azn_h  VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XRON1 rsto_h bazn_h rnand VSS sg13_hv_nmos w=4u l=0.45u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XRON2 rnand  azn_h  VSS  VSS  sg13_hv_nmos w=4u l=0.45u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * rising-edge delay of BAZ, about 20 ns: a 10 uA bias unit charges Cd (about 135 fF with the
 * gates and junctions on dly) to the gates' threshold (about 1.5 V); BAZ falling discharges it at once
 XDP1  dsrc   IBCT   VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u

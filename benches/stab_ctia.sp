@@ -9,13 +9,14 @@ stab_ctia: loop gain of the bus amplifier (ctia) by the Tian method, auto-zero a
 * The transfer mode has no DC feedback (CO and CA block it), so two 1 Gohm resistors set its
 * operating point only: LBI to INM (the auto-zero point) and BUS to VREF. At the loop's unity-gain
 * frequency they are 1e5 times the impedance of CA and CO; they are bench fixtures, not IP.
-* Slew (design review C5): a third copy in its auto-zero loop (BAZ high, so the output closes onto
-* INM at beta 1); BRST low, so CA hangs on the floating loaded bus (as in the last 10 ns of the
-* auto-zero); its VREF steps 0.8 V down and back up 100 ns later (1 ns edges, 100 ohm).
-* The input pair is fully steered by the 0.8 V step, so the output slews. slew_fall_vus and
-* slew_rise_vus: 60 % of the output step over its 20 % to 80 % time; slew_vus is the falling one,
-* the direction of a column's transfer (tail current over Cc); the rising one (the reset's
-* direction, where the VOUT reset switch drags the output) is printed beside it.
+* Slew (design review C5), in the transfer configuration: a third copy, after its auto-zero (BAZ
+* and BRST low by 335 ns, so the output drives VOUT and CO, and CA hangs on the floating loaded
+* bus), has its VREF stepped 0.3 V down at 400 ns (1 ns edge, 100 ohm). The pair is fully steered
+* (0.3 V against a pair overdrive near 0.18 V) and VOUT falls about 0.47 V (the step times
+* 1 + C_bus/CO): slew_vus is 60 % of that fall over its 20 % to 80 % time, the falling direction
+* of a column's transfer. A first version slewed the auto-zero loop at beta 1 (0.8 V step):
+* 48 to 62 V/us over the corners; in the transfer configuration, with CO, the bus and the output
+* switch on the output, the fall is slower (21 to 29 V/us, design review B4).
 * Prints: pm_deg (worst), pm_az_deg, pm_xfer_deg, ugf_az_mhz, ugf_xfer_mhz, a0_db (auto-zero loop
 * at 10 Hz, beta 1: the open-loop gain), gm1_ms (input device gm at the auto-zero operating point,
 * review R4), idd_ua (ctia supply current at the auto-zero operating point), slew_vus.
@@ -110,12 +111,13 @@ VPRBX lbo_xf lbi_xf dc 0 ac 0
 IPRBX 0 lbo_xf dc 0 ac 0
 
 * ---- slew copy: its supply, VREF and phases ramp up from 0 over 200 ns (so the deck's operating
-* point sees it off), auto-zero loop, the bus released at 320 ns (BRST), VREF stepped at 400 ns ----
-VREFS vrefs_s 0 pwl(0 0 200n 1.2 400n 1.2 401n 0.4 500n 0.4 501n 1.2)
+* point sees it off); auto-zero with the bus reset until 320 ns (BRST) and 330 ns (BAZ), then the
+* transfer configuration with no column selected; VREF stepped 0.3 V down at 400 ns ----
+VREFS vrefs_s 0 pwl(0 0 200n 1.2 400n 1.2 401n 0.9)
 RREFS vrefs_s vref_sl 100
 VBRSTS brsts_s 0 pwl(0 0 200n {vdd} 320n {vdd} 325n 0)
 RBRSTS brsts_s brst_sl 100
-VBAZS bazs_s 0 pwl(0 0 200n {vdd})
+VBAZS bazs_s 0 pwl(0 0 200n {vdd} 330n {vdd} 335n 0)
 RBAZS bazs_s baz_sl 100
 RSELS 0 sel_sl 100
 RPRES 0 pre_sl 100
@@ -130,7 +132,7 @@ cw_vout_sl vout_sl 0 1p
 RDCINM lbi_xf xctxf.inm 1G
 RDCBUS bus_xf vref_xf 1G
 
-.save lbo_az lbo_xf i(VPRBA) i(VPRBX) i(VDDAZ) lbo_sl
+.save lbo_az lbo_xf i(VPRBA) i(VPRBX) i(VDDAZ) vout_sl
 .save @n.xctaz.xm1.nsg13_hv_pmos[gm]
 
 .control
@@ -177,24 +179,17 @@ echo "pm_xfer_deg = $&pm_xfer_deg"
 echo "ugf_az_mhz = $&ugf_az_mhz"
 echo "ugf_xfer_mhz = $&ugf_xfer_mhz"
 echo "a0_db = $&a0_db"
-* slew copy: VREF stepped in the auto-zero loop
+* slew copy: VOUT's fall after the VREF step, 20 % to 80 %
 tran 0.1n 600n
-meas tran vs_a find v(lbo_sl) at=399n
-meas tran vs_b find v(lbo_sl) at=499n
-meas tran vs_c find v(lbo_sl) at=599n
+meas tran vs_a find v(vout_sl) at=399n
+meas tran vs_b find v(vout_sl) at=595n
 let vf_20 = vs_a - 0.2 * (vs_a - vs_b)
 let vf_80 = vs_a - 0.8 * (vs_a - vs_b)
-let vr_20 = vs_b + 0.2 * (vs_c - vs_b)
-let vr_80 = vs_b + 0.8 * (vs_c - vs_b)
-meas tran tf_20 when v(lbo_sl)=vf_20 fall=1 from=400n
-meas tran tf_80 when v(lbo_sl)=vf_80 fall=1 from=400n
-meas tran tr_20 when v(lbo_sl)=vr_20 rise=1 from=500n
-meas tran tr_80 when v(lbo_sl)=vr_80 rise=1 from=500n
-let slew_fall_vus = 0.6 * (vs_a - vs_b) / (tf_80 - tf_20) / 1e6
-let slew_rise_vus = 0.6 * (vs_c - vs_b) / (tr_80 - tr_20) / 1e6
-let slew_vus = slew_fall_vus
-echo "slew_fall_vus = $&slew_fall_vus"
-echo "slew_rise_vus = $&slew_rise_vus"
+meas tran tf_20 when v(vout_sl)=vf_20 fall=1 from=400n
+meas tran tf_80 when v(vout_sl)=vf_80 fall=1 from=400n
+let step_v = vs_a - vs_b
+let slew_vus = 0.6 * step_v / (tf_80 - tf_20) / 1e6
+echo "slew_step_v = $&step_v"
 echo "slew_vus = $&slew_vus"
 .endc
 .end

@@ -21,6 +21,12 @@ XCVBN VBN VSS cap_cmim w=81.6u l=81.6u
 XMN1 VBPSD VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMN2 IBGS VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMN3 IBCT VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* IBGS and IBCT end on PMOS diodes in the gain stage and the bus amplifier (their VBP lines): 5 pF
+* MIM from each to VDDA (57.7u square), with the diode's 1/gm (about 10 kohm) a corner near 3 MHz,
+* keeps the sinks' and the diodes' noise (20-27 uV of the gain-1 noise from XMN2 at tt, noise
+* bench) out of the amplifiers' bandwidth; 50 ns at power-up
+XCIBGS IBGS VDDA cap_cmim w=57.7u l=57.7u
+XCIBCT IBCT VDDA cap_cmim w=57.7u l=57.7u
 XMN4 IBCMP VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * PMOS diode on VBPS: half the sfbuf current source (60u/1u at 10 uA, gm/ID 14 from pmos_tt
 * L1u: 0.168 uA/um), so the follower gets 20 uA with Vdsat about 0.13 V.
@@ -48,5 +54,7 @@ cw_vbps VBPS VSS 50f
 * estimated: the VBPS filter MIM's bottom plate on VDDA, 10 % of 10 pF
 cw_cvbps VDDA VSS 1p
 cw_vbpsd VBPSD VSS 10f
+* estimated: the IBGS and IBCT filter MIMs' bottom plates on VDDA, 10 % of 5 pF each
+cw_cib VDDA VSS 1p
 cw_vos VOS VSS 50f
 .ends bias

@@ -7,8 +7,7 @@
 * Phases (VDDA level, from the parent or the bench):
 *   BAZ  high: VOUT on VREF; after an early phase of about 20 ns (made inside from BAZ), the
 *              amplifier output leaves VOUT and closes onto its inverting input INM only; CA (INM
-*              to BUS) stores the offset while BUS sits on VREF (second plan review, issue 4,
-*              case 1).
+*              to BUS) stores the offset while BUS sits on VREF (design review S1).
 *   BRST high: BUS on VREF (with VOUT on VREF, CO is shorted through VREF: the hard reset of
 *              review R8).
 *   In one 200 ns column slot (benches/row.inc): BRST and BAZ rise together at the slot's start,
@@ -79,7 +78,10 @@ XRZ   x1   cz   VSS rppd w=1u l=4.9u
 cw_cc LBO  VSS  0.48p
 
 * ---- auto-zero capacitor CA (R4: >= 4 pF), INM to BUS ----
-* 52u x 52u MIM: 4.06 pF. Top plate on INM (floating, high impedance)
+* 52u x 52u MIM: 4.06 pF. Top plate on INM (floating, high impedance). Its bottom plate stays on
+* BUS: on INM its parasitic multiplied the voltage held on CA by (1 + C_INM/CA) x NG, more than
+* the 0.41 pF adds to NG on BUS (a trial with it on INM, noise bench at ff_hot: the CA term
+* rose from 210 to 225 uV referred at gain 1)
 XCA   INM  BUS  cap_cmim w=52u l=52u
 * estimated wire load until drawn: CA bottom plate on BUS, 10 % of 4.06 pF
 cw_ca BUS  VSS  0.41p
@@ -102,7 +104,7 @@ cw_co VOUT VSS  0.2p
 *     kept VREF + Vos through the transfer) is not disturbed.
 *   auto-zero (BAZ high, dly high): output switch open, auto-zero switch closed, x1 released;
 *     the amplifier settles INM to VREF + Vos on CA while BUS and VOUT sit on VREF (so CA stores
-*     Vos: second plan review, issue 4, case 1); about 90 ns in the 200 ns slot.
+*     Vos: design review S1); about 90 ns in the 200 ns slot.
 *   bus release (BRST low, BAZ still high, the last 10 ns): the BUS reset opens while the loop
 *     still holds INM; the BUS node's sampled charge (its kT/C, about kT x 7 pF, and the switch's
 *     channel charge) then divides onto CA and reaches VOUT with a weight of about 0.14 / pF

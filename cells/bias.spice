@@ -8,33 +8,33 @@
 * Master NMOS diode on IBIAS: the column sink's size (8u/4u), gm/ID about 6 at 10 uA (nmos_tt
 * L4u: 1.17 uA/um), so colload mirrors 1:1. Every NMOS mirror below is the same unit.
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-* VBN: the diode's gate voltage through 5 kohm of rppd onto a 10 pF MIM (81.6u square). The noise
+* VBN: the diode's gate voltage through 5 kohm of rppd onto a 2 pF MIM (36.5u square). The noise
 * that the mirrors see is about kT/C of what holds VBN, whatever the resistor: with only the
 * mirror gates (under 1 pF) behind 50 kohm the bias block gave 152 uV of the gain-1 noise at tt
-* (noise bench, schematic). 5 kohm, not 50: IBIAS alone (10 uA) charges the 10 pF at power-up, and
-* behind 50 kohm VBN was still 20 mV short at 3 us, which moved the column load during the row
-* (chain 33 % off at tt, scratch build/bias-settle); with 5 kohm the tail after that slew is
-* about 0.2 us (doc/failures.md F19).
+* (noise bench, schematic). The capacitor is held at 2 pF by the start-up: IBIAS alone (10 uA)
+* charges it, and with 10 pF VBN, VBPS and VOS had not settled when the bench's first row
+* starts its auto-zero 2.2 us after the supply ramp (VOS -0.08 V, OUT starting at 0.05 V at ss,
+* 3.6 V, -20 C: doc/failures.md F19, F34).
 XRVBN IBIAS VBN VSS rppd w=1u l=19.2u
-XCVBN VBN VSS cap_cmim w=81.6u l=81.6u
+XCVBN VBN VSS cap_cmim w=36.5u l=36.5u
 * 10 uA sinks to the blocks (same unit as the master: 1:1)
 XMN1 VBPSD VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMN2 IBGS VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMN3 IBCT VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-* IBGS and IBCT end on PMOS diodes in the gain stage and the bus amplifier (their VBP lines): 5 pF
-* MIM from each to VDDA (57.7u square), with the diode's 1/gm (about 10 kohm) a corner near 3 MHz,
-* keeps the sinks' and the diodes' noise (20-27 uV of the gain-1 noise from XMN2 at tt, noise
-* bench) out of the amplifiers' bandwidth; 50 ns at power-up
-XCIBGS IBGS VDDA cap_cmim w=57.7u l=57.7u
-XCIBCT IBCT VDDA cap_cmim w=57.7u l=57.7u
+* IBGS and IBCT end on PMOS diodes in the gain stage and the bus amplifier (their VBP lines): 1 pF
+* MIM from each to VDDA (25.8u square), with the diode's 1/gm (about 10 kohm) a corner near
+* 16 MHz, takes the top of the sinks' and the diodes' noise (20-27 uV of the gain-1 noise from
+* XMN2 at tt, noise bench) off the amplifiers; small, since the sinks' 10 uA slew it at power-up
+XCIBGS IBGS VDDA cap_cmim w=25.8u l=25.8u
+XCIBCT IBCT VDDA cap_cmim w=25.8u l=25.8u
 XMN4 IBCMP VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * PMOS diode on VBPS: half the sfbuf current source (60u/1u at 10 uA, gm/ID 14 from pmos_tt
 * L1u: 0.168 uA/um), so the follower gets 20 uA with Vdsat about 0.13 V.
 XMP0 VBPSD VBPSD VDDA VDDA sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.58u pd=120.58u
-* VBPS filter: 5 kohm rppd from the diode and 10 pF MIM to VDDA (the PMOS gates' reference), as on
-* VBN: the diode's noise would otherwise modulate the follower's current
+* VBPS filter: 5 kohm rppd from the diode and 2 pF MIM (36.5u square) to VDDA (the PMOS gates'
+* reference), as on VBN: the diode's noise would otherwise modulate the follower's current
 XRVBPS VBPSD VBPS VSS rppd w=1u l=19.2u
-XCVBPS VBPS VDDA cap_cmim w=81.6u l=81.6u
+XCVBPS VBPS VDDA cap_cmim w=36.5u l=36.5u
 * Two 10 uA PMOS sources from the same diode: the cascode diode and the VOS resistor.
 XMP1 VBNC VBPS VDDA VDDA sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.58u pd=120.58u
 XMP2 VOS VBPS VDDA VDDA sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.58u pd=120.58u
@@ -51,10 +51,10 @@ cw_vbn VBN VSS 50f
 cw_ibias IBIAS VSS 20f
 cw_vbnc VBNC VSS 50f
 cw_vbps VBPS VSS 50f
-* estimated: the VBPS filter MIM's bottom plate on VDDA, 10 % of 10 pF
-cw_cvbps VDDA VSS 1p
+* estimated: the VBPS filter MIM's bottom plate on VDDA, 10 % of 2 pF
+cw_cvbps VDDA VSS 0.2p
 cw_vbpsd VBPSD VSS 10f
-* estimated: the IBGS and IBCT filter MIMs' bottom plates on VDDA, 10 % of 5 pF each
-cw_cib VDDA VSS 1p
+* estimated: the IBGS and IBCT filter MIMs' bottom plates on VDDA, 10 % of 1 pF each
+cw_cib VDDA VSS 0.2p
 cw_vos VOS VSS 50f
 .ends bias

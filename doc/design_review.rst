@@ -101,11 +101,83 @@ the item stands on signoff/pending.
      - Fixed: nominal runs at every corner end on trim 16, gain5 4.9972 (tt), 4.9983 (ss_cold),
        4.9987 (ss_hot), 4.9975 (ff_hot); 32 samples within 4.9868 to 5.0018 (CI run f3bc89c).
 
+Review of the first cut
+-----------------------
+
+The first cut's netlists, benches and clean-clone CI run were reviewed (C1 to C6). Figures here
+are from ``signoff sim signoff/kowgain.toml BENCH --corner C`` runs of this step, on the
+schematic with the extracted gain stage unless said; the README's table holds the CI run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 25 20 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - C1 gain-1 noise and its estimate
+     - The noise bench summed 429 uV at ss_hot (65.4 dB); CA's held voltage is 85 uV from .noise,
+       not kT/CA; CO's term is kT(CO + C_bus)/CO^2; front-end terms were abs() of negative
+       differences (467 uV at tt when corrected).
+     - Serious: dr_g1 (66 dB) fails.
+     - Estimate: one .noise per sampling phase, per-device terms by block, CO's term from the
+       measured noise gain; a missing block or negative C_bus fails (F18). Circuit: bias
+       filters (F19, F34), bus amplifier tail 240 uA, Cc 4.8 pF, 110 ns reset (F24); attempts F31,
+       F32 not kept.
+     - noise at every corner (prints every term, vin_g1_uv, dr_g1_est_db); tests in
+       tests/test_measure.py.
+     - Estimate fixed. Gain 1: 319 uV at tt, 372 uV at ff_hot (66.6 dB); with 10 pF bias filters
+       309 / 360 uV, but those failed the start-up at a crossing (F34): the 320 uV target open at
+       ff_hot (signoff/pending noise_g1_320uv). noise_g5 met (under 100 uV at every corner run).
+       dr_g1 waits for the model.
+   * - C2 column memory
+     - A dark column after an over-range neighbour read 7.3 mV off at tt, 16.9 mV at ss_hot.
+     - Serious: 2.8 % of the output.
+     - Bus slot: 110 ns reset (BAZ; BRST the first 100 ns, the bus released before the
+       auto-zero ends), VOUT reset opened after the auto-zero switch, 80 ns transfer (F24, F28).
+     - chain prints memory_mv (both gains); row memory (signoff/kowgain.toml) at most 0.6 mV.
+     - Fixed: 0.19 mV ss_hot, 0.35 mV ff_hot; 0.34 tt, 0.28 ss_cold on the bus amplifier's
+       branch (schematic gain stage).
+   * - C3 dark-offset margin
+     - offset_dark sigma 0.74 mV at ff_hot, 95 % upper bound 1.02 mV.
+     - Moderate: inside the 1 mV limit, not its 0.4 mV budget.
+     - The bus part halved by the VOUT reset's order (F28); the rest is the pixel's dark drift
+       between clamp and SAMPLE at 85 C (F33, a longer reset device made it worse).
+     - offset with 20 samples, printing col_drift_mv, s_pre_mv, bus_part_mv.
+     - Open: 0.75 mV at ff_hot (95 % bound 1.03 mV; bus part 0.21 mV), 0.44 ss_hot, 0.23 tt and
+       ss_cold (bus amplifier's branch); signoff/pending offset_sigma_0p5mv.
+   * - C4 inl swing
+     - The fixed step gave a 0.790 V column swing at ss_hot.
+     - Moderate: the row judged short of its 0.8 V.
+     - The step is scaled per corner from a first readout to a 0.82 V top swing; the post
+       script refuses a swing under 0.8 V (tests/cases/inl_short_swing.txt).
+     - inl: dcol_max_v at every corner.
+     - Fixed: 0.820 V at ss_hot (inl 0.0031 % FS there).
+   * - C5 real loads and slew
+     - stab_gs loaded OUT with stand-ins; the bus amplifier's slew never measured.
+     - Minor.
+     - stab_gs loads OUT with sfbuf (and its cds cell) and cmpin; stab_ctia's third copy
+       measures the slew in the transfer configuration.
+     - stab_gs, stab_ctia (slew_vus).
+     - Fixed: pm_gainstage 90.2 deg at ff_hot (schematic), 98.4 deg worst on the extraction in
+       signoff/gainstage.toml; slew 21.3 to 28.5 V/us (B4).
+   * - C6 the project stands alone
+     - ctia.spice, failures.md and this table named an issue and a scratch folder after a
+       person's role; the RTL header said the reference is half an LSB high.
+     - Minor.
+     - The second plan review's cases are S1 and S2 here; scratch folders renamed; the RTL
+       header says low.
+     - ``grep`` of the tree.
+     - Fixed.
+
 Findings of this build
 ----------------------
 
-Found while building the first cut (block runs at tt unless said); none is hidden by a figure
-above, and each stays open until a run shows it closed.
+Found while building the first cut and this step (block runs at tt unless said); none is hidden
+by a figure above, and each stays open until a run shows it closed.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +199,8 @@ above, and each stays open until a run shows it closed.
        reaches only about VREF - 20 mV in the 20 ns early phase).
      - 0.4 % FS between columns of different level; not seen by inl, which reads after a dark
        column each time.
-     - Open (R8 row).
+     - Closed by C2 (the 110 ns reset): memory_mv 0.19 mV at ss_hot, 0.35 mV at ff_hot (chain,
+       extracted gain stage).
    * - B3 dark offset mean
      - The dark output sits 3.7 to 10.9 mV below VREF over the corners (offset bench, nominal),
        mostly the bus switches' charge on CO.
@@ -137,7 +210,10 @@ above, and each stays open until a run shows it closed.
      - gm1 0.737 mS at ss_hot, 5 % over review R4's 0.7 mS; slew designed at 46 V/us (tail over
        Cc), not measured, about 42 V/us with the slow corner's MIM.
      - Little room at ss_hot.
-     - Open; a slew measurement is not built yet.
+     - Slew now measured (C5): 48 to 62 V/us in the auto-zero loop at beta 1, but 21.3 V/us
+       (ss_hot) to 28.5 V/us (ff_hot) in the transfer configuration (stab_ctia slew_vus), under
+       the architecture's 40 V/us line; the 80 ns transfer still completes (memory and function
+       met). Open against its budget line.
    * - B5 gain stage beta below the capacitor ratio
      - beta_g5 0.114 against 1/6: the input device's gate-drain capacitance, multiplied by its
        gain into the cascode, adds about 1.6 pF on G at low frequency.
@@ -148,4 +224,47 @@ above, and each stays open until a run shows it closed.
        with 100 Gohm or 1 Gohm bench resistors and DC sources, and stab_gs loads OUT with a
        transistor copy of the follower and the cmpin capacitor rather than the cells.
      - Measurement fixtures, not part of the IP; their corners sit far below the AC sweeps.
-     - Accepted; stab_gs to move to the real sfbuf and cmpin cells with the next step.
+     - Accepted; stab_gs now loads OUT with the real sfbuf (with its cds cell) and cmpin cells
+       (C5). The noise bench's G path is 10 Gohm since the gain stage was drawn (F21).
+   * - B7 bias noise (noise bench's worker)
+     - With per-device terms the bias block was the largest front-end term: 152 uV of the
+       gain-1 noise at tt, 167 at ff_hot (VBN's 50 kohm filter on under 1 pF; VBPS unfiltered).
+     - Hidden by the first cut's subtractions.
+     - Reduced: 2 pF on VBN and VBPS behind 5 kohm, 1 pF on IBGS and IBCT: 93 uV at tt, 105 uV at
+       ff_hot (F19); 10 pF gave 60 and 68 uV but held the first row's start-up back (F34).
+   * - B8 bus reset counted twice
+     - The bus reset switch XSRB's noise sits inside CA's held voltage (54-66 uV of ctia_ca at
+       gain 1 in the first cut) and again in the kT(CO + C_bus)/CO^2 term; C_bus is taken
+       without the selected CS (COLSEL closes after the reset).
+     - The estimate is high by up to that much.
+     - Open (the estimate says so).
+   * - B9 the held state of the estimate
+     - The bus is released 10 ns before the auto-zero ends (C2's sequence), while the noise
+       bench reads CA's held voltage with BUS still on its reset. A scratch estimate with BUS
+       floating (the bus amplifier's worker, build/busamp) gave 245 + 32 uV (CA, bus reset) at
+       tt against the bench's 217 + 77 uV.
+     - Two estimates within about 5 % of each other at tt.
+     - Open; the bench's method stands.
+   * - B10 correlations left out
+     - The two CDS samples, and the auto-zero and the transfer, are summed as uncorrelated from
+       10 kHz up; the clamp and sample terms come out under the textbook kT/C (23.6 and 36.5 uV
+       against about 31 and 53 uV at tt) because the follower's output is no AC ground over the
+       switches' bandwidth (its rest sits in the sfbuf term).
+     - Flicker noise below about 100 kHz is overstated.
+     - Accepted; an estimate, printed as one.
+   * - B11 trim not quite monotonic after extraction
+     - Extracted bit weights on G 2.97, 4.80, 9.54, 18.98 and 35.64 fF: bits 0-3 sum 0.65 fF
+       (0.3 u, about 0.1 % of the gain-5 value) above bit 4 (F22).
+     - A missing code near mid-scale; cal at tt still trims to 4.9992.
+     - Open; bit 4 drawn as 16 small units, or another trim unit, would close it.
+   * - B12 gain error before calibration after extraction
+     - cal.err_precal_pct -0.34 % at tt on the extracted gain stage against -0.06 % on the
+       schematic (trim code 14 against 16), about -0.16 % of it the top plate's fringe.
+     - Inside the +-5 % trim range.
+     - Accepted (cal at tt, `signoff sim ... cal --corner tt --samples 0`, both views).
+   * - B13 stab_gs's gain-mode output on the extraction
+     - stab_gs reads its gain-mode output at 0.62 V on the extraction against 0.51 V on the
+       schematic at tt: G balances a 1.24 pA residual on the 100 Gohm bench path; splitting G with
+       0 V sources in a scratch copy moved it to 0.504 V.
+     - A bench operating point, not the IP's (after AZ OUT starts at VOS).
+     - Open.

@@ -270,3 +270,24 @@ def test_garbled_input_fails(tmp_path):
 def test_unknown_post_is_a_usage_error(tmp_path):
     code, fig, err = run_post("nothing", tmp_path)
     assert code == 2
+
+
+# ---- the README's table: the worst corner, whatever the order of the records -------------
+
+from kowgain import readme_table as rt
+
+
+@pytest.mark.parametrize("name", ["values_two_corners.csv", "values_two_corners_reversed.csv"])
+def test_readme_table_picks_the_worst_corner_in_both_orders(name):
+    rows = rt.read_values(CASES / name)
+    assert rt.worst({"max": 0.5}, rows["inl_g1"]) == ("0.019", "ff_hot")
+    assert rt.worst({"min": 60}, rows["pm_ctia"]) == ("67", "ff_hot")
+    assert rt.worst({"max": 1.0, "statistic": "sigma"}, rows["offset_dark"]) == \
+        ("0.75 (sigma of 20 samples)", "ff_hot")
+    text, corners = rt.worst({"min": 4.95, "max": 5.05}, rows["gain5_cal"])
+    assert text == "4.994 to 5.002 (2 runs)" and corners == "ff_hot, tt"
+
+
+def test_readme_table_fails_on_a_missing_values_file(tmp_path):
+    with pytest.raises(SystemExit):
+        rt.read_values(tmp_path / "values.csv")

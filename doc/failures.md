@@ -173,12 +173,14 @@ lived in build/work/ (not committed). All on the schematic.
   VBN 20 mV and VBPS 0.1 V short at 3 us, VOS at 78 mV; the chain read 33 % (gain 1) and 42 %
   (gain 5) off and the dark offset 250 mV at tt (`signoff sim ... chain|offset --corner tt`;
   scratch build/bias-settle).
-- Fix: the same 10 pF on each, behind 5 kohm: the noise on VBN is about kT/C of what holds it,
-  whatever the resistor, and VBN, VBPS and VOS move under 1 mV from 3 to 6 us. Bias term 64 uV at
-  gain 1 (tt), mostly the diode XMN0 and the gain stage's sink XMN2 now; chain 3.00 %, startup
-  3.34 us, offset sigma 0.35 mV at tt.
-- Run: `signoff sim signoff/kowgain.toml noise|chain|offset|startup --corner tt` (extracted gain
-  stage).
+- Second fix: the same 10 pF on each, behind 5 kohm (the noise on VBN is about kT/C of what
+  holds it, whatever the resistor), and 5 pF on IBGS and IBCT: bias term 64 uV at gain 1 (tt),
+  68 uV at ff_hot; chain 3.00 % and startup 3.34 us at tt. It failed at the crossing ss, 3.6 V,
+  -20 C (F34).
+- Fix: 2 pF on VBN and VBPS behind 5 kohm, 1 pF on IBGS and IBCT: bias term 93 uV at tt, 105 uV
+  at ff_hot; the start-up holds at every corner run (F34).
+- Run: `signoff sim signoff/kowgain.toml noise|chain|offset|startup --corner tt|ff_hot`
+  (extracted gain stage; run folders build/corners/noise8_*, noise9_*).
 
 ## F20 stab_gs without an operating point on the extracted gain stage at ss_cold
 - Symptom: `signoff run signoff/gainstage.toml` at ss_cold, gain-1 and gain-5 modes: gmin and
@@ -216,3 +218,104 @@ lived in build/work/ (not committed). All on the schematic.
   wires ran beside G's track to the channel.
 - Fix: the rows are flush with the channel: AZ to G 0.34 fF, OUTF to G 0.87 fF.
 - Run: `signoff extract signoff/gainstage.toml gainstage`.
+
+## F24 Column memory 7.9 mV with a 50 ns bus reset
+- Symptom: a dark column after an over-range neighbour read 7.9 mV off a dark column after a
+  dark one at tt (scratch copy of the chain bench, build/busamp); 16.9 mV at ss_hot in the first
+  cut's review.
+- Cause: the auto-zero was 30 ns after the 20 ns early phase: the over-range column's slot-mate
+  dragged the output back through VREF's 100 ohm (VREF knocked down about 90 mV) and the loop was
+  still ringing when the auto-zero switch opened; CA stored the error.
+- Fix: the bus slot starts with 110 ns of reset (BAZ; BRST the first 100 ns), the transfer takes
+  the next 80 ns (COLSEL 115-195 ns); the amplifier's tail 240 uA, Cc 4.8 pF; the VOUT reset
+  opens after the auto-zero switch (F28). An 80 ns reset still gave 12 mV at ss_hot.
+- Run: `signoff sim signoff/kowgain.toml chain --corner C`: memory_mv 0.34 tt, 0.28 ss_cold,
+  0.47 ss_hot, 0.44 ff_hot on the bus amplifier's branch (schematic gain stage); 0.19 ss_hot and
+  0.35 ff_hot with the extracted gain stage and the filtered bias.
+
+## F25 A longer early phase made the memory worse
+- Symptom: memory 3.55 mV at ss_hot with twice the early phase (Cd doubled).
+- Cause: the auto-zero proper, not the early phase, sets the residual; the longer early phase
+  took its time away.
+- Fix: none kept (Cd as drawn). Run: scratch build/busamp/mem.py at ss_hot.
+
+## F26 An RC on the second stage's bias made the memory worse
+- Symptom: memory 3.45 mV at ss_cold with XM7's gate isolated from IBCT by an RC.
+- Cause: the second stage's current then lags the output's large move in the early phase.
+- Fix: none kept. Run: scratch build/busamp/mem.py at ss_cold.
+
+## F27 A smaller nulling resistor cost phase margin
+- Symptom: pm_ctia 55 deg at ff_hot with Rz 0.9 kohm.
+- Fix: Rz 1.3 kohm (pm_ctia 67.0 deg in auto-zero at ff_hot). Run: `signoff sim ... stab_ctia
+  --corner ff_hot`.
+
+## F28 The VOUT reset released with BAZ doubled the bus part of the dark offset
+- Symptom: the offset bench's bus part (bus_part_mv) had a sigma of 0.48 mV at ff_hot over 20
+  samples, 0.23 mV with the fix.
+- Cause: releasing the VOUT reset and the auto-zero switch on the same phase left their order to
+  gate delays; the reset's channel charge then reached CA on some samples.
+- Fix: the VOUT reset's gate rsto_h = BAZ or az_h opens just after the auto-zero switch.
+- Run: `signoff sim signoff/kowgain.toml offset --corner ff_hot --samples 20`.
+
+## F29 stab_ctia lost its operating point with a slew copy
+- Symptom: at ss_cold and tt the deck's operating point failed (gmin and source stepping, a
+  silent transient op, the output on VDDA) once a third, transient copy was added.
+- Fix: the slew copy's supply and sources ramp from 0 over 200 ns, so the operating point sees it
+  off. Run: `signoff sim ... stab_ctia --corner ss_cold`.
+
+## F30 The slew read in the auto-zero loop, not in the transfer
+- Symptom: slew 48 to 62 V/us in the auto-zero loop at beta 1 (0.8 V step; a 0.5 V step read
+  40.5 V/us at tt, linear settling inside the 20-80 % window); with an extra Miller capacitor
+  switched in for the auto-zero (F31) the same measurement read 28.8 V/us at ff_hot, a figure of
+  a configuration that no transfer uses.
+- Fix: the slew copy runs in the transfer configuration (CO, the bus and the output switch on
+  the output) with a 0.3 V step on VREF: 21.3 V/us (ss_hot) to 28.5 V/us (ff_hot), under the
+  architecture's 40 V/us line (doc/design_review.rst B4); the transfer still completes in its
+  80 ns (memory and function rows met).
+- Run: `signoff sim signoff/kowgain.toml stab_ctia --corner C`.
+
+## F31 A second Miller capacitor for the auto-zero: less noise, more memory
+- Symptom: the noise bench's gain-1 estimate was 360 uV at ff_hot (the voltage held on CA 260 uV
+  of it, referred). With a 4.8 pF Cc2 switched in parallel with Cc during the auto-zero and a
+  1 kohm resistor in the auto-zero path (a 40 MHz pole with CA against the second stage's
+  wideband noise) the estimate fell to 323 uV at ff_hot (278 tt, 244 ss_cold, 286 ss_hot), but
+  the memory rose to 1.70 mV at ss_hot with Cc2 closed in the auto-zero only, and to 4.37 mV with
+  Cc2 closed through the whole reset. The resistor alone, without Cc2, left the auto-zero loop
+  52.9 deg of phase margin at ff_hot.
+- Cause: Cc2 halves the auto-zero loop's bandwidth, and on reconnection it carries a charge that
+  depends on the last column; the resistor's pole sits too close to the crossing without Cc2.
+- Fix: neither kept; the gain-1 target stays open (signoff/pending noise_g1_320uv).
+- Run: `signoff sim signoff/kowgain.toml noise|chain|stab_ctia --corner C` (scratch run folders
+  build/corners/noise3_*, noise5_*, chain5_*, chain6_*).
+
+## F32 CA's bottom plate on INM raised the noise
+- Symptom: with CA's bottom plate (and its 0.41 pF parasitic) on INM instead of BUS, the
+  measured noise gain rose from 2.64 to 2.91 at ff_hot and the gain-1 estimate from 334 to
+  338 uV (with F31's trial circuit).
+- Cause: the held voltage on CA reaches VOUT multiplied by (1 + C_INM/CA) x NG; the parasitic
+  costs more on INM than in NG on BUS.
+- Fix: not kept. Run: `signoff sim signoff/kowgain.toml noise --corner ff_hot`.
+
+## F33 A longer pixel reset device made the dark drift worse
+- Symptom: offset_dark sigma 0.75 mV at ff_hot over 20 samples; the column drifts 2.8 to 6.5 mV
+  (sigma 0.88 mV) between the clamp and SAMPLE in a dark row, and that drift is most of the
+  sigma (the bus amplifier's part 0.21 mV). With the pixel's reset PMOS at L 1.2 um instead of
+  0.4 um the drift grew to 12.4 to 17.3 mV (sigma 1.19) and the offset sigma to 0.96 mV.
+- Cause: not found in this step; the drift is the photodiode node's after the reset opens at
+  85 C (the bench's photodiode is a capacitor, so it is the pixel transistors' own leakage).
+- Fix: none kept (the pixel stays at L 0.4 um); signoff/pending offset_sigma_0p5mv.
+- Run: `signoff sim signoff/kowgain.toml offset --corner ff_hot --samples 20` in a scratch copy
+  of the project (/tmp/pixel-reset-length).
+
+## F34 The filtered bias too slow for the first row at ss, 3.6 V, -20 C
+- Symptom: `make crossings`, chain at ss_cold_3v6: function 10.4 % (gain 5), offset_dark sigma
+  1.40 mV and a dark offset of 33 to 39 mV; the gain stage's output started at 0.05 V (gain 1)
+  instead of VOS.
+- Cause: with 10 pF on VBN and VBPS, charged or discharged by IBIAS's 10 uA alone, VBPS was still
+  0.1 V from its final value and VOS at -0.08 V when the row's auto-zero ended at 2.2 us after
+  the supply ramp (scratch copy of that run, build/vos-settle).
+- Fix: 2 pF on VBN and VBPS, 1 pF on IBGS and IBCT: VOS, VBPS and VBN settled by 1.5 us in the
+  same scratch run, OUT starting at 0.58 V. The gain-1 noise estimate rose back to 319 uV at tt
+  and 372 uV at ff_hot (F19).
+- Run: `signoff sim signoff/crossings/kowgain_crossings.toml chain --corner ss_cold_3v6`, then
+  the scratch copy.

@@ -67,7 +67,8 @@ test: pytest lint rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # crossings: signoff/crossings/kowgain_crossings.toml adds the crossing corners to the project's
-# configuration. A bench's run folder is named by the bench alone, so two runs of one bench never
+# configuration; each run is nominal (--samples 0: the block works or not; mismatch is the locked
+# corners' business). A bench's run folder is named by the bench alone, so two runs of one bench never
 # overlap: the chain runs in one lane, the other benches in a second. One log a run.
 XCONF     := signoff/crossings/kowgain_crossings.toml
 X_SHIFT   := sf_cold_3v0 sf_hot_3v6 fs_cold_3v0 fs_hot_3v6
@@ -75,7 +76,7 @@ X_WIDE    := ff_hot_3v0 ss_cold_3v6 ss_hot_bcs ff_hot_wcs
 X_LANE1   := $(foreach c,$(X_SHIFT) $(X_WIDE),chain.$(c))
 X_LANE2   := $(foreach c,$(X_SHIFT),cmp_path.$(c) offset.$(c)) \
              $(foreach c,$(X_WIDE),cmp_path.$(c) stab_gs.$(c) stab_ctia.$(c) startup.$(c) settle.$(c) offset.$(c))
-X_ONE      = b=$${r%%.*}; c=$${r\#*.}; signoff sim $(XCONF) $$b --corner $$c > build/crossings/$$r.log 2>&1; \
+X_ONE      = b=$${r%%.*}; c=$${r\#*.}; signoff sim $(XCONF) $$b --corner $$c --samples 0 > build/crossings/$$r.log 2>&1; \
              grep "^$$b $$c:\|^row " build/crossings/$$r.log
 crossings: rtl layout
 	mkdir -p build/crossings

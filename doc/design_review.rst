@@ -78,9 +78,9 @@ the item stands on signoff/pending.
      - BRST shorts CO and puts VOUT and BUS on VREF with switches; an early phase inside the
        cell pulls the amplifier output to VREF before its auto-zero (S1).
      - chain transfers the measured column right after an over-range previous column.
-     - Fixed at tt (function_tt 2.5 %). Open: 2.4 mV column-to-column memory in a scratch run
-       of the cell (doc/failures.md F6), 0.4 % FS; inl reads after a constant dark column, so
-       it does not show there.
+     - Fixed: the 110 ns reset of C2; memory_mv at most 0.582 mV (ff_hot) at the locked corners,
+       function 2.54 % at ff_hot (CI run of a117dab); 0.61 to 0.63 mV at four hot crossings
+       (B14).
    * - S1 the hard reset stops the auto-zero
      - BRST holds VOUT and BUS on VREF while BAZ closes the amplifier: CA stores about 0 V and
        dark VOUT is off by about 2.5 Vos.
@@ -105,8 +105,8 @@ Review of the first cut
 -----------------------
 
 The first cut's netlists, benches and clean-clone CI run were reviewed (C1 to C6). Figures here
-are from ``signoff sim signoff/kowgain.toml BENCH --corner C`` runs of this step, on the
-schematic with the extracted gain stage unless said; the README's table holds the CI run's.
+are from the clean-clone CI run of commit a117dab (schematic, with the gain stage simulated from
+its extracted layout) unless a ``signoff sim`` run is named.
 
 .. list-table::
    :header-rows: 1
@@ -129,44 +129,47 @@ schematic with the extracted gain stage unless said; the README's table holds th
        F32 not kept.
      - noise at every corner (prints every term, vin_g1_uv, dr_g1_est_db); tests in
        tests/test_measure.py.
-     - Estimate fixed. Gain 1: 319 uV at tt, 372 uV at ff_hot (66.6 dB); with 10 pF bias filters
-       309 / 360 uV, but those failed the start-up at a crossing (F34): the 320 uV target open at
-       ff_hot (signoff/pending noise_g1_320uv). noise_g5 met (under 100 uV at every corner run).
-       dr_g1 waits for the model.
+     - Estimate fixed. Gain 1: 319 uV tt, 279 ss_cold, 324 ss_hot, 372 uV ff_hot (66.7 dB); with
+       10 pF bias filters 309 / 360 uV (tt / ff_hot, ``signoff sim`` runs), but those failed the
+       start-up at a crossing (F34): the 320 uV target open at ss_hot and ff_hot
+       (signoff/pending noise_g1_320uv). noise_g5 met: 103 uV at ff_hot. dr_g1 waits for the
+       model.
    * - C2 column memory
      - A dark column after an over-range neighbour read 7.3 mV off at tt, 16.9 mV at ss_hot.
      - Serious: 2.8 % of the output.
      - Bus slot: 110 ns reset (BAZ; BRST the first 100 ns, the bus released before the
        auto-zero ends), VOUT reset opened after the auto-zero switch, 80 ns transfer (F24, F28).
      - chain prints memory_mv (both gains); row memory (signoff/kowgain.toml) at most 0.6 mV.
-     - Fixed: 0.19 mV ss_hot, 0.35 mV ff_hot; 0.34 tt, 0.28 ss_cold on the bus amplifier's
-       branch (schematic gain stage).
+     - Fixed: 0.495 mV tt, 0.443 ss_cold, 0.557 ss_hot, 0.582 mV ff_hot (little margin at
+       ff_hot; 0.35 mV there with the slower 10 pF bias filters, ``signoff sim`` run).
    * - C3 dark-offset margin
      - offset_dark sigma 0.74 mV at ff_hot, 95 % upper bound 1.02 mV.
      - Moderate: inside the 1 mV limit, not its 0.4 mV budget.
      - The bus part halved by the VOUT reset's order (F28); the rest is the pixel's dark drift
        between clamp and SAMPLE at 85 C (F33, a longer reset device made it worse).
      - offset with 20 samples, printing col_drift_mv, s_pre_mv, bus_part_mv.
-     - Open: 0.75 mV at ff_hot (95 % bound 1.03 mV; bus part 0.21 mV), 0.44 ss_hot, 0.23 tt and
-       ss_cold (bus amplifier's branch); signoff/pending offset_sigma_0p5mv.
+     - Open at ss_hot: sigma 0.538 mV there (95 % bound 0.74 mV), 0.419 ff_hot, 0.263 ss_cold,
+       0.200 tt over 20 samples; the faster bias (F34) took most of ff_hot's dark drift away
+       (0.75 mV before). signoff/pending offset_sigma_0p5mv.
    * - C4 inl swing
      - The fixed step gave a 0.790 V column swing at ss_hot.
      - Moderate: the row judged short of its 0.8 V.
      - The step is scaled per corner from a first readout to a 0.82 V top swing; the post
        script refuses a swing under 0.8 V (tests/cases/inl_short_swing.txt).
      - inl: dcol_max_v at every corner.
-     - Fixed: 0.820 V at ss_hot (inl 0.0031 % FS there).
+     - Fixed: dcol_max_v 0.8197 to 0.8200 V at every corner; inl_g1 0.0608 % FS at ss_hot (worst).
    * - C5 real loads and slew
      - stab_gs loaded OUT with stand-ins; the bus amplifier's slew never measured.
      - Minor.
      - stab_gs loads OUT with sfbuf (and its cds cell) and cmpin; stab_ctia's third copy
        measures the slew in the transfer configuration.
      - stab_gs, stab_ctia (slew_vus).
-     - Fixed: pm_gainstage 90.2 deg at ff_hot (schematic), 98.4 deg worst on the extraction in
-       signoff/gainstage.toml; slew 21.3 to 28.5 V/us (B4).
+     - Fixed: pm_gainstage 91.2 deg at ff_hot on the extraction (93.2 tt, 98.1 ss_cold, 99.3
+       ss_hot; signoff/gainstage.toml the same); slew 21.3 (ss_hot) to 28.5 V/us (ff_hot) (B4).
    * - C6 the project stands alone
-     - ctia.spice, failures.md and this table named an issue and a scratch folder after a
-       person's role; the RTL header said the reference is half an LSB high.
+     - ctia.spice, failures.md and this table cited a work item from outside the project by
+       number, and scratch folders were named after a role rather than their contents; the RTL
+       header said the reference is half an LSB high.
      - Minor.
      - The second plan review's cases are S1 and S2 here; scratch folders renamed; the RTL
        header says low.
@@ -261,10 +264,20 @@ by a figure above, and each stays open until a run shows it closed.
      - cal.err_precal_pct -0.34 % at tt on the extracted gain stage against -0.06 % on the
        schematic (trim code 14 against 16), about -0.16 % of it the top plate's fringe.
      - Inside the +-5 % trim range.
-     - Accepted (cal at tt, `signoff sim ... cal --corner tt --samples 0`, both views).
+     - Accepted (cal at tt, `signoff sim ... cal --corner tt --samples 0`, both views). The CI
+       run of a117dab: gain5_precal -0.37 to -0.23 % over 32 samples; gain5_cal 4.973 to 5.005,
+       20 of 32 outside the 0.3 % stretch (4.9868 to 5.0018 on the first cut's schematic): the
+       locked 1 % row met, the stretch missed, worst at ff_hot (B11's missing code a suspect, not
+       shown).
    * - B13 stab_gs's gain-mode output on the extraction
      - stab_gs reads its gain-mode output at 0.62 V on the extraction against 0.51 V on the
        schematic at tt: G balances a 1.24 pA residual on the 100 Gohm bench path; splitting G with
        0 V sources in a scratch copy moved it to 0.504 V.
      - A bench operating point, not the IP's (after AZ OUT starts at VOS).
      - Open.
+   * - B14 memory at the hot crossings
+     - `make crossings`: memory_mv 0.634 mV at sf_hot_3v6, 0.620 at ff_hot_3v0, 0.619 at
+       ss_hot_bcs, 0.612 at ff_hot_wcs (nominal), against the project's 0.6 mV row; 0.582 mV at ff_hot, the worst
+       locked corner.
+     - 3 to 6 % over the row at corners the locked set does not run.
+     - Open (signoff/pending crossing_memory; doc/crossings.md).

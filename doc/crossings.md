@@ -5,9 +5,10 @@ devices with high supply. Before the corners count as closed, each block's short
 once, outside CI, at the crossings that the specification's ranges allow. The runs come from
 `make crossings`: `signoff sim signoff/crossings/kowgain_crossings.toml BENCH --corner NAME`,
 whose configuration includes the project's own (signoff/kowgain.toml: cells, benches, rows) and
-adds these corners. Every figure here is from the schematic unless the row says "extracted",
-nominal (no mismatch samples), from the run named in the table; logs in build/crossings/ (not
-committed).
+adds these corners. Every figure here is from the schematic of every block but the gain stage,
+which is simulated from its extracted layout, nominal (`--samples 0`), from `make crossings` on
+commit a117dab with the Makefile's crossings target of the next commit (the same cells and
+benches); logs in build/crossings/ (not committed).
 
 | crossing | devices | VDDA | temp | VDDD | res, cap, hbt | what it stresses |
 |---|---|---|---|---|---|---|
@@ -49,3 +50,38 @@ The first cmp_path run at tt with steps 0.4 % either side of the nominal thresho
 -0.4 % trials wrong: the bench's own threshold lies about 0.4 % low (TAP10 sits 0.27 % low with
 the divider's 33 uA in VREF's 100 ohm). The bench now resolves 1 % (about 3 LSB); the
 calibration's resolution is judged by the cal bench (gain5_cal), not here.
+
+## The amplifiers and the chain
+
+| crossing | stab_gs pm (deg) | stab_ctia pm (deg) | slew (V/us) | startup (us) | settle_g5 (us) | offset vos (mV), col drift (mV) | function (%) | memory (mV) |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold_3v0 | not run | not run | not run | not run | not run | 3.52, 0.001 | 0.545 | 0.434 |
+| sf_hot_3v6 | not run | not run | not run | not run | not run | 8.42, 1.797 | 1.618 | **0.634** |
+| fs_cold_3v0 | not run | not run | not run | not run | not run | 4.65, 0.002 | 0.686 | 0.404 |
+| fs_hot_3v6 | not run | not run | not run | not run | not run | 8.70, 0.433 | 1.759 | 0.583 |
+| ff_hot_3v0 | 93.5 | 66.3 | 28.3 | 3.28 | 0.582 | 8.36, 3.599 | 1.692 | **0.620** |
+| ss_cold_3v6 | 92.6 | 84.7 | 25.6 | 3.42 | 0.614 | 5.44, 0.006 | 0.681 | 0.424 |
+| ss_hot_bcs | 96.4 | 64.2 | 27.5 | 3.12 | 0.601 | 2.51, 0.236 | 0.469 | **0.619** |
+| ff_hot_wcs | 92.8 | 78.6 | 22.4 | 3.54 | 0.662 | 12.86, 4.349 | 2.308 | **0.612** |
+
+Limits, for reading: pm at least 60 deg, startup at most 10 us, settle_g5 at most 2 us,
+function at most 10 % (5 % at tt), memory at most 0.6 mV (the project's own row); the offset
+row judges a sigma over samples, which these nominal runs do not give (the dark level and the
+column's drift between clamp and SAMPLE are printed instead).
+
+What the crossings found:
+
+- The comparator path, the SR latch and both shifters decided every trial right at every
+  crossing, VDDD 1.08 V against VDDA 3.6 V included.
+- Both amplifiers keep their phase margin, start within 3.6 us and settle within 0.7 us.
+- memory misses its 0.6 mV by 2 to 6 % at four hot crossings (sf_hot_3v6 0.634 mV, ff_hot_3v0
+  0.620, ss_hot_bcs 0.619, ff_hot_wcs 0.612); at the locked corners it is met with 0.582 mV at
+  ff_hot. These
+  stand on signoff/pending (crossing_memory) until the bus amplifier's reset gains margin.
+- The first run of the crossings (with 10 pF bias filters) failed at ss_cold_3v6: function
+  10.4 %, the gain stage's output starting at 0.05 V, offset sigma 1.40 mV over 20 samples.
+  The bias was too slow for the first row after the supply ramp (doc/failures.md F34); with
+  2 pF filters the same crossing reads 0.68 % and 0.424 mV.
+- The photodiode's dark drift between clamp and SAMPLE reaches 3.6 to 4.3 mV at ff and 85 C
+  (ff_hot_3v0, ff_hot_wcs), the pixel's own leakage (doc/failures.md F33); its spread over
+  samples is offset_dark's main part at the hot corners.

@@ -3,20 +3,7 @@
 * comparator inputs held on VREF (CRST high), as the logic leaves them outside calibration.
 * The including deck provides the nets COL, IBIAS, VREF, the phases, PREV_IN, VDDD and VDDA.
 .include cells/kowgain.spice
-RT4 VDDD T4_L 100
-RT3 0 T3_L 100
-RT2 0 T2_L 100
-RT1 0 T1_L 100
-RT0 0 T0_L 100
-RCAL 0 CAL_L 100
-RAZL 0 AZ_L 100
-RG5L 0 G5_L 100
-RSTPL 0 STEP_L 100
-RCRL VDDD CRST_L 100
-RSTBL 0 STROBE_L 100
-RSWL 0 SWAP_L 100
-* the comparator's shifted decision, loaded by a logic input (estimated 5 fF)
-CCMPL CMP_L 0 5f
+.include benches/logic_at_rest.inc
 XDUT COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 kowgain
 * VOUT's next stage: the sampling input of a column ADC, estimated 1 pF

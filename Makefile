@@ -6,6 +6,8 @@
 #   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #               (outside CI; logs in build/crossings/, recorded in doc/crossings.md)
+#   make datasheet SPEC=build/signoff/kowgain/spec   doc/datasheet.md and doc/plots/, generated
+#               from a signoff run (kowgain/datasheet.py)
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -14,7 +16,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings datasheet
 
 all: signoff
 
@@ -23,7 +25,7 @@ signoff: rtl layout
 
 $(VPY):
 	$(PYTHON) -m venv $(VENV)
-	$(VPY) -m pip install --no-cache-dir --quiet pytest
+	$(VPY) -m pip install --no-cache-dir --quiet pytest matplotlib
 
 venv: $(VPY)
 
@@ -58,6 +60,12 @@ $(GDS): layout/gainstage.py | $(LPY)
 # generated: the committed picture of the layout (regenerate after a layout change)
 layout-png: $(GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=doc/gainstage_layout.png -r layout/gainstage_png.py
+
+# generated: doc/datasheet.md and doc/plots/*.png from a signoff run's spec folder (after `make`
+# or `make test`); DATASHEET_FLAGS for --model-from DIR or --bench-dir BENCH=DIR (kowgain/datasheet.py)
+SPEC ?= build/signoff/kowgain/spec
+datasheet: $(VPY)
+	$(VPY) -m kowgain.datasheet $(SPEC) $(DATASHEET_FLAGS)
 
 pytest: $(VPY)
 	$(VPY) -m pytest -q tests

@@ -400,6 +400,11 @@ def fmt(v: float) -> str:
     return f"{v:.4g}"
 
 
+def fmt_ua(v: float) -> str:
+    """A current in uA: three decimals, or three digits for what rounds to nothing."""
+    return f"{v:.3f}" if abs(v) >= 0.01 else f"{v:.3g}"
+
+
 def corner_cell(spec: dict, rs: list) -> str:
     if spec.get("statistic") == "sigma":
         r = rs[0]
@@ -807,11 +812,12 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
             verdict = json.loads(report.read_text())["verdict"]
         except (ValueError, KeyError):
             raise DatasheetError(f"{report}: no verdict") from None
-        md.append(f"The run's verdict (report.json): SIGNOFF {verdict}.")
+        md.append(f"\nThe run's verdict (its report.json): SIGNOFF {verdict}.")
     if bench_dirs:
         for b, d in bench_dirs.items():
-            md.append(f"The runs of bench {b} come from {d}, a separate `signoff sim` run "
-                      f"(its tree at commit {git_commit(d)}), not from the run above.")
+            md.append(f"\nThe runs of bench {b} come from {d}, from separate `signoff sim` runs "
+                      f"(the checkout's HEAD at generation: {git_commit(d)}), not from the run "
+                      "above.")
     if model_from:
         md.append(f"\n**Draft.** The chain model's curves (transfer, dynamic-range sweep, noise "
                   f"terms) are taken from {model_from}, the generator's own test input, not from "
@@ -906,7 +912,7 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
         "supply bench's row with each block on its own supply net through a 0 V bench ammeter). "
         "View: " + cells_view(run.folder("supply_blocks", supply_corners[0])) +
         f". The supply row (supply.idd_ma) is judged at {', '.join(supply_corners)} only.\n")
-    rows = [[lab] + [f"{blocks[c][b]:.3f}" for c in supply_corners] for b, lab in SUPPLY_BLOCKS]
+    rows = [[lab] + [fmt_ua(blocks[c][b]) for c in supply_corners] for b, lab in SUPPLY_BLOCKS]
     rows.append(["**sum of the blocks**"] + [f"**{blocks[c]['sum']:.2f}**" for c in supply_corners])
     rows.append(["supply sources' total in the same run"] + [f"{blocks[c]['total']:.2f}" for c in supply_corners])
     rows.append(["sum minus total (idd_sum_minus_total_ua)"] + [f"{blocks[c]['diff']:.3g}" for c in supply_corners])
@@ -928,7 +934,7 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
     if sb_other:
         ob = read_supply_blocks(run, sb_other)
         md.append("\nAt the corners where the supply row is not judged (supply_blocks only):\n")
-        rows = [[lab] + [f"{ob[c][b]:.3f}" for c in sb_other] for b, lab in SUPPLY_BLOCKS]
+        rows = [[lab] + [fmt_ua(ob[c][b]) for c in sb_other] for b, lab in SUPPLY_BLOCKS]
         rows.append(["**sum of the blocks**"] + [f"**{ob[c]['sum']:.2f}**" for c in sb_other])
         md.append(md_table(["block"] + sb_other, rows))
 

@@ -437,6 +437,12 @@ VIEW_OF_BENCH = {
 def row_view(run: Run, spec: dict, summary: dict) -> tuple:
     """(view, run folders) of a row with figures."""
     bench = spec["figure"].split(".")[0]
+    if bench in ("logic", "flow"):
+        # command benches with no corners: their folders are named by signoff, not by corner
+        subs = sorted(p.name for p in run.bench_dir(bench).glob("*") if p.is_dir())
+        if not subs:
+            raise DatasheetError(f"{run.bench_dir(bench)}: no run folder of row {spec['name']}")
+        return VIEW_OF_BENCH[bench], [f"{bench}/{s}" for s in subs]
     folders = []
     views = set()
     for c, rs in summary["per"].items():
@@ -947,10 +953,11 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
         f"so 1/G = ({TRIM_FIXED_U} + k)/{TRIM_CIN_U}: G = {trim_gain(0):.3f} at k = 0, "
         f"{trim_gain(16):.3f} at mid-code 16, {trim_gain(31):.3f} at k = 31 "
         f"({100 * (trim_gain(0) / 5 - 1):+.2f} to {100 * (trim_gain(31) / 5 - 1):+.2f} % of 5.00, "
-        f"the capacitor ratio alone; the drawn circuit's gain at mid-code is lower by its "
+        f"the capacitor ratio alone; the drawn circuit's gain at mid-code differs by its "
         f"gain5_precal error). One code moves the gain by about {lsb:.3f} % near mid-code "
-        f"(1/1600 of 1/G). The codes chosen by the logic over the mismatch samples (cal bench, "
-        f"each sample's run.log: trim_code, gain5 after trim, err_precal_pct at mid-code):\n")
+        f"(1/G moves by 1/{TRIM_CIN_U} a code). The codes chosen by the logic over the mismatch "
+        f"samples (cal bench, each sample's run.log: trim_code, gain5 after trim, err_precal_pct "
+        f"at mid-code):\n")
     rows = []
     for c in cal_corners:
         codes = [r[1] for r in cal[c]]
@@ -961,6 +968,20 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
                      f"{min(e):+.3f} to {max(e):+.3f}"])
     md.append(md_table(["corner", "samples", "trim codes (code: count)", "gain 5 after trim",
                         "error before trim (%)"], rows))
+    md.append("\nEach sample: the code chosen, the gain after trim (gain5) and, in brackets, the "
+              "gain at mid-code 16 from the same run, 5 x (1 + err_precal_pct / 100):\n")
+    nmax = max(len(cal[c]) for c in cal_corners)
+    rows = []
+    for k in range(nmax):
+        cells = []
+        for c in cal_corners:
+            if k < len(cal[c]):
+                s, code, g, e = cal[c][k]
+                cells.append(f"{s}: k {code}, {g:.4f} ({5 * (1 + e / 100):.4f})")
+            else:
+                cells.append("-")
+        rows.append(cells)
+    md.append(md_table([f"{c}: sample, code, gain (at 16)" for c in cal_corners], rows))
     md.append(f"\nView: {cells_view(run.folder('cal', cal_corners[0], cal[cal_corners[0]][0][0]))}; "
               "the logic runs in Icarus through ngspice's d_cosim. Runs: "
               f"cal/{{{','.join(cal_corners)}}}_sample_N.")
@@ -1116,6 +1137,8 @@ def make_plots(folder: Path, corners, inl, noise, cal, cal_corners, models, valu
         s = [r[0] + (k - (m - 1) / 2) * 0.15 for r in cal[c]]
         axes[0].plot(s, [r[1] for r in cal[c]], "o", ms=4, color=colour[c], label=c)
         axes[1].plot(s, [r[2] for r in cal[c]], "o", ms=4, color=colour[c], label=c)
+        axes[1].plot(s, [5 * (1 + r[3] / 100) for r in cal[c]], "x", ms=4, color=colour[c],
+                     label="at mid-code 16" if k == 0 else None)
     axes[0].axhline(16, color="0.5", lw=0.8, ls=":", label="mid-code 16")
     axes[0].set_xlabel("mismatch sample")
     axes[0].set_ylabel("trim code chosen")
@@ -1126,7 +1149,7 @@ def make_plots(folder: Path, corners, inl, noise, cal, cal_corners, models, valu
     axes[1].axhline(4.985, color="0.5", lw=0.8, ls=":", label="stretch 4.985, 5.015")
     axes[1].axhline(5.015, color="0.5", lw=0.8, ls=":")
     axes[1].set_xlabel("mismatch sample")
-    axes[1].set_ylabel("gain 5 after trim (V/V)")
+    axes[1].set_ylabel("gain 5 after trim (o), at mid-code (x) (V/V)")
     axes[1].set_title("Gain after trim (cal bench)")
     for ax in axes:
         ax.grid(alpha=0.3)

@@ -174,6 +174,8 @@ def test_datasheet_rows_and_sections(tmp_path):
     assert "**569.00**" in text and "+0.000" in text
     # calibration: codes over the samples
     assert "| tt | 2 | 14: 1, 15: 1 |" in text
+    # sample 2 at tt: code 14, gain 5.030, err_precal -0.45 % -> 4.9775 at mid-code
+    assert "2: k 14, 5.0300 (4.9775)" in text
     assert "G = 5.263 at k = 0, 5.000 at mid-code 16, 4.776 at k = 31" in text
     assert "other_part: a part not built yet" in text
 

@@ -877,6 +877,8 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
         f"in {spec_dir}.")
     md.append("")
     md.append(md_table(["row", "of", "limit"] + corners + ["worst", "view", "runs"], row_lines))
+    md.append("\nWhat each row judges (its `about` in the limits or the project's configuration):\n")
+    md.append(md_table(["row", "about"], [[s["name"], s.get("about", "-")] for s in specs]))
 
     # noise
     md.append("\n## Noise by block\n")
@@ -1137,8 +1139,8 @@ def make_plots(folder: Path, corners, inl, noise, cal, cal_corners, models, valu
         s = [r[0] + (k - (m - 1) / 2) * 0.15 for r in cal[c]]
         axes[0].plot(s, [r[1] for r in cal[c]], "o", ms=4, color=colour[c], label=c)
         axes[1].plot(s, [r[2] for r in cal[c]], "o", ms=4, color=colour[c], label=c)
-        axes[1].plot(s, [5 * (1 + r[3] / 100) for r in cal[c]], "x", ms=4, color=colour[c],
-                     label="at mid-code 16" if k == 0 else None)
+        axes[1].plot(s, [5 * (1 + r[3] / 100) for r in cal[c]], "x", ms=4, color=colour[c])
+    axes[1].plot([], [], "x", ms=4, color="0.3", label="same run at mid-code 16")
     axes[0].axhline(16, color="0.5", lw=0.8, ls=":", label="mid-code 16")
     axes[0].set_xlabel("mismatch sample")
     axes[0].set_ylabel("trim code chosen")

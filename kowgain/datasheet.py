@@ -1022,6 +1022,9 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
               "transistors, fast and hot at low supply) ran outside CI, nominal only: doc/crossings.md.")
     md.append(f"- The supply row is judged at {', '.join(supply_corners)} only (the specification "
               "bounds it at typical).")
+    if (root / "doc" / "drift.md").is_file():
+        md.append("- The gain drift (calibrated at ss_cold, read at ss_hot) runs outside CI "
+                  "(`make drift`): doc/drift.md.")
     text = "\n".join(md) + "\n"
 
     if plots:

@@ -96,11 +96,11 @@ def chi2_quantile(p: float, df: int) -> float:
 
 
 def sigma_upper_95(sigma: float, n: int) -> float:
-    """Upper end of the 95 % confidence interval of a sigma from n samples:
-    sigma * sqrt((n - 1) / chi2_{0.025, n-1}), chi2_{0.025} the 2.5 % quantile."""
+    """One-sided 95 % upper confidence bound of a sigma from n samples:
+    sigma * sqrt((n - 1) / chi2_{0.05, n-1}), chi2_{0.05} the 5 % quantile."""
     if n < 2:
         raise DatasheetError(f"a sigma from {n} samples has no confidence bound")
-    return sigma * math.sqrt((n - 1) / chi2_quantile(0.025, n - 1))
+    return sigma * math.sqrt((n - 1) / chi2_quantile(0.05, n - 1))
 
 
 # ---- inputs -------------------------------------------------------------------------------------
@@ -865,9 +865,9 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
     md.append(
         "Every row of the locked limits (locked) and the project's own rows (project), at each "
         "corner where the row holds; a row with samples shows its range over the mismatch samples "
-        "(fixed seeds) at each corner, a sigma row its sigma with the upper end of its 95 % "
-        "confidence interval, sigma x sqrt((N - 1) / chi2(0.025, N - 1)), chi2(0.025, N - 1) the "
-        "chi-square distribution's 2.5 % quantile (factor "
+        "(fixed seeds) at each corner, a sigma row its sigma with its one-sided 95 % upper "
+        "confidence bound, sigma x sqrt((N - 1) / chi2(0.05, N - 1)), chi2(0.05, N - 1) the "
+        "chi-square distribution's 5 % quantile (factor "
         f"{sigma_upper_95(1.0, 20):.3f} for 20 samples). The worst corner is the largest figure for "
         "a row with a maximum, the smallest for a minimum, the nearest to a bound for a row bounded "
         "both ways. View: what the run simulated, read from each run's netlist (cells.spice): the "

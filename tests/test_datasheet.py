@@ -31,16 +31,19 @@ def row_line(text, name):
 # ---- statistics ----------------------------------------------------------------------------------
 
 def test_chi2_quantiles_of_known_tables():
-    # chi-square tables: 2.5 % quantile 8.907 at 19 dof, 1.690 at 7; 97.5 % 32.852 at 19
+    # chi-square tables: 2.5 % quantile 8.907 at 19 dof, 1.690 at 7; 97.5 % 32.852 at 19;
+    # 5 % quantile 10.117 at 19 dof, 0.1026 at 2
     assert ds.chi2_quantile(0.025, 19) == pytest.approx(8.9065, abs=1e-3)
     assert ds.chi2_quantile(0.025, 7) == pytest.approx(1.6899, abs=1e-3)
     assert ds.chi2_quantile(0.975, 19) == pytest.approx(32.852, abs=1e-2)
+    assert ds.chi2_quantile(0.05, 19) == pytest.approx(10.117, abs=1e-2)
+    assert ds.chi2_quantile(0.05, 2) == pytest.approx(0.1026, abs=1e-3)
 
 
 def test_sigma_upper_bound_of_20_and_3_samples():
     # sqrt(19 / 8.9065) = 1.4606; sqrt(2 / 0.050636) = 6.285
-    assert ds.sigma_upper_95(0.5, 20) == pytest.approx(0.5 * 1.4606, rel=1e-3)
-    assert ds.sigma_upper_95(0.5, 3) == pytest.approx(0.5 * 6.285, rel=1e-3)
+    assert ds.sigma_upper_95(0.5, 20) == pytest.approx(0.5 * 1.3704, rel=1e-3)
+    assert ds.sigma_upper_95(0.5, 3) == pytest.approx(0.5 * 4.415, rel=1e-3)
     with pytest.raises(ds.DatasheetError):
         ds.sigma_upper_95(0.5, 1)
 
@@ -166,7 +169,7 @@ def test_datasheet_rows_and_sections(tmp_path):
     assert "| model |" in row_line(text, "dr_g1")
     assert "66.5 at ff_hot" in row_line(text, "dr_g1_stretch (stretch)")
     # sigma 0.5 of 3 samples: 95 % upper bound 0.5 x 6.285
-    assert "95 % upper 3.142" in row_line(text, "offset_dark")
+    assert "95 % upper 2.207" in row_line(text, "offset_dark")
     # noise: the printed totals, and the 13th term (ctia_co) at ff_hot: 20 x 13 x 1.2 = 312
     assert "**600.0** | **720.0**" in text
     assert "| ctia (kT on CO and the bus) | 260.0 | 312.0 |" in text

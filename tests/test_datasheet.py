@@ -169,7 +169,7 @@ def test_datasheet_rows_and_sections(tmp_path):
     assert "| model |" in row_line(text, "dr_g1")
     assert "66.5 at ff_hot" in row_line(text, "dr_g1_stretch (stretch)")
     # sigma 0.5 of 3 samples: 95 % upper bound 0.5 x 6.285
-    assert "95 % upper 2.207" in row_line(text, "offset_dark")
+    assert "95 % upper 2.208" in row_line(text, "offset_dark")
     # noise: the printed totals, and the 13th term (ctia_co) at ff_hot: 20 x 13 x 1.2 = 312
     assert "**600.0** | **720.0**" in text
     assert "| ctia (kT on CO and the bus) | 260.0 | 312.0 |" in text

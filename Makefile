@@ -6,6 +6,8 @@
 #   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #               (outside CI; logs in build/crossings/, recorded in doc/crossings.md)
+#   make logic  the calibration logic's self-checking bench and reset test (tb/run.sh, Icarus)
+#   make flow   the calibration logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow/)
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -14,7 +16,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings logic flow
 
 all: signoff
 
@@ -39,6 +41,14 @@ lint:
 
 gmid:
 	$(PYTHON) -m kowgain.gmid --out build/gmid
+
+# the logic's bench around the models and its reset test (outputs in build/logic/)
+logic:
+	bash tb/run.sh
+
+# the logic through ORFS (ihp-sg13g2, 2 threads; outputs in build/flow/)
+flow:
+	bash flow/run.sh
 
 # the gain stage's layout: gdstk in its own venv, which also sees $(PYTHON_EXE)'s klayout module
 # (the kit's PCells); one PCell process at a time, so no parallel make inside this recipe

@@ -8,6 +8,7 @@
 #               (outside CI; logs in build/crossings/, recorded in doc/crossings.md)
 #   make logic  the calibration logic's self-checking bench and reset test (tb/run.sh, Icarus)
 #   make flow   the calibration logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow/)
+#   make flow-png   doc/kowgain_cal_layout.png, generated from the flow's routed GDS by KLayout
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -16,7 +17,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings logic flow
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings logic flow flow-png
 
 all: signoff
 
@@ -49,6 +50,12 @@ logic:
 # the logic through ORFS (ihp-sg13g2, 2 threads; outputs in build/flow/)
 flow:
 	bash flow/run.sh
+
+# generated: the committed picture of the routed logic (regenerate after `make flow`)
+FLOW_GDS := build/flow/results/ihp-sg13g2/kowgain_cal/base/6_final.gds
+flow-png:
+	@[ -f $(FLOW_GDS) ] || { echo "flow-png: $(FLOW_GDS) is missing: run make flow" >&2; exit 1; }
+	klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/kowgain_cal_layout.png -r flow/layout_png.py
 
 # the gain stage's layout: gdstk in its own venv, which also sees $(PYTHON_EXE)'s klayout module
 # (the kit's PCells); one PCell process at a time, so no parallel make inside this recipe

@@ -10,11 +10,15 @@ export VERILOG_FILES   = rtl/kowgain_cal.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE        = flow/constraint.sdc
 
-# timing at the kit's slow and fast corners of the stdcell Liberty (the stock flow repairs one
-# corner unless given both); the 5 % derate is in the SDC
+# timing at the kit's slow and fast corners of the stdcell Liberty, $PDK_ROOT's (the stock flow
+# repairs one corner unless given both); the 5 % derate is in the SDC
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# synthesis maps with the kit's typical Liberty: the kit's own views throughout (the platform's
+# copies are an older revision of the same cells, with other timing tables)
+export TYP_LIB_FILES   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES       = $(TYP_LIB_FILES)
 # hold repaired to 50 ps beyond zero, so the routed clock's small shifts keep it positive
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # flow/run.sh: the calibration logic (rtl/kowgain_cal.sv) through the kit's stock OpenROAD flow
 # (ORFS at $FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc:
-# synthesis, floorplan, placement, clock tree, global and detailed routing, final (fill, RCX
-# parasitics, GDS). The flow's `make lvs` is left out (it fails as installed); DRC and LVS of a
+# synthesis, floorplan, placement, clock tree, global and detailed routing, final (fill, GDS),
+# then OpenSTA on the routed database with the kit's RC corners (flow/report.tcl). The flow's `make lvs` is left out (it fails as installed); DRC and LVS of a
 # drawn block are signoff's.
 # Prints, for the command bench "flow" of signoff/kowgain.toml:
 #   setup_slack_ns   worst setup slack over the slow and fast corners after routing (derated)
@@ -26,6 +26,12 @@ FAST_LIB="$LIBDIR/sg13g2_stdcell_fast_1p32V_m40C.lib"
 for f in "$SLOW_LIB" "$FAST_LIB"; do
   [ -f "$f" ] || { echo "flow: Liberty $f is missing" >&2; exit 1; }
 done
+# the kit's OpenRCX rules at its RC corners (max with slow, min with fast)
+RCX_DIR="$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx"
+for rc in max min; do
+  [ -f "$RCX_DIR/ihp-sg13g2.$rc.magic.rules" ] || {
+    echo "flow: OpenRCX rules $RCX_DIR/ihp-sg13g2.$rc.magic.rules are missing" >&2; exit 1; }
+done
 
 WORK=build/flow
 RES=$WORK/results/ihp-sg13g2/kowgain_cal/base
@@ -47,17 +53,23 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$WORK
 fi
 echo "flow: ORFS finish took $(( $(date +%s) - start )) s wall (log $WORK/flow.log)"
 
-for f in 6_final.odb 6_final.spef 6_final.gds; do
+for f in 6_final.odb 6_final.gds; do
   [ -s "$RES/$f" ] || { echo "flow: $RES/$f is missing" >&2; exit 1; }
 done
 
-# timing after routing at both corners, with the RCX parasitics and the SDC's derate
-FLOW_RESULTS="$RES" FLOW_REPORTS="$REP" FLOW_SDC=flow/constraint.sdc \
+# timing after routing at both corners, each with its own RC extraction and the SDC's derate
+FLOW_RESULTS="$RES" FLOW_REPORTS="$REP" FLOW_SDC=flow/constraint.sdc FLOW_RCX_DIR="$RCX_DIR" \
   SLOW_LIB="$SLOW_LIB" FAST_LIB="$FAST_LIB" \
   openroad -no_init -exit -threads 2 flow/report.tcl > "$WORK/timing.log" 2>&1 || {
   tail -n 20 "$WORK/timing.log" >&2; echo "flow: the timing report failed" >&2; exit 1; }
-grep -q '^corner_report_done' "$WORK/timing.log" || {
+grep -q '^electrical_done' "$WORK/timing.log" || {
   echo "flow: the timing report stopped early ($WORK/timing.log)" >&2; exit 1; }
+# slew, capacitance and fanout: report_check_types lists violators only, so nothing may stand
+# between its two markers
+viol_el=$(sed -n '/^electrical violators:/,/^electrical_done/p' "$WORK/timing.log" | grep -vc '^electrical\|^ *$' || true)
+[ "$viol_el" = 0 ] || {
+  sed -n '/^electrical violators:/,/^electrical_done/p' "$WORK/timing.log" >&2
+  echo "flow: slew, capacitance or fanout violations after routing" >&2; exit 1; }
 # "worst slack max X" and "worst slack min X" from report_worst_slack (over both corners)
 setup=$(awk '$1=="worst" && $2=="slack" && $3=="max" {print $4}' "$WORK/timing.log")
 hold=$(awk '$1=="worst" && $2=="slack" && $3=="min" {print $4}' "$WORK/timing.log")

@@ -37,6 +37,8 @@ vvp -n "$OUT/kowgain_cal_tb.vvp" +outdir="$OUT" > "$OUT/bench.log" 2>&1 || {
 grep -q '^kowgain_cal_tb: done' "$OUT/bench.log" || {
   tail -n 20 "$OUT/bench.log" >&2; echo "logic: the bench did not finish" >&2; exit 1; }
 [ -f "$OUT/logic_failures.txt" ] || { echo "logic: no list of failing cases" >&2; exit 1; }
+# the compiled bench (about 100 MB: one elaborated copy a case) is rebuilt in seconds: drop it
+rm -f "$OUT/kowgain_cal_tb.vvp"
 
 vvp -n "$OUT/kowgain_cal_reset_tb.vvp" > "$OUT/reset.log" 2>&1 || {
   tail -n 20 "$OUT/reset.log" >&2; echo "logic: the reset test's simulation failed" >&2; exit 1; }

@@ -136,8 +136,8 @@ module kowgain_cal_reset_tb;
         #0 rst_m = 1'b0;
         arm_m = 1'b1;
         #2100 rst_m = 1'b1;
-        // 40.1 us: second pass (trials from 18.25 us, 3.5 us each): reset between edges, the
-        // clock stopped low at its next falling edge
+        // 40.1 us: the second pass (from 35.75 us; trials of 3.5 us from 18.25 us), between two
+        // edges: reset asserted, and the clock stopped low at its next falling edge
         #38000 rst_m = 1'b0;
         #1   sample_reset("midcal", out_m);
         #9   sample_reset("midcal", out_m);
@@ -160,7 +160,8 @@ module kowgain_cal_reset_tb;
     always @(negedge clk_s) if (arm_s && rst_s === 1'b0) sample_reset("stopped in reset", out_s);
 
     initial begin
-        // the stopped copy releases at 5.1 us and is done by about 5.1 + 0.5 * 104 = 57.1 us
+        // done: the running copy at 53.25 us (hold from 2.25 us, trials from 18.25 us), the
+        // stopped one at 56.25 us (its clock from 3 us, hold from 5.25 us)
         #62000;
         if (out_s[0] !== 1'b1 || out_r[0] !== 1'b1) begin
             $display("kowgain_cal_reset_tb: a calibration did not reach done (stopped %b, running %b)",

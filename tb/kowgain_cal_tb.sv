@@ -34,7 +34,7 @@
 // Also printed, and listed in files, not counted as failures:
 //   off_ideal          capture-range cases whose result is not the ideal rounded code (the code
 //                      whose gain is nearest 5.00). The two passes give floor(v + e) and
-//                      floor(v - e) (v = u0 + 0.51, e the offset in codes); an odd sum leaves v
+//                      floor(v - e) (v = u0 + 0.51, e the offset in codes); a sum 2n + 1 leaves v
 //                      anywhere in [n + 0.5, n + 1.5), so no rule on the two codes picks the
 //                      nearest code every time: the mean of two offset codes is one LSB coarse.
 //   range_edge_misses  cases outside the capture range whose result is more than one LSB off:

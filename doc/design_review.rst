@@ -63,16 +63,25 @@ the item stands on signoff/pending.
        biases the result 0.5 to 1.5 LSB high; the reference side is instead half an LSB LOW.
      - cal at tt: with the plan's fix trim 15, gain5 5.0128 (+0.26 %) against 4.9971 at 16;
        with the reference low, trim 16, gain5 4.9972 (doc/failures.md F11). The logic bench
-       with ideal codes swept through every fraction of an LSB is not built yet.
-     - Fixed at tt; the logic bench pending.
+       (tb/kowgain_cal_tb.sv, command bench logic, `signoff sim signoff/kowgain.toml logic`, the
+       gain stage and comparator models in the loop): 256 untrimmed gains, every 1/8 LSB over the
+       trim range, times 7 comparator offsets over +-3 sigma (sigma 2 mV); each pass's code
+       against its threshold, the two passes' mean within half an LSB of the ideal (real) code
+       inside the capture range, the result the rounded mean, every output from reset to done.
+     - Fixed: logic.failures 0 of 1792 cases. The final code is the ideal rounded one in all but
+       292 of the 1515 cases inside the capture range, those one code off (B15); 97 cases at the
+       trim range's ends lie outside it (B16). Both printed by the bench and listed (pending).
    * - R7 finite gain at gain 5
      - The gain-1 extension idle on G: beta 0.1, 60 dB, a 1 % error that moves with
        temperature.
      - X moves to the input side at gain 5 (Cin = C + X); A0 at least 70 dB.
-     - stab_gs prints a0_db, beta_g1, beta_g5 and a0beta_g5_db; the recorded make target
-       (calibrate at ss_cold, read at ss_hot) is not built yet.
+     - stab_gs prints a0_db, beta_g1, beta_g5 and a0beta_g5_db; `make drift` (kowgain/drift.py,
+       record doc/drift.md) calibrates with the cal bench at ss_cold and reads the gain at
+       ss_hot with the same trim (benches/gain_read.sp), nominal and on 4 mismatch draws.
      - Fixed: a0_db 78.0 at tt, 75.5 at ff_hot, beta_g5 0.114 (the input device's Miller
-       capacitance on G lowers it from 1/6), a0beta_g5 59 dB; the make target pending.
+       capacitance on G lowers it from 1/6), a0beta_g5 59 dB. Drift from ss_cold to ss_hot
+       +0.012 to +0.013 % over the 5 draws (transistors, extracted gain stage; the
+       architecture's estimate 0.07 %): nominal calibrated to 5.0029, read 5.0036 hot.
    * - R8 bus amplifier recovery
      - A 50 ns auto-zero after a full-scale or over-range column leaves the output slewing.
      - BRST shorts CO and puts VOUT and BUS on VREF with switches; an early phase inside the
@@ -281,3 +290,37 @@ by a figure above, and each stays open until a run shows it closed.
        locked corner.
      - 3 to 6 % over the row at corners the locked set does not run.
      - Open (signoff/pending crossing_memory; doc/crossings.md).
+   * - B15 the mean of two offset codes is one code coarse
+     - The logic bench (command bench logic): with the comparator's offset e (up to 4 codes at 3
+       sigma), the passes end on floor(v + e) and floor(v - e), so an odd sum leaves the ideal
+       code v anywhere in one LSB: 292 of the 1515 cases inside the capture range end one code
+       from the ideal rounded code (worst 1.00 LSB, 0.305 % of gain). No logic can do better on
+       two such codes; the RTL's rounded mean is the best choice.
+     - The architecture's gain-after-trim budget line "rounded step 0.16 %" is 0.31 % for the
+       logic's share: the 1 % row holds, the 0.3 % stretch can't be guaranteed.
+     - Open (signoff/pending cal_round_one_lsb); a comparator offset well under half an LSB
+       (an auto-zeroed preamplifier) or a finer trim would close it.
+   * - B16 the capture range shrinks with the offset
+     - A pass that ends on code 0 or 31 cancels no offset: at +-3 sigma the calibration ends
+       within one code of the ideal only for mid-code errors of -3.9 to +3.4 % (at +-2 sigma
+       -4.3 to +3.9 %), not the trim's +-5 %; 97 cases of the logic bench lie outside, the worst
+       2.5 LSB off.
+     - The measured error before calibration (gain5_precal, -0.37 to -0.23 %) lies well inside.
+     - Open (signoff/pending cal_capture_range).
+   * - B17 the logic's outputs are decoded from its state
+     - rtl/kowgain_cal.sv decodes strobe_l, crst_l, az_l and the rest combinationally from its
+       state registers; a decode glitch at a state change reaches the shifters.
+     - No run here shows whether such a glitch reaches the analog side (the cal bench's logic
+       runs in Icarus with zero-delay outputs); the flow's timing (flow bench) is met.
+     - Open; registered outputs from the next state would keep the boundary's timing.
+   * - B18 rstl_n has no synchroniser
+     - The reset's release is timed as recovery and removal against the input's budget in
+       flow/constraint.sdc; an asynchronous release near a clock edge could start the hold one
+       clock late.
+     - One clock of 32 in the start-up hold; the calibration is not disturbed.
+     - Accepted.
+   * - B19 signoff labels the transistor rows "schematic"
+     - spec/values.csv and table.md give every transistor row the netlist "schematic", though
+       every bench with the gain stage simulates its extraction (the run folders' cells.spice).
+     - The datasheet and the README name the view from each run's netlist instead.
+     - Accepted (the label summarises the run; the run folders hold what was simulated).

@@ -319,3 +319,27 @@ lived in build/work/ (not committed). All on the schematic.
   and 372 uV at ff_hot (F19).
 - Run: `signoff sim signoff/crossings/kowgain_crossings.toml chain --corner ss_cold_3v6`, then
   the scratch copy.
+
+## F35 The reset test read unknowns that the reset had already cleared
+- Symptom: the first run of tb/kowgain_cal_reset_tb.sv printed reset_unknowns = 15 (trim_l
+  unknown at 0 ns).
+- Cause: the test sampled the outputs in the same time step as the reset's register update,
+  before it.
+- Fix: each sample is taken 1 ps after the change that it follows; the next run gave 0.
+- Run: `signoff sim signoff/kowgain.toml logic`.
+
+## F36 The flow timed the logic on an older Liberty
+- Symptom: the flow's first timing used the ORFS platform's copy of the standard-cell Liberty,
+  revision 0.1.3, whose tables differ from the kit's 0.1.4.
+- Cause: the platform's defaults point at its own copies.
+- Fix: flow/config.mk gives synthesis and timing the kit's Liberty
+  ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib) at slow and fast.
+- Run: `signoff sim signoff/kowgain.toml flow`.
+
+## F37 One RC model at both timing corners
+- Symptom: the flow's first runs extracted the routed logic with the platform's single RC
+  model, at the slow corner and the fast alike.
+- Cause: the platform's default; hold at the fast corner wants the smallest RC.
+- Fix: flow/report.tcl times the slow corner with the kit's OpenRCX maximum rules and the fast
+  one with the minimum rules. hold slack 0.088 ns at fast, setup slack 297 ns at slow.
+- Run: `signoff sim signoff/kowgain.toml flow`.

@@ -12,6 +12,8 @@
 // finite loop gain and the parasitics on G scale A and B alike. The chain model sets A, B, C2,
 // C3 and VOS_OUT from block simulations at its corner; the calibration bench sets them to sweep
 // the untrimmed gain. g5 and trim are read while AZ is high (the logic changes them there).
+// C2, C3 and VOS_OUT hold at gain 5, and at gain 1 too unless C2_1, C3_1 and VOS_OUT_1 are
+// given (the chain model fits each gain's own).
 `timescale 1ns/1ps
 module gainstage_model #(
     parameter real A5      = 0.19,      // 1/G at gain 5, code 0
@@ -20,7 +22,10 @@ module gainstage_model #(
     parameter real B1      = 1.041667e-3,
     parameter real C2      = 0.0,       // 2nd-order term, 1/V of the input step x
     parameter real C3      = 0.0,       // 3rd-order term, 1/V^2
-    parameter real VOS_OUT = 0.5        // OUT after AZ, V
+    parameter real VOS_OUT = 0.5,       // OUT after AZ, V
+    parameter real C2_1    = C2,        // gain 1's own 2nd-order term (default: as gain 5)
+    parameter real C3_1    = C3,
+    parameter real VOS_OUT_1 = VOS_OUT
 ) (
     input  logic       az,
     input  logic       g5,
@@ -39,9 +44,12 @@ module gainstage_model #(
     always @(negedge az) vcb_az <= vcb;
 
     always @* begin
-        real x;
+        real x, c2, c3, vos;
         gain = gain_of(g5, trim);
+        c2   = g5 ? C2 : C2_1;
+        c3   = g5 ? C3 : C3_1;
+        vos  = g5 ? VOS_OUT : VOS_OUT_1;
         x    = vcb_az - vcb;
-        vout = az ? VOS_OUT : VOS_OUT + gain * x * (1.0 + C2 * x + C3 * x * x);
+        vout = az ? vos : vos + gain * x * (1.0 + c2 * x + c3 * x * x);
     end
 endmodule

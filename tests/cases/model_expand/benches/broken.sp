@@ -1,0 +1,3 @@
+* broken: includes a file that is missing
+.include benches/missing.inc
+.end

@@ -1,0 +1,3 @@
+* part.inc: includes a parent
+.include cells/parent.spice
+XP a b parent

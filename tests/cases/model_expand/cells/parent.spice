@@ -1,0 +1,3 @@
+.subckt parent A B
+R1 A B 1k
+.ends parent

@@ -6,6 +6,9 @@
 #   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #               (outside CI; logs in build/crossings/, recorded in doc/crossings.md)
+#   make model  the chain's real-number model compiled alone (Icarus): build/model/
+#   make linearity  the full linearity from the model at every corner (outside CI): the model
+#               bench at each corner, then 801 points a gain; recorded in doc/model_linearity.md
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -14,7 +17,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings model linearity
 
 all: signoff
 
@@ -82,6 +85,29 @@ crossings: rtl layout
 	mkdir -p build/crossings
 	@(for r in $(X_LANE1); do $(X_ONE); done) & \
 	 (for r in $(X_LANE2); do $(X_ONE); done); wait
+
+# the chain model (model/kowgain_chain.sv and its blocks), compiled alone; its bench
+# (tb/kowgain_chain_tb.sv) runs in the model command bench with each corner's parameters
+MODEL_SV := model/gainstage_model.sv model/sfbuf_model.sv model/cds_model.sv model/ctia_model.sv \
+            model/kowgain_chain.sv
+model: build/model/kowgain_chain.vvp
+build/model/kowgain_chain.vvp: $(MODEL_SV)
+	mkdir -p build/model
+	iverilog -g2012 -s kowgain_chain -o $@ $(MODEL_SV)
+
+# full linearity from the model: the model bench at each corner (two lanes, about 4 to 6 min of
+# CPU a corner), then the model's transfer with 801 points a gain from each run's parameters
+LIN_CORNERS1 := tt ss_cold
+LIN_CORNERS2 := ss_hot ff_hot
+# (each run's own figures are judged by signoff; the record needs every corner's finished run,
+# which kowgain.model linearity checks: a corner without its parameters fails the target)
+L_ONE = signoff sim signoff/kowgain.toml model --corner $$c --out build/linearity/$$c > build/linearity/$$c.log 2>&1
+linearity: rtl layout
+	rm -rf build/linearity
+	mkdir -p build/linearity
+	@(for c in $(LIN_CORNERS1); do $(L_ONE); done) & \
+	 (for c in $(LIN_CORNERS2); do $(L_ONE); done); wait
+	$(PYTHON) -m kowgain.model linearity build/linearity doc/model_linearity.md $(LIN_CORNERS1) $(LIN_CORNERS2)
 
 clean:
 	rm -rf build

@@ -35,6 +35,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -122,7 +123,13 @@ def write_spiceinit(run: Path) -> None:
 
 
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
-BAD_RE = re.compile(r"error|failed|too small|singular|aborted|not found|no such", re.IGNORECASE)
+# fatal lines of an ngspice log. Not fatal: "singular matrix" warnings followed by gmin stepping
+# that completes (the divider's string floats while it is off: the noise bench's own runs at
+# ff_hot print them and find the operating point) and "gmin stepping failed" (ngspice then
+# tries source stepping, whose failure is fatal here, as is an operating point left to a
+# transient, known-traps)
+BAD_RE = re.compile(r"\berror\b|(?<!gmin stepping )failed|too small|aborted|not found|no such"
+                    r"|transient op", re.IGNORECASE)
 
 
 def parse_figures(text: str, where: str, prefix: str = "") -> dict:
@@ -367,7 +374,9 @@ def rest_subckt(root: Path = ROOT) -> list:
     return out
 
 
-REST_POINTS = (0.0, 0.2, 0.4, 0.6, 0.8)   # OUT steps, V: the 0.8 V swing (12 s of CPU each at tt)
+# OUT steps, V, over the 0.8 V swing: five, since each row costs 14 to 22 s of CPU (model_rest at
+# the four corners, `signoff sim signoff/kowgain.toml model --corner C`, schematic)
+REST_POINTS = (0.0, 0.2, 0.4, 0.6, 0.8)
 T_SIG0, T_SIG1 = 3.0e-6, 4.0e-6    # the row's signal (benches/row.inc, chain)
 T_CLAMP_READ = 2.4e-6              # CLAMP falls at 2.4 us: the sample's reference
 T_SIG_READ = 5.99e-6               # SAMPLE falls at 6.0 us
@@ -395,8 +404,10 @@ def deck_rest(env: dict, out_wave: list) -> list:
         raise ModelError("benches/ip_at_rest.inc: one XDUT of kowgain expected")
     joined_row[xdut[0]] = joined_row[xdut[0]].rstrip()[:-len("kowgain")] + REST_SUBCKT
     v0 = out_wave[-1][1]
-    # within 20 uV of the simulated OUT from 0.1 us before AZ falls (at the clamp's release
-    # 2 mV are still settling at tt), within 1 mV before (the clamp, 80 ns, settles that away)
+    # within 20 uV of the simulated OUT from 0.1 us before AZ falls (at the clamp's release OUT
+    # is still 2.3 to 2.7 mV from its settled level: model_gs at ss_hot and ff_hot, `signoff sim
+    # signoff/kowgain.toml model`, schematic with the extracted gain stage), within 1 mV before
+    # (the clamp, about 80 ns, settles that away)
     t_fine = T_AZ_FIRST - 0.1e-6
     pts = thin([(t, v) for t, v in out_wave if t < t_fine], 1e-3)
     pts += thin([(t, v) for t, v in out_wave if t_fine <= t < T_SIG0 - 20e-9], 20e-6)
@@ -613,7 +624,8 @@ def fit_rest(figs: dict) -> dict:
     sf, sf_rms, sf_max = polyfit([v - vin0 for v in o1], f1, 2)
     # the sample's input step from the follower's settled start level SF0, not from its level
     # at the clamp's release (f0): the model's gain stage is static, so what OUT's settling
-    # after the auto-zero (still about 2 mV at 2.4 us, tt) leaves on the sample goes into S0
+    # after the auto-zero leaves on the sample goes into S0 (OUT 2.3 to 2.7 mV from its settled
+    # level at 2.4 us: model_gs at ss_hot and ff_hot, `signoff sim signoff/kowgain.toml model`)
     dsfo = [b - sf[0] for b in f1]
     cds, cds_rms, cds_max = polyfit(dsfo, [s - r for s, r in zip(sh, vr)], 2)
     xs = [s - r for s, r in zip(sh, vr)]
@@ -663,8 +675,9 @@ def svh_text(gs: dict, rest: dict, noise: dict, row: dict, vcol0: float, corner:
         f"localparam real P_ROW_COL_SM = {row['row_col_sm']:.9f};", ""])
 
 
-def run_model(run: Path, root: Path = ROOT) -> dict:
-    """Compile and run the chain model's bench in run (model_params.svh there)."""
+def run_model(run: Path, root: Path = ROOT, npt: int = 0) -> dict:
+    """Compile and run the chain model's bench in run (model_params.svh there); npt: the
+    transfer's points per gain (0: the bench's own 41)."""
     if not (run / "model_params.svh").is_file():
         raise ModelError("model_params.svh missing")
     srcs = [str(root / TB)] + [str(root / s) for s in MODEL_SOURCES]
@@ -673,8 +686,8 @@ def run_model(run: Path, root: Path = ROOT) -> dict:
                               + srcs, capture_output=True, text=True, timeout=120)
         if comp.returncode != 0:
             raise ModelError(f"iverilog: {comp.stderr.strip()[:400]}")
-        res = subprocess.run(["vvp", "-n", "model.vvp"], cwd=run, capture_output=True, text=True,
-                             timeout=300)
+        res = subprocess.run(["vvp", "-n", "model.vvp"] + ([f"+npt={npt}"] if npt else []),
+                             cwd=run, capture_output=True, text=True, timeout=600)
     except FileNotFoundError as err:
         raise ModelError(f"{err.filename} not found") from None
     except subprocess.TimeoutExpired:
@@ -836,8 +849,83 @@ def bench() -> list:
     return out
 
 
+# ---- the full linearity from the model (make linearity, outside CI) ------------------------
+
+LIN_POINTS = 801
+
+
+def linearity(runs: list, work: Path) -> str:
+    """doc/model_linearity.md's text: the model's endpoint INL over the column swing at each
+    gain, LIN_POINTS points, at each corner whose model bench run folder is in runs (each holds
+    that run's model_params.svh)."""
+    if not runs:
+        raise ModelError("linearity: no model run folders")
+    rows = []
+    for run in sorted(runs):
+        svh = run / "model_params.svh"
+        head = svh.read_text().splitlines()[0] if svh.is_file() else ""
+        m = re.search(r"at corner (\S+):", head)
+        if not m:
+            raise ModelError(f"{svh}: not a model parameter file")
+        corner = m.group(1)
+        dest = work / corner
+        dest.mkdir(parents=True, exist_ok=True)
+        shutil.copy(svh, dest / "model_params.svh")
+        run_model(dest, npt=LIN_POINTS)
+        inl = transfer_inl(dest)
+        tr = read_csv(dest / "model_transfer.csv", "gain,dcol_v,dvout_v")
+        if sum(1 for r in tr if r[0] == "1") != LIN_POINTS:
+            raise ModelError(f"{corner}: the transfer has not {LIN_POINTS} points")
+        fs = {g: float([r for r in tr if r[0] == g][-1][2]) - float([r for r in tr if r[0] == g][0][2])
+              for g in ("1", "5")}
+        rows.append((corner, inl[1], inl[5], fs["1"], fs["5"]))
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+    except FileNotFoundError:
+        commit = "unknown"
+    out = ["# Linearity from the chain model",
+           "",
+           "Generated by `make linearity` (python3 -m kowgain.model linearity); do not edit.",
+           f"Model: model/kowgain_chain.sv at commit {commit}, its parameters from the model bench's",
+           "block simulations at each corner (`signoff sim signoff/kowgain.toml model --corner C`,",
+           "schematic with the extracted gain stage), then the model's transfer over the column",
+           f"swing with {LIN_POINTS} points per gain (0 to 0.8 V at gain 1, 0 to 0.16 V at gain 5).",
+           "Endpoint INL in % of full scale (the output's swing between the end points). These are",
+           "the model's figures, not the transistors': the transistor row is inl_g1 (inl bench).",
+           "",
+           "| corner | INL gain 1 (% FS) | INL gain 5 (% FS) | output swing gain 1 (V) | output swing gain 5 (V) |",
+           "|---|---|---|---|---|"]
+    for corner, i1, i5, f1, f5 in rows:
+        out.append(f"| {corner} | {i1:.4f} | {i5:.4f} | {f1:.4f} | {f5:.4f} |")
+    worst = max(rows, key=lambda r: r[1])
+    out += ["", f"Worst at gain 1: {worst[1]:.4f} % FS at {worst[0]} (limit of the inl_g1 row: 0.5 % FS)."]
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "linearity":
+        if len(argv) < 4:
+            print("usage: python3 -m kowgain.model linearity RUNS_DIR OUT.md CORNER...",
+                  file=sys.stderr)
+            return 2
+        try:
+            runs = []
+            for corner in argv[3:]:
+                run = Path(argv[1]) / corner / "spec" / "model" / corner
+                log = run / "command.log"
+                if not (run / "model_params.svh").is_file() or not log.is_file() \
+                        or "dr_g1_db = " not in log.read_text():
+                    raise ModelError(f"{corner}: no finished model bench run in {run}")
+                runs.append(run)
+            text = linearity(runs, Path(argv[1]) / "lin")
+        except ModelError as err:
+            print(f"model linearity: {err}", file=sys.stderr)
+            return 1
+        Path(argv[2]).write_text(text)
+        print(text, end="")
+        return 0
     if argv:
         print("usage: python3 -m kowgain.model (as signoff's command bench)", file=sys.stderr)
         return 2

@@ -6,6 +6,7 @@
 // Each readout row follows benches/row.inc's timing (ns): AZ falls at 2200, CLAMP at 2400,
 // SAMPLE at 6000; the measured column's bus slot 6200-6400 (BAZ 110, COLSEL 115-195).
 // Prints `name = number` lines; writes model_transfer.csv, model_dr.csv, model_noise.csv.
+// +npt=N sets the transfer's points per gain (default 41; `make linearity` runs many more).
 `timescale 1ns/1ps
 module kowgain_chain_tb;
 `include "model_params.svh"
@@ -38,7 +39,7 @@ module kowgain_chain_tb;
     localparam integer NPT = 41;
     localparam real FS1 = 0.8, FS5 = 0.16;   // column swing at gain 1 and 5 (specification)
 
-    integer fd, i, g;
+    integer fd, i, g, npt;
     real dv, dcol, fs, vn1, vn5, sig, n1[13], n5[13];
     string names[13];
 
@@ -56,15 +57,20 @@ module kowgain_chain_tb;
         $display("gain_stage_g1_code16 = %.6f", dut.u_gs.gain_of(1'b0, 5'd16));
 
         // transfer at both gains over the column swing
+        if (!$value$plusargs("npt=%d", npt)) npt = NPT;
+        if (npt < 3) begin
+            $display("kowgain_chain_tb: +npt=%0d, at least 3 points", npt);
+            $finish;
+        end
         fd = $fopen("model_transfer.csv", "w");
         $fdisplay(fd, "gain,dcol_v,dvout_v");
         for (g = 1; g <= 5; g = g + 4) begin
             fs = (g == 5) ? FS5 : FS1;
-            for (i = 0; i < NPT; i = i + 1) begin
-                dcol = fs * i / (NPT - 1);
+            for (i = 0; i < npt; i = i + 1) begin
+                dcol = fs * i / (npt - 1);
                 row(g == 5, P_VCOL0, P_VCOL0, P_VCOL0 - dcol, dv);
                 $fdisplay(fd, "%0d,%.6f,%.9f", g, dcol, dv);
-                if (i == NPT - 1) $display("conv_fs_g%0d = %.6f", g, dv / dcol);
+                if (i == npt - 1) $display("conv_fs_g%0d = %.6f", g, dv / dcol);
             end
         end
         $fclose(fd);

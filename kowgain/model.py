@@ -188,29 +188,44 @@ T_WAIT = 0.8e-6      # auto-zero release to the first step (the row's 2.2 to 3.0
 T_DWELL = 1.0e-6     # each column level held this long; read 10 ns before its end
 T_READ = 10e-9
 N_STAIR = 8          # staircase steps at code 16: 9 levels over the column swing
-CODES = (16, 0, 31)
+CODES = (16, 0, 31, 1, 2, 4, 8)   # code 16 first (the staircase), then each bit alone
 FULL_SCALE = {5: 0.16, 1: 0.8}   # column swing per gain (specification)
 
 
-def gs_schedule(vdd: float, vcol0: float) -> dict:
+ISIG = {1: 12.3e-9, 5: 2.46e-9}   # the chain bench's photodiode currents for 1 us: full scale
+T_FS = 1.0e-6                      # the signal's length (benches/row.inc, chain)
+T_RST_LEAD = 0.2e-6                # the pixel's reset ends this long before AZ falls (row: 2.0, 2.2)
+
+
+def gs_schedule(vdd: float) -> dict:
     """The deck's phases as PWL corner lists and its reading instants.
 
-    Returns {'az': [(t, v)], 'g5': ..., 't4'..'t0': (VDDD fraction), 'col': ...,
-    'reads': [(name, t, g, code, x_nominal)]}."""
+    The column is driven by the pixel (cells/pixel3t.spice, as benches/pixel_on_col.inc places
+    it): reset under each auto-zero, then the photodiode current in pulses. At code 16 a
+    staircase: N_STAIR pulses of the full-scale current, each T_FS / N_STAIR long at the start
+    of a T_DWELL, then one more T_DWELL without current (the drift of OUT against the column);
+    at codes 0 and 31 one full-scale pulse of T_FS, read T_FS after it (as the row's SAMPLE).
+    Returns {'az', 'g5', 'rst' (V), 'bits' (VDDD fraction), 'ipd' (A): [(t, v)],
+    'reads': [(name, t, g, code, x_nominal)], 't_end'}."""
     az = [(0.0, 0.0), (T_RAMP, vdd)]
     g5 = [(0.0, 0.0), (T_RAMP, vdd)]
-    col = [(0.0, 0.0), (T_RAMP, vcol0)]
+    rst = [(0.0, 0.0), (T_AZ_FIRST - T_RST_LEAD, 0.0), (T_AZ_FIRST - T_RST_LEAD + TR, vdd)]
+    ipd = [(0.0, 0.0)]
     bits = {b: [(0.0, 0.0)] for b in range(5)}
     reads = []
     t = T_AZ_FIRST            # AZ falls here
     first = True
     seg = 0
+
+    def pulse(t0, width, amp):
+        ipd.extend([(t0, 0.0), (t0 + TR, amp), (t0 + width, amp), (t0 + width + TR, 0.0)])
+
     for g in (5, 1):
         for code in CODES:
             if not first:
-                # AZ rises (column back at its start level), then mode and code change under it
+                # AZ rises and the pixel resets, then mode and code change under AZ
                 az += [(t, 0.0), (t + TR, vdd)]
-                col += [(t, col[-1][1]), (t + TR, vcol0)]
+                rst += [(t, vdd), (t + TR, 0.0)]
                 tc = t + 20e-9
                 gv = vdd if g == 5 else 0.0
                 g5 += [(tc, g5[-1][1]), (tc + TR, gv)]
@@ -218,6 +233,7 @@ def gs_schedule(vdd: float, vcol0: float) -> dict:
                     v = 1.0 if (code >> b) & 1 else 0.0
                     bits[b] += [(tc, bits[b][-1][1]), (tc + TR, v)]
                 t += T_AZ
+                rst += [(t - T_RST_LEAD, 0.0), (t - T_RST_LEAD + TR, vdd)]
             else:
                 for b in range(5):
                     v = 1.0 if (code >> b) & 1 else 0.0
@@ -225,22 +241,24 @@ def gs_schedule(vdd: float, vcol0: float) -> dict:
             # AZ falls at t
             az += [(t, vdd), (t + TR, 0.0)]
             first = False
-            levels = ([FULL_SCALE[g] * k / N_STAIR for k in range(N_STAIR + 1)]
-                      if code == 16 else [0.0, FULL_SCALE[g]])
             tl = t + T_WAIT
             reads.append((f"s{seg}_p0", tl - T_READ, g, code, 0.0))
-            for k, x in enumerate(levels[1:], 1):
-                col += [(tl, col[-1][1]), (tl + TR, vcol0 - x)]
-                tl += T_DWELL
-                reads.append((f"s{seg}_p{k}", tl - T_READ, g, code, x))
             if code == 16:
-                # back to the start level: the drift of OUT since the first reading
-                col += [(tl, col[-1][1]), (tl + TR, vcol0)]
+                for k in range(1, N_STAIR + 1):
+                    pulse(tl, T_FS / N_STAIR, ISIG[g])
+                    tl += T_DWELL
+                    reads.append((f"s{seg}_p{k}", tl - T_READ, g, code,
+                                  FULL_SCALE[g] * k / N_STAIR))
                 tl += T_DWELL
-                reads.append((f"s{seg}_ret", tl - T_READ, g, code, 0.0))
+                reads.append((f"s{seg}_hold", tl - T_READ, g, code, FULL_SCALE[g]))
+            else:
+                pulse(tl, T_FS, ISIG[g])
+                tl += 2 * T_FS
+                reads.append((f"s{seg}_p1", tl - T_READ, g, code, FULL_SCALE[g]))
             t = tl
             seg += 1
-    return {"az": az, "g5": g5, "col": col, "bits": bits, "reads": reads, "t_end": t + 20e-9}
+    return {"az": az, "g5": g5, "rst": rst, "ipd": ipd, "bits": bits, "reads": reads,
+            "t_end": t + 20e-9}
 
 
 def pwl(points: list, scale: str = "") -> str:
@@ -258,14 +276,14 @@ def pwl(points: list, scale: str = "") -> str:
 def deck_gs(env: dict) -> tuple:
     """model_gs.sp: the gain stage in its column. Returns (lines, schedule)."""
     vdd = env["vdd"]
-    vcol0 = vdd - 1.1   # the column's reset level (benches/settle.sp)
-    sch = gs_schedule(vdd, vcol0)
+    sch = gs_schedule(vdd)
     L = header_lines(env, "model_gs: the gain stage in its column, for the chain model")
     L += ["* The column (cells/column.spice) with the bias and the divider, as the cal bench",
           "* places them: the gain stage loaded by its real next stages (sfbuf into the clamped",
           "* cds, cmpin into the comparator at rest). The cds sits clamped and sampling, its bus",
-          "* node on VREF through 100 ohm (the bus amplifier's hard reset); COL is driven through",
-          "* 10 kohm (the pixel follower's output impedance) against the column load."]
+          "* node on VREF through 100 ohm (the bus amplifier's hard reset). COL is driven by the",
+          "* pixel with its photodiode (10 fF and a current, as benches/pixel_on_col.inc), so the",
+          "* auto-zero's kick on the column and its recovery are the chain's."]
     L += expand(ROOT / "cells/column.spice")
     L += [".option klu",
           f"VDDA_SRC VDDA_S 0 pwl(0 0 {T_RAMP:.3e} {{vdd}})", "RDDA VDDA_S VDDA 0.5",
@@ -285,8 +303,11 @@ def deck_gs(env: dict) -> tuple:
           "RCAL 0 CAL_L 100", "RAZL 0 AZ_L 100", "RG5L 0 G5_L 100", "RSTPL 0 STEP_L 100",
           "RCRL VDDD CRST_L 100", "RSTBL 0 STROBE_L 100", "RSWL 0 SWAP_L 100",
           "CCMPL CMP_L 0 5f",
-          "* the column line: a bench source through 10 kohm",
-          f"VCOLS COL_S 0 {pwl(sch['col'])}", "RCOLS COL_S COL 10k",
+          "* the pixel on the column line, reset under each auto-zero; the photodiode's current",
+          "VSEL SELPIX_S 0 0", "RSEL SELPIX_S SELPIX_N 100",
+          f"VRST RSTPIX_S 0 {pwl(sch['rst'])}", "RRST RSTPIX_S RSTPIX_N 100",
+          "XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t", "CPD PD 0 10f",
+          f"IPD PD 0 {pwl(sch['ipd'])}",
           "XBIAS IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA 0 bias",
           "XDIV VREF CAL_H TAP2 TAP10 0 divider",
           "* the bus amplifier's bias sink, unused here, ends on a kit PMOS diode as in the bus amplifier",
@@ -301,7 +322,7 @@ def deck_gs(env: dict) -> tuple:
               f"meas tran out_{name} find v(xcol.out) at={t:.5e}",
               f"echo \"gs_col_{name} = $&col_{name}\"",
               f"echo \"gs_out_{name} = $&out_{name}\""]
-    L += ["wrdata gs_out_wave.txt v(xcol.out)", ".endc", ".end"]
+    L += ["wrdata gs_out_wave.txt v(xcol.out) v(col)", ".endc", ".end"]
     return L, sch
 
 
@@ -386,8 +407,8 @@ T_OUT_READ = 6.39e-6               # VOUT at the end of the measured column's tr
 
 def deck_rest(env: dict, out_wave: list) -> list:
     """model_rest.sp: benches/row.inc with the IP reduced to kowgain_rest; its first port (the
-    sfbuf input) driven through 100 ohm by out_wave (the gain stage's OUT from model_gs up to the
-    signal's start) and then the chain's signal ramp of height dout."""
+    sfbuf input) driven through 100 ohm by out_wave ((t, v): the gain stage's OUT from model_gs
+    up to the signal's start) and then the chain's signal ramp of height dout."""
     if not out_wave or out_wave[-1][0] < T_SIG0 - 50e-9:
         raise ModelError("the gain stage's output waveform does not reach the signal's start")
     row = expand(ROOT / "benches/row.inc")
@@ -459,10 +480,11 @@ def thin(wave: list, tol: float) -> list:
 
 
 def read_wave(path: Path, t_max: float) -> list:
-    """(t, v) rows of an ngspice wrdata file of one vector, up to t_max."""
-    rows = measure.read_table(path, 2)
-    wave = [(r[0], r[1]) for r in rows if r[0] <= t_max]
-    if len(wave) < 10 or any(b[0] <= a[0] for a, b in zip(wave, wave[1:])):
+    """(t, out, col) rows of model_gs.sp's wrdata file (OUT and COL), up to t_max."""
+    rows = measure.read_table(path, 4)
+    wave = [(r[0], r[1], r[3]) for r in rows if r[0] <= t_max]
+    if len(wave) < 10 or any(b[0] <= a[0] for a, b in zip(wave, wave[1:])) \
+            or any(r[0] != r[2] for r in rows):
         raise ModelError(f"{path}: no usable waveform up to {t_max:g} s")
     return wave
 
@@ -506,7 +528,8 @@ def noise_terms(run: Path) -> dict:
 # ---- deck D: one readout row of the whole chain at gain 5 -----------------------------------
 
 ROW_READS = (("col_az", "v(col)", 2.2e-6), ("col_cl", "v(col)", 2.4e-6),
-             ("col_rst", "v(col)", 2.9e-6), ("col_sig", "v(col)", 5.9e-6),
+             ("col_rst", "v(col)", 2.9e-6), ("col_ref", "v(col)", 2.99e-6),
+             ("col_sig", "v(col)", 5.9e-6),
              ("col_sm", "v(col)", 6.0e-6), ("out_cl", "v(xdut.xcol.out)", 2.4e-6),
              ("out_sm", "v(xdut.xcol.out)", 5.99e-6), ("vout_end", "v(vout)", 6.39e-6),
              ("vref_end", "v(vref)", 6.39e-6))
@@ -574,10 +597,15 @@ def polyfit(x: list, y: list, deg: int) -> tuple:
 def fit_gainstage(figs: dict, sch: dict) -> dict:
     """The gain stage's parameters (gainstage_model) from model_gs.sp's readings.
 
-    At code 16 of each gain: OUT against x = COL(first reading) - COL, corrected for the drift
-    of OUT after the auto-zero (linear in time, from the return to the start level), fitted by
-    OUT = VOS_OUT + G x (1 + C2 x + C3 x^2). At codes 0 and 31 the one full-scale step with
-    that polynomial gives G; then 1/G = A + B k over codes 0, 16, 31."""
+    At code 16 of each gain: OUT against x = COL(first reading) - COL, fitted by
+    OUT = VOS_OUT + G x (1 + C2 x + C3 x^2). At codes 0, 1, 2, 4, 8 and 31 the one full-scale
+    step with that polynomial gives G. The trim: 1/G = A + B k + sum_b D_b bit_b, with A = 1/G at
+    code 0, each bit's own weight from its code (B k + D_b = 1/G(2^b) - A: the binary units are
+    not exact multiples, bit 4 being one main unit and bits 0-3 small ones), B the least-squares
+    slope over the codes; code 31 is not fitted, its residual is printed. The drift of OUT in
+    the staircase's last dwell (no current), less what the column's own move explains at the
+    chord gain, is printed only: it is a few uV/us, inside what the pixel's own settling leaves
+    in that estimate, and would move the fit by under 0.01 %."""
     reads = {name: (t, g, code, xn) for name, t, g, code, xn in sch["reads"]}
     segs = {}
     for name, (t, g, code, xn) in reads.items():
@@ -587,25 +615,38 @@ def fit_gainstage(figs: dict, sch: dict) -> dict:
     for g in (5, 1):
         s16 = segs[(g, 16)]
         t0, c0, o0 = s16["p0"]
-        tr, cr, orr = s16["ret"]
-        drift = (orr - o0) / (tr - t0)
         pts = sorted((k for k in s16 if k.startswith("p")), key=lambda k: int(k[1:]))
+        tl, cl, ol = s16[pts[-1]]
+        th, ch, oh = s16["hold"]
+        chord = (ol - o0) / (c0 - cl)
+        drift = ((oh - ol) + chord * (ch - cl)) / (th - tl)
         x = [c0 - s16[k][1] for k in pts]
-        y = [s16[k][2] - drift * (s16[k][0] - t0) for k in pts]
+        y = [s16[k][2] for k in pts]
         coef, rms, worst = polyfit(x, y, 3)
         vos, gain = coef[0], coef[1]
         if not 0.5 < gain / g < 1.5:
             raise ModelError(f"gain stage at gain {g}: fitted gain {gain:.4g}")
         c2, c3 = coef[2] / gain, coef[3] / gain
         inv = {16: 1 / gain}
-        for code in (0, 31):
+        for code in CODES:
+            if code == 16:
+                continue
             s = segs[(g, code)]
             xx = s["p0"][1] - s["p1"][1]
-            dy = s["p1"][2] - s["p0"][2] - drift * (s["p1"][0] - s["p0"][0])
+            dy = s["p1"][2] - s["p0"][2]
+            if xx <= 0 or dy <= 0:
+                raise ModelError(f"gain stage at gain {g}, code {code}: step {xx:.4g} V, "
+                                 f"OUT {dy:.4g} V")
             inv[code] = xx * (1 + c2 * xx + c3 * xx * xx) / dy
-        lin, rms_ab, _ = polyfit([0.0, 16.0, 31.0], [inv[0], inv[16], inv[31]], 1)
-        out[g] = {"A": lin[0], "B": lin[1], "C2": c2, "C3": c3, "VOS_OUT": vos, "G16": gain,
-                  "fit_rms": rms, "fit_max": worst, "ab_rms": rms_ab, "drift": drift,
+        a0 = inv[0]
+        codes = sorted(inv)
+        lin, _, _ = polyfit([float(k) for k in codes], [inv[k] for k in codes], 1)
+        bslope = lin[1]
+        d = [inv[1 << bit] - a0 - bslope * (1 << bit) for bit in range(5)]
+        pred31 = a0 + bslope * 31 + sum(d)
+        out[g] = {"A": a0, "B": bslope, "D": d, "C2": c2, "C3": c3, "VOS_OUT": vos,
+                  "G16": gain, "fit_rms": rms, "fit_max": worst,
+                  "trim31_pct": 100 * (pred31 / inv[31] - 1), "drift": drift,
                   "G0": 1 / inv[0], "G31": 1 / inv[31]}
     return out
 
@@ -653,6 +694,9 @@ def svh_text(gs: dict, rest: dict, noise: dict, row: dict, vcol0: float, corner:
     p = {"A5": gs[5]["A"], "B5": gs[5]["B"], "A1": gs[1]["A"], "B1": gs[1]["B"],
          "C2": gs[5]["C2"], "C3": gs[5]["C3"], "VOS_OUT": gs[5]["VOS_OUT"],
          "C2_1": gs[1]["C2"], "C3_1": gs[1]["C3"], "VOS_OUT_1": gs[1]["VOS_OUT"]}
+    for g, tag in ((5, "D5"), (1, "D1")):
+        for bit in range(5):
+            p[f"{tag}_{bit}"] = gs[g]["D"][bit]
     for key in ("VIN0", "SF0", "GSF", "SF2", "S0", "K", "K2", "T0", "GCT", "T2"):
         p[key] = rest[key]
     for g in (1, 5):
@@ -665,13 +709,14 @@ def svh_text(gs: dict, rest: dict, noise: dict, row: dict, vcol0: float, corner:
     return "\n".join([
         f"// generated by kowgain.model at corner {corner}: the chain model's parameters from",
         "// this run's block simulations (model_gs, model_rest, model_noise) and the transistor",
-        "// row's column line (model_row). Not a source file: made again on every run.",
+        "// row's column line (model_row: at 2.99 us, where the gain stage's waveform that",
+        "// model_rest replays ends, and at SAMPLE's fall). Not a source file: made again on",
+        "// every run.",
         f"`define KOWGAIN_CHAIN_PARAMS {plist}",
         "localparam real P_VREF = 1.2;",
         f"localparam real P_VCOL0 = {vcol0:.6f};",
         "localparam logic [4:0] P_CODE = 5'd16;",
-        f"localparam real P_ROW_COL_AZ = {row['row_col_az']:.9f};",
-        f"localparam real P_ROW_COL_CL = {row['row_col_cl']:.9f};",
+        f"localparam real P_ROW_COL_REF = {row['row_col_ref']:.9f};",
         f"localparam real P_ROW_COL_SM = {row['row_col_sm']:.9f};", ""])
 
 
@@ -765,8 +810,10 @@ def bench() -> list:
     gs_figs = run_ngspice(run, "model_gs", gs_lines, expect, "gs_")
     gs = fit_gainstage(gs_figs, sch)
     c1 = cpu_children(); cpu["gs"] = c1 - c0
-    # b) the rest of the chain, fed by the gain stage's own output up to the signal
-    wave = read_wave(run / "gs_out_wave.txt", T_SIG0)
+    # b) the rest of the chain, fed by the gain stage's output at gain 5 up to the signal: the
+    # auto-zero's release, OUT's settling and the column's own moves (the pixel's) to 3.0 us, as
+    # in the chain; the model takes the column's moves from there on (the transistor row's)
+    wave = [(t, o) for t, o, _ in read_wave(run / "gs_out_wave.txt", T_SIG0)]
     rest_lines = deck_rest(env, wave)
     expect = [f"rest_{q}_{k}" for k in range(len(REST_POINTS))
               for q in ("o0", "o1", "f0", "f1", "sh", "vr", "vo")]
@@ -789,7 +836,7 @@ def bench() -> list:
         raise ModelError(f"transistor row: dCOL {dcol:.4g} V, dVOUT {dvout_tr:.4g} V")
     g_tr = dvout_tr / dcol
     # the model
-    vcol0 = env["vdd"] - 1.1
+    vcol0 = gs_figs["gs_col_s0_p0"]   # the column's reset level, as the pixel sets it
     (run / "model_params.svh").write_text(svh_text(gs, rest, noise, row, vcol0, env["corner"]))
     mf = run_model(run)
     for key in ("agree_dvout_v", "vn_g1_uv", "vn_g5_uv", "dr_g1_db", "dr_g5_db",
@@ -828,9 +875,10 @@ def bench() -> list:
         out += [f"gs_g{g}_code16 = {p['G16']:.6f}", f"gs_g{g}_code0 = {p['G0']:.6f}",
                 f"gs_g{g}_code31 = {p['G31']:.6f}", f"gs_a{g} = {p['A']:.7f}",
                 f"gs_b{g} = {p['B']:.4e}", f"gs_c2_g{g} = {p['C2']:.5f}",
+                *[f"gs_d{g}_bit{b} = {p['D'][b]:.4e}" for b in range(5)],
                 f"gs_c3_g{g} = {p['C3']:.5f}", f"gs_vos_out_g{g}_v = {p['VOS_OUT']:.5f}",
                 f"gs_fit_rms_g{g}_uv = {1e6 * p['fit_rms']:.3f}",
-                f"gs_ab_rms_g{g} = {p['ab_rms']:.3e}",
+                f"gs_trim31_resid_g{g}_pct = {p['trim31_pct']:.4f}",
                 f"gs_drift_g{g}_uv_per_us = {p['drift']:.3f}"]   # V/s is uV/us
     out += [f"sf_gain = {rest['GSF']:.6f}", f"sf_2 = {rest['SF2']:.5f}",
             f"cds_k = {rest['K']:.6f}", f"cds_k2 = {rest['K2']:.5f}",

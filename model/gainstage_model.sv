@@ -13,7 +13,9 @@
 // C3 and VOS_OUT from block simulations at its corner; the calibration bench sets them to sweep
 // the untrimmed gain. g5 and trim are read while AZ is high (the logic changes them there).
 // C2, C3 and VOS_OUT hold at gain 5, and at gain 1 too unless C2_1, C3_1 and VOS_OUT_1 are
-// given (the chain model fits each gain's own).
+// given (the chain model fits each gain's own). D5_b and D1_b (default 0) are each trim bit's
+// departure from B x 2^b: 1/G = A + B k + sum_b D_b k[b] (the binary units are not exact
+// multiples: bit 4 is one main unit, bits 0-3 small ones with more edge per area).
 `timescale 1ns/1ps
 module gainstage_model #(
     parameter real A5      = 0.19,      // 1/G at gain 5, code 0
@@ -25,7 +27,9 @@ module gainstage_model #(
     parameter real VOS_OUT = 0.5,       // OUT after AZ, V
     parameter real C2_1    = C2,        // gain 1's own 2nd-order term (default: as gain 5)
     parameter real C3_1    = C3,
-    parameter real VOS_OUT_1 = VOS_OUT
+    parameter real VOS_OUT_1 = VOS_OUT,
+    parameter real D5_0 = 0.0, D5_1 = 0.0, D5_2 = 0.0, D5_3 = 0.0, D5_4 = 0.0,
+    parameter real D1_0 = 0.0, D1_1 = 0.0, D1_2 = 0.0, D1_3 = 0.0, D1_4 = 0.0
 ) (
     input  logic       az,
     input  logic       g5,
@@ -38,7 +42,10 @@ module gainstage_model #(
 
     // the gain of a mode and code (exported for the chain model's report)
     function automatic real gain_of(input logic g5_in, input logic [4:0] k);
-        gain_of = g5_in ? 1.0 / (A5 + B5 * real'(k)) : 1.0 / (A1 + B1 * real'(k));
+        real d5, d1;
+        d5 = D5_0 * k[0] + D5_1 * k[1] + D5_2 * k[2] + D5_3 * k[3] + D5_4 * k[4];
+        d1 = D1_0 * k[0] + D1_1 * k[1] + D1_2 * k[2] + D1_3 * k[3] + D1_4 * k[4];
+        gain_of = g5_in ? 1.0 / (A5 + B5 * real'(k) + d5) : 1.0 / (A1 + B1 * real'(k) + d1);
     endfunction
 
     always @(negedge az) vcb_az <= vcb;

@@ -3,7 +3,8 @@
 //
 //   column line -> gain stage -> sfbuf -> cds -> bus amplifier -> VOUT
 //   x      = vcol(AZ falls) - vcol                              (the column falls with signal)
-//   OUT    = VOS_OUT + G(g5, k) x (1 + C2 x + C3 x^2),  1/G = A + B k   (gainstage_model)
+//   OUT    = VOS_OUT + G(g5, k) x (1 + C2 x + C3 x^2)                   (gainstage_model)
+//            1/G = A + B k + sum_b D_b k[b]    (the trim: each bit's own weight)
 //   SFO    = SF0 + GSF d + SF2 d^2,  d = OUT - VIN0                     (sfbuf_model)
 //   S      = VREF + S0 + K e + K2 e^2,  e = SFO(SAMPLE) - SFO(CLAMP)    (cds_model)
 //   VOUT   = VREF - (T0 + GCT s + T2 s^2),  s = S - VREF                (ctia_model)
@@ -24,6 +25,8 @@ module kowgain_chain #(
     parameter real A5 = 0.19, B5 = 6.25e-4, A1 = 0.983333, B1 = 1.041667e-3,
     parameter real C2 = 0.0, C3 = 0.0, VOS_OUT = 0.5,
     parameter real C2_1 = 0.0, C3_1 = 0.0, VOS_OUT_1 = 0.5,
+    parameter real D5_0 = 0.0, D5_1 = 0.0, D5_2 = 0.0, D5_3 = 0.0, D5_4 = 0.0,
+    parameter real D1_0 = 0.0, D1_1 = 0.0, D1_2 = 0.0, D1_3 = 0.0, D1_4 = 0.0,
     // sfbuf (sfbuf_model)
     parameter real VIN0 = 0.53, SF0 = 1.27, GSF = 0.99, SF2 = 0.0,
     // cds (cds_model)
@@ -55,7 +58,9 @@ module kowgain_chain #(
     real v_gs, v_sf, v_s;
 
     gainstage_model #(.A5(A5), .B5(B5), .A1(A1), .B1(B1), .C2(C2), .C3(C3), .VOS_OUT(VOS_OUT),
-                      .C2_1(C2_1), .C3_1(C3_1), .VOS_OUT_1(VOS_OUT_1))
+                      .C2_1(C2_1), .C3_1(C3_1), .VOS_OUT_1(VOS_OUT_1),
+                      .D5_0(D5_0), .D5_1(D5_1), .D5_2(D5_2), .D5_3(D5_3), .D5_4(D5_4),
+                      .D1_0(D1_0), .D1_1(D1_1), .D1_2(D1_2), .D1_3(D1_3), .D1_4(D1_4))
         u_gs (.az(az), .g5(g5), .trim(trim), .vcb(vcol), .vout(v_gs));
     sfbuf_model #(.VIN0(VIN0), .SF0(SF0), .GSF(GSF), .SF2(SF2))
         u_sf (.vin(v_gs), .vout(v_sf));

@@ -40,55 +40,71 @@ def test_polyfit_refuses_short_or_bad_input():
 
 # ---- the gain stage's fit -------------------------------------------------------------------
 
-def gs_readings(a, b, c2, c3, vos, drift, vcol0=2.2):
-    """model_gs.sp's readings for a gain stage with 1/G = a[g] + b[g] k and OUT drifting."""
-    sch = md.gs_schedule(3.3, vcol0)
+def gs_readings(a, w, c2, c3, vos, drift=0.0, vcol0=2.2):
+    """model_gs.sp's readings for a gain stage with 1/G = a[g] + sum_b w[g][b] bit_b, OUT
+    drifting by drift (V/s) after each auto-zero."""
+    sch = md.gs_schedule(3.3)
     figs = {}
     t_az = {}
     for name, t, g, code, x in sch["reads"]:
         seg = name.split("_")[0]
-        t_az.setdefault(seg, t - md.T_WAIT + md.T_READ)
-        gain = 1 / (a[g] + b[g] * code)
+        t_az.setdefault(seg, t - md.T_WAIT + md.T_READ)   # the first reading: p0
+        gain = 1 / (a[g] + sum(w[g][b] for b in range(5) if (code >> b) & 1))
         figs[f"gs_col_{name}"] = vcol0 - x
         figs[f"gs_out_{name}"] = (vos[g] + gain * x * (1 + c2[g] * x + c3[g] * x * x)
                                   + drift * (t - t_az[seg]))
     return figs, sch
 
 
+# unequal bits, as drawn: bit 4 a main unit (16 u), bits 0-3 small ones with more edge
+W = {5: [6.8e-4, 1.34e-3, 2.66e-3, 5.3e-3, 1.045e-2], 1: [1.12e-3, 2.2e-3, 4.4e-3, 8.8e-3, 1.74e-2]}
+A = {5: 0.1901, 1: 0.9838}
+
+
+def inv_gain(fit, g, code):
+    p = fit[g]
+    return p["A"] + p["B"] * code + sum(p["D"][b] for b in range(5) if (code >> b) & 1)
+
+
 def test_gainstage_fit_known_answer():
-    a = {5: 0.1910, 1: 0.9840}
-    b = {5: 6.5e-4, 1: 1.09e-3}
     c2 = {5: 0.02, 1: -0.004}
     c3 = {5: -0.05, 1: 0.002}
     vos = {5: 0.53, 1: 0.54}
-    figs, sch = gs_readings(a, b, c2, c3, vos, drift=20.0)   # 20 uV/us
+    figs, sch = gs_readings(A, W, c2, c3, vos)
     fit = md.fit_gainstage(figs, sch)
     for g in (5, 1):
-        assert fit[g]["A"] == pytest.approx(a[g], rel=1e-6)
-        assert fit[g]["B"] == pytest.approx(b[g], rel=1e-4)
+        assert fit[g]["A"] == pytest.approx(A[g], rel=1e-6)
+        for code in (0, 1, 5, 16, 17, 30, 31):
+            want = A[g] + sum(W[g][b] for b in range(5) if (code >> b) & 1)
+            assert inv_gain(fit, g, code) == pytest.approx(want, rel=1e-6), (g, code)
+        assert fit[g]["trim31_pct"] == pytest.approx(0.0, abs=1e-4)
         assert fit[g]["C2"] == pytest.approx(c2[g], abs=1e-6)
         assert fit[g]["C3"] == pytest.approx(c3[g], abs=1e-5)
-        # OUT's start level at the first reading, 0.79 us after AZ falls (drift included)
-        assert fit[g]["VOS_OUT"] == pytest.approx(vos[g] + 20.0 * (md.T_WAIT - md.T_READ),
-                                                  abs=1e-9)
-        assert fit[g]["drift"] == pytest.approx(20.0, rel=1e-6)
-        assert fit[g]["G16"] == pytest.approx(1 / (a[g] + 16 * b[g]), rel=1e-6)
+        assert fit[g]["VOS_OUT"] == pytest.approx(vos[g], abs=1e-9)
+        assert fit[g]["G16"] == pytest.approx(1 / (A[g] + W[g][4]), rel=1e-6)
+    # bit 4 is 16 units: B near its weight / 16, and its own departure D_4 small
+    assert fit[5]["B"] == pytest.approx(W[5][4] / 16, rel=0.05)
 
 
 def test_gainstage_fit_sign_of_the_trim():
     # more code, more feedback, less gain: B positive; the other way round it comes out negative
-    a = {5: 0.1910, 1: 0.9840}
     for sign in (1, -1):
-        b = {5: sign * 6.5e-4, 1: sign * 1.09e-3}
-        figs, sch = gs_readings(a, b, {5: 0, 1: 0}, {5: 0, 1: 0}, {5: 0.53, 1: 0.54}, 0.0)
+        w = {g: [sign * v for v in W[g]] for g in (5, 1)}
+        figs, sch = gs_readings(A, w, {5: 0, 1: 0}, {5: 0, 1: 0}, {5: 0.53, 1: 0.54})
         fit = md.fit_gainstage(figs, sch)
-        assert fit[5]["B"] == pytest.approx(sign * 6.5e-4, rel=1e-6)
+        assert (fit[5]["B"] > 0) == (sign > 0)
         assert (fit[5]["G0"] > fit[5]["G31"]) == (sign > 0)
 
 
+def test_gainstage_drift_estimate():
+    figs, sch = gs_readings(A, W, {5: 0, 1: 0}, {5: 0, 1: 0}, {5: 0.53, 1: 0.54}, drift=5.0)
+    fit = md.fit_gainstage(figs, sch)
+    assert fit[5]["drift"] == pytest.approx(5.0, rel=0.01)
+    assert fit[1]["drift"] == pytest.approx(5.0, rel=0.01)
+
+
 def test_gainstage_fit_missing_reading_fails():
-    figs, sch = gs_readings({5: 0.19, 1: 0.98}, {5: 6e-4, 1: 1e-3}, {5: 0, 1: 0}, {5: 0, 1: 0},
-                            {5: 0.5, 1: 0.5}, 0.0)
+    figs, sch = gs_readings(A, W, {5: 0, 1: 0}, {5: 0, 1: 0}, {5: 0.5, 1: 0.5})
     del figs["gs_out_s1_p1"]
     with pytest.raises(KeyError):
         md.fit_gainstage(figs, sch)
@@ -195,7 +211,8 @@ def test_model_bench_known_chain(tmp_path):
     assert f["conv_fs_g1"] == pytest.approx((0.002 + 0.75 * 0.8 * 1.08) / 0.8, rel=1e-6)
     assert f["gain_chain_small_g5"] == pytest.approx(3.75, rel=1e-6)
     assert f["gain_stage_g5_code0"] == pytest.approx(1 / 0.19, rel=1e-6)
-    assert f["gain_stage_g5_code31"] == pytest.approx(1 / (0.19 + 31 * 6.25e-4), rel=1e-6)
+    assert f["gain_stage_g5_code31"] == pytest.approx(1 / (0.19 + 31 * 6.25e-4 + 1e-3), rel=1e-6)
+    assert f["gain_stage_g5_code16"] == pytest.approx(5.0, rel=1e-6)
     assert f["vn_g1_uv"] == pytest.approx(500.0, rel=1e-6)
     assert f["vn_g5_uv"] == pytest.approx(50.0, rel=1e-6)
     assert f["dr_g1_db"] == pytest.approx(20 * math.log10(0.8 / 500e-6), abs=1e-3)
@@ -218,10 +235,11 @@ def test_model_bench_without_parameters_fails(tmp_path):
 
 
 def test_svh_refuses_a_parameter_that_is_not_finite():
-    gs = {g: {"A": 0.19, "B": 6e-4, "C2": 0, "C3": 0, "VOS_OUT": 0.5} for g in (1, 5)}
+    gs = {g: {"A": 0.19, "B": 6e-4, "D": [0.0] * 5, "C2": 0, "C3": 0, "VOS_OUT": 0.5}
+          for g in (1, 5)}
     rest = dict(REST, T0=float("nan"))
     noise = {g: {t: 1e-5 for t in md.NOISE_TERMS} for g in (1, 5)}
-    row = {"row_col_az": 2.2, "row_col_cl": 2.2, "row_col_sm": 2.04}
+    row = {"row_col_ref": 2.2, "row_col_sm": 2.04}
     with pytest.raises(md.ModelError):
         md.svh_text(gs, rest, noise, row, 2.2, "tt")
 

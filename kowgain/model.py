@@ -10,16 +10,18 @@ cells/kowgain.spice) and bench includes (benches/*.inc, benches/noise.sp); a lea
 file is never included (the netlist holds it). Decks:
 
   model_gs.sp     the gain stage in its column (bias, divider, column with sfbuf, cds, cmpin and
-                  comparator as its loads), the column line driven through 10 kohm: at gain 5 and
-                  gain 1, after an auto-zero at each of trim codes 16, 0 and 31, a staircase of
-                  column steps (code 16, for the polynomial) or one full-scale step (0 and 31,
-                  for 1/G = A + B k); the output start level after auto-zero; the drift of OUT
-                  after the auto-zero (the column back at its start level at the end).
+                  comparator as its loads), the column line driven by the pixel (reset under
+                  each auto-zero, then photodiode current pulses): at gain 5 and gain 1, after
+                  an auto-zero at each of trim codes 16, 0, 31, 1, 2, 4 and 8, a staircase of
+                  column steps (code 16, for the polynomial) or one full-scale step (each
+                  bit's weight, code 31 as a check); the output start level after auto-zero;
+                  OUT's waveform at gain 5 up to the signal's start (for model_rest).
   model_rest.sp   the rest of the chain (sfbuf, cds with CC and CS, the bus with the previous
                   column and the 14 idle ones, the bus amplifier, its wire loads and VOUT's
                   next stage) with the readout row's phases (benches/row.inc); the sfbuf input
-                  driven through 100 ohm from the gain stage's start level, stepped like the
-                  chain's signal: each block's transfer at the chain's sampling instants.
+                  driven through 100 ohm by model_gs's OUT up to 3.0 us (the auto-zero's release
+                  and OUT's settling when the clamp opens, as in the chain), then stepped like
+                  the chain's signal: each block's transfer at the chain's sampling instants.
   model_noise.sp  benches/noise.sp itself (its leaf include dropped): the noise terms, by
                   kowgain.measure's read_noise_raw, device_noise and noise_estimate.
   model_row.sp    one readout row of the whole chain at gain 5 (benches/row.inc and

@@ -7,10 +7,12 @@
 //                        vs = vref + S0 + K * d + K2 * d^2   (held on CS)
 //
 // K = CC / (CC + CS + Cx): the charge that a step of IN moves onto X and S. S0 is what the
-// clamp's and the sample's charge injection, and the follower's settling at the clamp's
-// release, leave on S with no signal; K2 their part that follows the signal (the injection
-// depends on the level of X) with the capacitors' voltage coefficient. Set from the block
-// simulation at the chain's sampling instants (kowgain.model).
+// clamp's and the sample's charge injection leave on S with no signal, with what IN still
+// moves between the clamp's release and the signal's start (the gain stage settling after its
+// auto-zero, the pixel's own moves: the chain model's reference level of IN is the one there);
+// K2 their part that follows the signal (the injection depends on the level of X) with the
+// capacitors' voltage coefficient. Set from the block simulation at the chain's sampling
+// instants (kowgain.model).
 `timescale 1ns/1ps
 module cds_model #(
     parameter real S0 = 0.0,     // held S - VREF with no signal, V

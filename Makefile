@@ -6,7 +6,7 @@
 #   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #               (outside CI; logs in build/crossings/, recorded in doc/crossings.md)
-#   make model  the chain's real-number model compiled alone (Icarus): build/model/
+#   make model  the chain's real-number model linted (Verilator) and compiled alone (Icarus)
 #   make linearity  the full linearity from the model at every corner (outside CI): the model
 #               bench at each corner, then 801 points a gain; recorded in doc/model_linearity.md
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
@@ -93,6 +93,7 @@ MODEL_SV := model/gainstage_model.sv model/sfbuf_model.sv model/cds_model.sv mod
 model: build/model/kowgain_chain.vvp
 build/model/kowgain_chain.vvp: $(MODEL_SV)
 	mkdir -p build/model
+	verilator --lint-only -Wall --top-module kowgain_chain $(MODEL_SV)
 	iverilog -g2012 -s kowgain_chain -o $@ $(MODEL_SV)
 
 # full linearity from the model: the model bench at each corner (two lanes, about 4 to 6 min of

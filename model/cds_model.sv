@@ -31,11 +31,12 @@ module cds_model #(
 
     always @(negedge clamp) vin_clamp <= vin;
 
-    always @(negedge sample) begin
+    always @(posedge clamp or negedge sample) begin
         real d;
-        d  = vin - vin_clamp;
-        vs <= vref + S0 + K * d + K2 * d * d;
+        if (clamp) vs <= vref;
+        else begin
+            d  = vin - vin_clamp;
+            vs <= vref + S0 + K * d + K2 * d * d;
+        end
     end
-
-    always @(posedge clamp) vs <= vref;
 endmodule

@@ -21,13 +21,12 @@ module ctia_model #(
     input  real  vref,
     output real  vout
 );
-    initial vout = 0.0;
-
-    always @(posedge baz) vout <= vref;
-
-    always @(negedge colsel) begin
+    always @(posedge baz or negedge colsel) begin
         real e;
-        e    = vs - vref;
-        vout <= vref - (T0 + GCT * e + T2 * e * e);
+        if (baz) vout <= vref;
+        else begin
+            e    = vs - vref;
+            vout <= vref - (T0 + GCT * e + T2 * e * e);
+        end
     end
 endmodule

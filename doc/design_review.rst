@@ -46,10 +46,14 @@ the item stands on signoff/pending.
      - Back-end kT/C and the bus amplifier referred at gain 1; CA of 1 pF gives 66.3 dB at
        ff_hot.
      - CC 6 pF, CS 2 pF, CO 2.0 pF, CA 4.06 pF, bus amplifier gm1 0.85 mS.
-     - noise prints every term (an estimate); model.dr_g1_db (the model is not built yet).
-     - Open: noise_g5 167.6 uV at tt, 205 uV at ss_hot, 177 uV at ff_hot (limit 300); gain 1
-       sums to 375 uV at tt (66.6 dB), the bus amplifier's own noise dominating (280 uV
-       referred); dr_g1 pending with the model.
+     - noise prints every term (an estimate); the model bench (kowgain/model.py, command bench
+       model) takes each block's term from the noise bench's method at the run's corner and its
+       model (model/kowgain_chain.sv) sums them: model.dr_g1_db; the planted fault CS a tenth
+       (tests/faults/cs_tenth.patch) fails it.
+     - Met: dr_g1 66.65 dB at ff_hot (vn_g1 371.9 uV), 67.86 ss_hot, 67.98 tt, 69.15 ss_cold
+       (`make linearity`'s model runs, `signoff sim signoff/kowgain.toml model --corner C`);
+       margin 0.65 dB at ff_hot, the bus amplifier's CA and amplifier terms 262 and 174 uV of
+       it (B22). With CS a tenth, dr_g1 53.56 dB at tt (1679 uV). noise_g5 103 uV at ff_hot.
    * - R5 divider ratio mismatch
      - 2 kohm units at 1 um give a TAP10/TAP2 ratio sigma of 0.42 %.
      - 15 rppd units of 8 um x 75 um (600 um2), dummies at both ends, common centroid when drawn.
@@ -324,3 +328,21 @@ by a figure above, and each stays open until a run shows it closed.
        every bench with the gain stage simulates its extraction (the run folders' cells.spice).
      - The datasheet and the README name the view from each run's netlist instead.
      - Accepted (the label summarises the run; the run folders hold what was simulated).
+   * - B20 the gain stage's output still settling when the clamp opens
+     - The model bench's block runs: at 2.4 us OUT is still 2.3 to 2.7 mV from its settled
+       level (ss_hot, ff_hot); CDS keeps it in the dark offset: the cds offset at S from -1.9 mV
+       (ss_cold) to +5.7 mV (ff_hot), the bus amplifier's output offset 5.7 to 10.8 mV.
+     - 0.2 us from the end of the auto-zero to the clamp's release is short; the offset is
+       common to the columns (offset_dark's sigma is the row).
+     - Open.
+   * - B21 the trim's bits not binary on the extraction
+     - The model bench fits one weight a bit (codes 0, 1, 2, 4, 8, 16, 31): at gain 5 bit 4 weighs
+       0.25 to 0.37e-3 (in 1/G) less than 16 times the per-code slope, bits 0 to 3 more (B11).
+       A straight-line fit missed code 16 by 0.17 % at ff_hot (F38).
+     - The calibration's step is uneven at the carries.
+     - See B11.
+   * - B22 the dynamic range's margin at ff_hot
+     - model.dr_g1_db 66.65 dB at ff_hot against the 66 dB row: 0.65 dB, the bus amplifier's CA
+       (262 uV) and amplifier (174 uV) terms the largest.
+     - A 7 % rise of the gain-1 noise at ff_hot would miss the row.
+     - Open (signoff/pending noise_g1_320uv).

@@ -343,3 +343,33 @@ lived in build/work/ (not committed). All on the schematic.
 - Fix: flow/report.tcl times the slow corner with the kit's OpenRCX maximum rules and the fast
   one with the minimum rules. hold slack 0.088 ns at fast, setup slack 297 ns at slow.
 - Run: `signoff sim signoff/kowgain.toml flow`.
+
+## F38 The trim fitted as a straight line
+- Symptom: model.gain_agree_pct 0.17 % at ff_hot against about 0.03 % at tt and ss_hot.
+- Cause: 1/G = A + B k through codes 0, 16 and 31 missed code 16 by 0.17 %: the extracted trim
+  units are not exact binary multiples (bit 4, one main unit, weighs 3.7e-4 less than 16 B at
+  ff_hot).
+- Fix: one weight a bit, from codes 1, 2, 4 and 8 (model/gainstage_model.sv D5_b, D1_b); code 31
+  is then predicted within 0.01 %.
+- Run: `signoff sim signoff/kowgain.toml model --corner ff_hot` (0.17 % to 0.08 %).
+
+## F39 The gain stage's block run driven through 10 kohm
+- Symptom: the output's settling at the clamp's release differed from the chain's.
+- Cause: the end of the auto-zero kicks the column by +29.5 mV at 2.21 us at ff_hot, and its
+  recovery depends on what drives the column.
+- Fix: the block run drives the column with the pixel and its photodiode current, as the chain.
+- Run: the ff_hot transistor row with waveforms (scratch folder build/agree_ff_hot).
+
+## F40 Column moves counted twice in the model's agreement
+- Symptom: model.gain_agree_pct 0.24 to 0.44 % at three corners.
+- Cause: the rest-of-chain block run replays the gain stage's output up to 3.0 us, and the
+  agreement also took the transistor row's column moves from 2.2 us.
+- Fix: the agreement takes the transistor row's column from 2.99 us.
+- Run: `signoff sim signoff/kowgain.toml model --corner tt` (and ss_hot, ff_hot).
+
+## F41 The sample's step taken from the wrong reference
+- Symptom: the model's offset about 1.35 mV low at tt (0.23 % of the gain-5 output).
+- Cause: the step at the sample was measured from the follower's level at the clamp's
+  release, while it was still settling.
+- Fix: from the follower's settled start level; the settling goes into the cds offset.
+- Run: the first tt run of the rest-of-chain block deck.

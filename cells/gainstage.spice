@@ -18,15 +18,25 @@
 * tight side: VCN holds the input drain near 0.2 V. VBP, VCP, VCN are made here from IBGS.
 * Current from VDDA: about 42 uA at tt (10 uA IBGS, 2 x 5 uA bias branches, 20 uA signal).
 *
-* Feedback (MIM unit u = 1.15 um x 1.15 um = 2.17 fF; drawn as repeated units of 16 u and of u,
-* see the MIM array below; PLUS, the top plate, on the high-impedance node G):
+* Feedback (MIM unit u = 1.15 um x 1.15 um = 2.17 fF; Cin, X and Cf drawn as main units of 16 u,
+* the trim as units u, see the MIM array below; PLUS, the top plate, on the high-impedance node G):
 *   Cin 960 u (CB side), X 640 u, Cf fixed 304 u, trim 1, 2, 4, 8, 16 u (mid-code 16).
 *   gain 1 (G5 low):  Cin = 960 u, Cf = 304 + 16 + 640 = 960 u            -> 1.000
 *   gain 5 (G5 high): Cin = 960 + 640 = 1600 u, Cf = 320 u, beta 1/6       -> 5.000
 *   (at low frequency M1's Cgd, multiplied by gm1 ro1 at the cascode node, adds about 1.6 pF on
 *   G: stab_gs reads beta 0.11 at gain 5 and A0 beta 59 dB at tt on the schematic with its
-*   former wire-load estimates, 61.4 dB on the extracted layout, `signoff run
+*   former wire-load estimates, 61.3 dB on the extracted layout, `signoff run
 *   signoff/gainstage.toml`, tt: a 0.1 % static gain error)
+* Trim: all five bits from the same unit u with the same wiring, so that their extracted weights
+* stay binary (doc/design_review.rst B11): G to TF0..TF4 2.43, 4.82, 9.56, 19.05, 38.07 fF on the
+* extracted layout (`signoff extract signoff/gainstage.toml gainstage`, MIM at tt plus Magic's
+* wiring: about 0.21 fF a unit on its 2.17 fF). With bit 4 as one main unit they were 2.97, 4.80,
+* 9.54, 18.98, 35.64 fF, and the carry from code 15 to 16 raised the gain. gain_read at gain 5,
+* tt, nominal, extracted (`signoff sim signoff/drift/kowgain_drift.toml gain_read --corner tt
+* --samples 0 --at trim=N`): each of the 31 steps lowers the gain by 0.305 to 0.358 %, 0.99 to
+* 1.10 times the schematic's step at that code; 5.246 at code 0, 4.966 at 16, 4.729 at 31. The
+* 16 u of mid-code weigh 2.4 fF more than a main unit, so mid-code sits 0.68 % low (cal bench,
+* tt, nominal, extracted: err_precal_pct -0.68, trim code 14, gain5 4.9987).
 * Auto-bias (review R3): while AZ is high, G sits on OUTF (amplifier at its own Vgs) and the
 * far-plate node FB of Cf (with X at gain 1 and the selected trim units) sits on VOS; when AZ
 * falls FB moves to OUTF, so OUT starts at VOS whatever the threshold is.
@@ -121,11 +131,12 @@ XSL3  TF3 T3_B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XST4  TF4 T4 FB VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSL4  TF4 T4_B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- MIM array: one main unit of 16 u (4.755 um square, 1.5 fF/um2 + 40 aF/um = 34.68 fF),
-* repeated as drawn by layout/gainstage.py: 12 x 10 in common centroid inside a ring of dummy
-* units (both plates on VSS, not listed: no element between two nodes of one net); the trim
-* bits 0-3 as 1, 2, 4, 8 units u (1.15 um square, 2.168 fF) beside them; bit 4 is one main unit.
-* Bottom-plate capacitance to substrate comes with the extraction.
+* ---- MIM array, repeated as drawn by layout/gainstage.py, inside a ring of dummy units (both
+* plates on VSS, not listed: no element between two nodes of one net). Main unit of 16 u
+* (4.755 um square, 1.5 fF/um2 + 40 aF/um = 34.68 fF): 12 x 10 in common centroid, Cin, X, Cf
+* and one held off. Above them the trim array of units u (1.15 um square, 2.168 fF): two rows of
+* 16 with the 31 trim units, a spare and a dummy at each row end, every unit with the same
+* Via4 and stub to its bit's line. Bottom-plate capacitance to substrate comes with the extraction.
 * Cin 60 main units = 960 u (2.081 pF)
 XCIN01 G CB cap_cmim w=4.755u l=4.755u
 XCIN02 G CB cap_cmim w=4.755u l=4.755u
@@ -248,8 +259,24 @@ XCF16 G FB cap_cmim w=4.755u l=4.755u
 XCF17 G FB cap_cmim w=4.755u l=4.755u
 XCF18 G FB cap_cmim w=4.755u l=4.755u
 XCF19 G FB cap_cmim w=4.755u l=4.755u
-* trim bit 4: one main unit (16 u); bits 3..0: 8, 4, 2, 1 units u
-XCT4 G TF4 cap_cmim w=4.755u l=4.755u
+* trim: 31 units u in the trim array, every bit from the same unit with the same wiring
+* (bit 4 16 u, bit 3 8, bit 2 4, bit 1 2, bit 0 1)
+XCT4a G TF4 cap_cmim w=1.15u l=1.15u
+XCT4b G TF4 cap_cmim w=1.15u l=1.15u
+XCT4c G TF4 cap_cmim w=1.15u l=1.15u
+XCT4d G TF4 cap_cmim w=1.15u l=1.15u
+XCT4e G TF4 cap_cmim w=1.15u l=1.15u
+XCT4f G TF4 cap_cmim w=1.15u l=1.15u
+XCT4g G TF4 cap_cmim w=1.15u l=1.15u
+XCT4h G TF4 cap_cmim w=1.15u l=1.15u
+XCT4i G TF4 cap_cmim w=1.15u l=1.15u
+XCT4j G TF4 cap_cmim w=1.15u l=1.15u
+XCT4k G TF4 cap_cmim w=1.15u l=1.15u
+XCT4l G TF4 cap_cmim w=1.15u l=1.15u
+XCT4m G TF4 cap_cmim w=1.15u l=1.15u
+XCT4n G TF4 cap_cmim w=1.15u l=1.15u
+XCT4o G TF4 cap_cmim w=1.15u l=1.15u
+XCT4p G TF4 cap_cmim w=1.15u l=1.15u
 XCT3a G TF3 cap_cmim w=1.15u l=1.15u
 XCT3b G TF3 cap_cmim w=1.15u l=1.15u
 XCT3c G TF3 cap_cmim w=1.15u l=1.15u
@@ -265,4 +292,15 @@ XCT2d G TF2 cap_cmim w=1.15u l=1.15u
 XCT1a G TF1 cap_cmim w=1.15u l=1.15u
 XCT1b G TF1 cap_cmim w=1.15u l=1.15u
 XCT0 G TF0 cap_cmim w=1.15u l=1.15u
+* held off, bottom plate on VSS: the main unit beside the centre that bit 4 had, kept under the
+* G sheet so that the common-centroid pattern and the sheet stay whole; its 34.7 fF on G lowers
+* beta at gain 5 by 0.4 % (stab_gs beta_g5 0.1090 before, 0.1085 after, tt, extracted)
+XCOFF G VSS cap_cmim w=4.755u l=4.755u
+* trim array dummies under the G strips, bottom plate on VSS: one at each row end, so that every
+* trim unit has a neighbour on both sides, and the spare (the 32nd place, paired with bit 0)
+XCTD1 G VSS cap_cmim w=1.15u l=1.15u
+XCTD2 G VSS cap_cmim w=1.15u l=1.15u
+XCTD3 G VSS cap_cmim w=1.15u l=1.15u
+XCTD4 G VSS cap_cmim w=1.15u l=1.15u
+XCTD5 G VSS cap_cmim w=1.15u l=1.15u
 .ends gainstage

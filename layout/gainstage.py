@@ -13,13 +13,21 @@ Each transistor is one row: S/D stripes vertical, gate fingers joined by a poly 
 (Metal1 gate bus), sources joined below (Metal1 source bus), drains by a Metal2 bus across the
 fingers, a tap strip under the row. The three buses leave to the right on Metal2 stubs, each to
 its net's vertical Metal3 track in the channel. Nets used in both columns are joined by Metal2
-jumpers above the columns. The MIM bottom plates reach channel B on Metal4 lines under the
-array; the top plates (G) are one TopMetal1 sheet, tapped at one corner onto the G track,
-which is the rightmost of channel B and spans only the input gate and the auto-zero switch.
+jumpers above the columns. The MIM bottom plates of the main units reach channel B on Metal4
+lines under the array; their top plates (G) are one TopMetal1 sheet, tapped at one corner onto
+the G track, which is the rightmost of channel B and spans only the input gate and the auto-zero
+switch.
 
-MIM array: one main unit of 16 u (4.755 um square, 34.7 fF), 12 x 10 in common centroid
-(Cin 60, X 40, Cf 19, trim bit 4 one unit), a row of the trim bits 0-3 (1, 2, 4, 8 units of
-u = 1.15 um square) inside a ring of VSS dummies (both plates on VSS), at 6.5 um pitch.
+MIM array, inside a ring of VSS dummies (both plates on VSS) at 6.5 um pitch:
+  main units of 16 u (4.755 um square, 34.7 fF), 12 x 10 in common centroid: Cin 60, X 40,
+  Cf 19, and one held off (bottom plate on VSS) beside the centre;
+  above them the trim array: the 31 trim units, every bit from the same unit u (1.15 um square,
+  2.17 fF) with the same wiring (bit 4 16 u, bit 3 8, bit 2 4, bit 1 2, bit 0 1), in two rows
+  of 16 in point-symmetric pairs with a dummy u at each row end; their bottom-plate lines run on
+  Metal3 in the corridor between the rows, away from G's TopMetal1.
+Bit 4 was one main unit beside bits 0-3 drawn from u: the wiring and edges of the small units
+added 0.5 to 1.7 fF to each bit, so bits 0-3 summed 0.65 fF above bit 4 and the carry from code
+15 to 16 raised the gain (extraction, `signoff extract signoff/gainstage.toml gainstage`).
 """
 import os
 import sys
@@ -84,7 +92,12 @@ A_MAIN = 4.755      # 16 u: 1.5 fF/um2 x 22.61 um2 + 40 aF/um x 19.02 um = 34.68
 A_TRIM = 1.15       # u: 2.168 fF
 PITCH = 6.5         # TopMetal1 of the dummies 1.745 um from the G sheet (TM1.b 1.64)
 COLS, ROWS = 12, 10
-TRIM_UNITS = [("TF0", 1), ("TF1", 2), ("TF2", 4), ("TF3", 8)]
+# trim array: 2 rows of TRIM_COLS units u in the top TRIM_RING_ROWS ring rows of the array
+TRIM_COLS = 16
+TRIM_GAP = 1.5        # between trim MIMs (MIM.b 0.6); their Metal5 plates 0.3 um apart
+TRIM_ROW_PITCH = 6.5  # corridor of 4.15 um between the rows' plates for the six lines
+TRIM_RING_ROWS = 2
+TRIM_LINES = ["TF4", "TF3", "TF2", "TF1", "TF0", "VSS"]   # corridor lines, bottom up
 
 
 def pcell_library(specs, gds_path, tmp):
@@ -352,7 +365,7 @@ def main():
     # ---- MIM array ----
     g_stub_top = max(y for n, y, _ in sb if n == "G")
     ax0 = chb.right + 4.0                  # MIM lower left of dummy column 0
-    ay0 = g_stub_top + 0.6 - 0.3 - PITCH   # trim row (ring row 1) starts at G line - 0.3
+    ay0 = g_stub_top + 0.6 - 0.3 - PITCH   # ring row 1 (the G tap row) starts at G line - 0.3
     main = cc_pattern()
     unit = cells["gainstage_cmim_main"]
     small = cells["gainstage_cmim_trim"]
@@ -360,8 +373,9 @@ def main():
     def uxy(r, c):
         return ax0 + c * PITCH, ay0 + r * PITCH
 
-    # dummy ring: units at ring rows 0 and ROWS + 2, columns 0 and COLS + 1
-    nr, nc = ROWS + 3, COLS + 2
+    # ring rows: 0 dummies, 1 the G tap, 2 .. ROWS + 1 the main units, then TRIM_RING_ROWS for
+    # the trim array, then the top row of dummies; the dummy columns 0 and COLS + 1 run the height
+    nr, nc = ROWS + 3 + TRIM_RING_ROWS, COLS + 2
     for r in range(nr):
         for c in range(nc):
             if r in (0, nr - 1) or c in (0, nc - 1):
@@ -388,8 +402,10 @@ def main():
     d.via("Via4", xl - 0.355, yv)
     chb.m4("VSS", yv, xl - 0.205)
 
-    # main units with their bottom-plate lines (Metal4 under the left margins)
-    yline = {"CB": 0.6, "XF": 1.6, "FB": 2.6, "TF4": 3.6}
+    # main units with their bottom-plate lines (Metal4 under the left margins); the unit beside
+    # the centre that bit 4 had is held off (bottom plate on VSS), so that the G sheet and the
+    # pattern stay whole
+    yline = {"CB": 0.6, "XF": 1.6, "FB": 2.6, "VSS": 3.6}
     for r in range(ROWS):
         row_nets = {}
         for c in range(COLS):
@@ -400,36 +416,19 @@ def main():
             row_nets[net] = max(row_nets.get(net, 0), x - 0.205)
         for net, xe in row_nets.items():
             chb.m4(net, uxy(r + 2, 0)[1] + yline[net], xe)
-    # trim row (ring row 1): G tap pad at the left, then the trim units 1, 2, 4, 8 u
+    # ring row 1: the G tap pad at the left, joined to the G sheet by a 1.64 um bridge
     x1, y1 = uxy(1, 1)
     d.rect("Metal5", x1 - 0.6, y1 - 0.6, x1 + 1.4, y1 + 1.2)          # G pad
     d.via("TopVia1", x1 + 0.7, y1 + 0.7)
     d.via("Via4", x1 - 0.355, y1 + 0.3)
     chb.m4("G", y1 + 0.3, x1 - 0.205)
-    # The trim units keep their own Metal5 plates, and TopMetal1 only in one 1.64 um strip over
-    # them (TM1.a): a sheet over their Metal5 margins added 17 % to the trim bits against 3 % on
-    # the main units (G to TF3 3.1 fF on 17.3 fF), so that bits 0-3 summed to more than bit 4.
-    xt = x1 + 1.4 + 2.0
-    ytu = y1 + 2.0                         # trim unit MIM bottom
-    tline = {"TF0": 1.8, "TF1": 2.4, "TF2": 3.0, "TF3": 3.6}
-    for net, n in TRIM_UNITS:
-        for k in range(n):
-            d.ref(small, xt, ytu)
-            d.via("Via4", xt - 0.355, y1 + tline[net])
-            xe = xt - 0.205
-            xt += A_TRIM + 1.5
-        chb.m4(net, y1 + tline[net], xe)
-        xt += 0.6
-    if xt > uxy(1, COLS)[0] + A_MAIN:
-        raise SystemExit("layout: trim row longer than the array")
-    ym = ytu + A_TRIM / 2
-    d.rect("TopMetal1", x1, ym - 0.82, xt - 0.6 - 1.5 + 0.1, ym + 0.82)   # strip over the trims
-    # the G sheet: TopMetal1 over the main units, joined to the trim strip and the G pad by a
-    # 1.64 um bridge at the left end
+    # the G sheet: TopMetal1 over the main units
     gx0, gy0 = uxy(2, 1)
-    gx1, gy1 = uxy(nr - 2, nc - 2)
-    d.rect("TopMetal1", gx0, gy0, gx1 + A_MAIN, gy1 + A_MAIN)
+    gx1, gy1 = uxy(ROWS + 1, COLS)
+    gxe, gye = gx1 + A_MAIN, gy1 + A_MAIN
+    d.rect("TopMetal1", gx0, gy0, gxe, gye)
     d.rect("TopMetal1", x1, y1, x1 + 1.64, gy0 + 0.1)
+    trim_array(d, chb, small, gxe, gye, uxy(nr - 1, 0)[1])
 
     cha.draw()
     chb.draw()
@@ -448,10 +447,91 @@ def main():
                                                   (bb[1][0] - bb[0][0]) * (bb[1][1] - bb[0][1])))
 
 
+def trim_array(d, chb, small, gxe, gye, y_ring):
+    """The trim array between the G sheet's top edge gye and the top dummy row (MIM at y_ring):
+    two rows of TRIM_COLS small units u, every trim unit of every bit the same cell with the same
+    wiring, in point-symmetric pairs (trim_pattern), a dummy u at each row end (top plate on the
+    G strip, bottom plate on VSS, so that every trim unit has a neighbour on both sides).
+    G reaches each row as a 1.64 um TopMetal1 strip over its units (TM1.a), the two strips joined
+    to the G sheet by a 1.64 um spine at the right end. The bottom-plate lines run on Metal3 in
+    the corridor between the rows, out from under G's TopMetal1 and the gaps between plates; each
+    unit reaches its line by the same Via4 in its plate's margin on the corridor side and a Metal4
+    stub. Under a G strip there is only the units' own Metal5."""
+    pat = trim_pattern()
+    p = A_TRIM + TRIM_GAP                       # unit pitch along a row
+    n = TRIM_COLS + 2                           # with the end dummies
+    xs0 = gxe - 1.64                            # spine, flush with the G sheet's right edge
+    xm0 = xs0 - 1.0 - A_TRIM - (n - 1) * p      # MIM left edge of the left end dummy
+    h = 0.82 - A_TRIM / 2                       # strip overhang beyond the MIM (0.245 um)
+    # rows centred between the G sheet and the top dummy row, TRIM_ROW_PITCH apart
+    ya = snap((gye + y_ring - TRIM_ROW_PITCH - A_TRIM) / 2)
+    rows_y = [ya, ya + TRIM_ROW_PITCH]
+    if ya - h - gye < 1.64 or y_ring - (rows_y[1] + A_TRIM + h) < 1.64:
+        raise SystemExit("layout: trim rows closer than TM1.b to the G sheet or the dummy row")
+    # corridor lines, centred between the rows' plates, bottom up
+    yc = (ya + A_TRIM + 0.6 + rows_y[1] - 0.6) / 2
+    nets = TRIM_LINES
+    yl = {net: snap(yc + (k - (len(nets) - 1) / 2) * 0.6) for k, net in enumerate(nets)}
+    if min(yl.values()) - 0.15 < ya + A_TRIM + 0.6 + 0.2:
+        raise SystemExit("layout: trim corridor too narrow for its lines")
+    xend = {net: None for net in nets}
+    for r, y in enumerate(rows_y):
+        for c in range(n):
+            net = "VSS" if c in (0, n - 1) else pat[r][c - 1]
+            x = xm0 + c * p
+            d.ref(small, x, y)
+            # stub: row 0 from its top margin up, row 1 from its bottom margin down; the two
+            # rows' stubs 0.55 um apart in x, mirror images about the unit's centre
+            if r == 0:
+                xv, yv = x + 0.30, y + A_TRIM + 0.355
+            else:
+                xv, yv = x + A_TRIM - 0.30, y - 0.355
+            d.via("Via4", xv, yv)
+            d.rect("Metal4", xv - 0.15, yv, xv + 0.15, yl[net])
+            d.rect("Metal4", xv - 0.15, yv - 0.15, xv + 0.15, yv + 0.15)
+            d.rect("Metal4", xv - 0.15, yl[net] - 0.15, xv + 0.15, yl[net] + 0.15)
+            d.via("Via3", xv, yl[net])
+            xend[net] = max(xend[net] or xv, xv)
+        d.rect("TopMetal1", xm0 - h, y + A_TRIM / 2 - 0.82, xs0 + 1.64, y + A_TRIM / 2 + 0.82)
+    d.rect("TopMetal1", xs0, gye - 0.1, xs0 + 1.64, rows_y[1] + A_TRIM / 2 + 0.82)
+    # lines: Metal4 from the channel's track over the tracks beside it, then Metal3
+    xin = chb.right + 0.6
+    for net in nets:
+        if xend[net] is None:
+            raise SystemExit("layout: trim line %s has no unit" % net)
+        chb.m4(net, yl[net], xin + 0.15)
+        d.via("Via3", xin, yl[net])
+        d.rect("Metal3", xin - 0.15, yl[net] - 0.15, xend[net] + 0.15, yl[net] + 0.15)
+
+
+def trim_pattern():
+    """Two rows of TRIM_COLS trim units u in point-symmetric pairs ((0, c) with
+    (1, TRIM_COLS - 1 - c)), handed out from the centre outwards: bit 0 with the spare (a unit
+    on VSS, the 32nd), bit 1, bit 2 two pairs, bit 3 four, bit 4 eight."""
+    n = TRIM_COLS
+    order = sorted(range(n), key=lambda c: (abs(c - (n - 1) / 2), c))
+    want = [("TF0", 1), ("TF1", 1), ("TF2", 2), ("TF3", 4), ("TF4", 8)]
+    grid = [[None] * n for _ in range(2)]
+    k = 0
+    for net, pairs in want:
+        for _ in range(pairs):
+            c = order[k]
+            grid[0][c] = net
+            grid[1][n - 1 - c] = "VSS" if net == "TF0" else net
+            k += 1
+    assert k == n and all(all(row) for row in grid), grid
+    count = {}
+    for row in grid:
+        for net in row:
+            count[net] = count.get(net, 0) + 1
+    assert count == {"TF0": 1, "TF1": 2, "TF2": 4, "TF3": 8, "TF4": 16, "VSS": 1}, count
+    return grid
+
+
 def cc_pattern():
     """12 x 10 main units in common centroid: point-symmetric pairs, handed out from the
-    centre outwards in proportion (Cin 30 pairs, X 20, Cf 9 and one pair shared by Cf and
-    the trim's 16 u unit TF4 next to the centre)."""
+    centre outwards in proportion (Cin 30 pairs, X 20, Cf 9 and one pair next to the centre
+    shared by Cf and a unit held off, its bottom plate on VSS: Cf has 19 units)."""
     pos = [(r, c) for r in range(ROWS) for c in range(COLS)]
     rc, cc = (ROWS - 1) / 2, (COLS - 1) / 2
     pairs = []
@@ -461,8 +541,8 @@ def cc_pattern():
             pairs.append(((r, c), q))
     pairs.sort(key=lambda p: ((p[0][0] - rc) ** 2 + (p[0][1] - cc) ** 2, p[0]))
     grid = [[None] * COLS for _ in range(ROWS)]
-    a, b = pairs[0]                         # centre pair: one Cf unit and TF4
-    grid[a[0]][a[1]], grid[b[0]][b[1]] = "FB", "TF4"
+    a, b = pairs[0]                         # centre pair: one Cf unit and one held off
+    grid[a[0]][a[1]], grid[b[0]][b[1]] = "FB", "VSS"
     want = {"CB": 30, "XF": 20, "FB": 9}
     got = {k: 0 for k in want}
     for k, (a, b) in enumerate(pairs[1:], start=1):

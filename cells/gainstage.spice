@@ -34,9 +34,12 @@
 * 9.54, 18.98, 35.64 fF, and the carry from code 15 to 16 raised the gain. gain_read at gain 5,
 * tt, nominal, extracted (`signoff sim signoff/drift/kowgain_drift.toml gain_read --corner tt
 * --samples 0 --at trim=N`): each of the 31 steps lowers the gain by 0.305 to 0.358 %, 0.99 to
-* 1.10 times the schematic's step at that code; 5.246 at code 0, 4.966 at 16, 4.729 at 31. The
+* 1.10 times the schematic's step at that code (with `--schematic`; its code-4 run stopped on a
+* timestep too small); 5.246 at code 0, 4.966 at 16, 4.729 at 31. The
 * 16 u of mid-code weigh 2.4 fF more than a main unit, so mid-code sits 0.68 % low (cal bench,
-* tt, nominal, extracted: err_precal_pct -0.68, trim code 14, gain5 4.9987).
+* tt, nominal, extracted: err_precal_pct -0.68, trim code 14, gain5 4.9987; at ff_hot over 8
+* samples, `signoff sim signoff/kowgain.toml cal --corner ff_hot --samples 8`: gain5 4.9931 to
+* 5.0127, err_precal_pct -0.82 to -0.67).
 * Auto-bias (review R3): while AZ is high, G sits on OUTF (amplifier at its own Vgs) and the
 * far-plate node FB of Cf (with X at gain 1 and the selected trim units) sits on VOS; when AZ
 * falls FB moves to OUTF, so OUT starts at VOS whatever the threshold is.

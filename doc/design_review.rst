@@ -272,10 +272,18 @@ by a figure above, and each stays open until a run shows it closed.
      - Extracted bit weights on G 2.97, 4.80, 9.54, 18.98 and 35.64 fF: bits 0-3 sum 0.65 fF
        (0.3 u, about 0.1 % of the gain-5 value) above bit 4 (F22).
      - A missing code near mid-scale; cal at tt still trims to 4.9992.
-     - Open; bit 4 drawn as 16 small units, or another trim unit, would close it.
+     - Fixed: every bit drawn from the same unit u with the same wiring (bit 4 as 16 u in a trim
+       array above the main units; F42): extracted weights 2.43, 4.82, 9.56, 19.05 and 38.07 fF,
+       every carry 1.00 to 1.12 u; `signoff sim signoff/drift/kowgain_drift.toml gain_read
+       --corner tt --samples 0 --at trim=N`, all 32 codes, extracted: every step lowers the gain
+       by 0.305 to 0.358 % (15 to 16: -0.31 %, before +0.09 %); `signoff run
+       signoff/gainstage.toml` SIGNOFF PASS. cal at ff_hot, 8 samples, extracted: 4.9931 to
+       5.0127, inside the 0.3 % stretch.
    * - B12 gain error before calibration after extraction
      - cal.err_precal_pct -0.34 % at tt on the extracted gain stage against -0.06 % on the
-       schematic (trim code 14 against 16), about -0.16 % of it the top plate's fringe.
+       schematic (trim code 14 against 16), about -0.16 % of it the top plate's fringe. With the
+       trim array (B11) -0.68 % at tt, extracted, nominal: 16 small units weigh 2.4 fF more than
+       the main unit bit 4 was; calibration ends on code 14 (4.9987).
      - Inside the +-5 % trim range.
      - Accepted (cal at tt, `signoff sim ... cal --corner tt --samples 0`, both views). The CI
        run of a117dab: gain5_precal -0.37 to -0.23 % over 32 samples; gain5_cal 4.973 to 5.005,

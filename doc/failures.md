@@ -373,3 +373,19 @@ lived in build/work/ (not committed). All on the schematic.
   release, while it was still settling.
 - Fix: from the follower's settled start level; the settling goes into the cds offset.
 - Run: the first tt run of the rest-of-chain block deck.
+
+## F42 The trim's carry from code 15 to 16 raised the gain
+- Symptom: gain at gain 5, tt, extracted, nominal: 4.9784 at code 15, 4.9829 at 16; bits 0-3
+  summed 0.65 fF above bit 4 (F22, review B11).
+- Cause: bit 4 was one main unit, bits 0-3 small units. Each small unit carries about 0.21 fF of
+  wiring against 0.96 fF on the 34.7 fF main unit, and the Metal4 lines under G's strip added up
+  to 0.6 fF a bit.
+- Fix: a trim array of small units above the main ones, every bit (bit 4 too) from the same
+  unit with the same Via4 and Metal4 stub, the bottom-plate lines on Metal3 clear of G's
+  TopMetal1; the main unit bit 4 used is held off on VSS. Every step now lowers the gain by
+  0.305 to 0.358 %.
+- Runs: `signoff extract signoff/gainstage.toml gainstage`; `signoff sim
+  signoff/drift/kowgain_drift.toml gain_read --corner tt --samples 0 --at trim=N`, codes 0-31.
+- Left: with the new schematic, `gain_read --schematic` at tt, code 4 stops with "timestep too
+  small" at 0.65 us (it passes without the bench's `.option klu`, and at the other corners); the
+  extracted runs pass at every code. Schematic-only runs are outside CI.

@@ -31,7 +31,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from kowgain import measure
+from kowgain import measure, readme_table
 
 
 class DatasheetError(Exception):
@@ -333,15 +333,8 @@ def git_commit(where: Path) -> str:
 # ---- rows ---------------------------------------------------------------------------------------
 
 def limit_text(spec: dict) -> str:
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    text = " and ".join(parts) or "printed only"
-    if spec.get("statistic"):
-        text = f"{spec['statistic']} {text}"
-    return f"{text} {spec.get('unit', '')}".strip()
+    """A row's limit in words; the datasheet marks stretch rows in their own column."""
+    return readme_table.limit_text(spec, mark_stretch=False)
 
 
 def badness(spec: dict, value: float) -> float:

@@ -13,7 +13,8 @@ import tomllib
 from pathlib import Path
 
 
-def limit_text(spec: dict) -> str:
+def limit_text(spec: dict, mark_stretch: bool = True) -> str:
+    """A row's limit in words, e.g. 'sigma <= 1 mV' or '>= 72 (stretch) dB'."""
     parts = []
     if "min" in spec:
         parts.append(f">= {spec['min']:g}")
@@ -22,7 +23,7 @@ def limit_text(spec: dict) -> str:
     text = " and ".join(parts) or "printed only"
     if spec.get("statistic"):
         text = f"{spec['statistic']} {text}"
-    if spec.get("stretch"):
+    if mark_stretch and spec.get("stretch"):
         text += " (stretch)"
     return f"{text} {spec.get('unit', '')}".strip()
 

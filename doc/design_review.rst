@@ -84,8 +84,9 @@ the item stands on signoff/pending.
        ss_hot with the same trim (benches/gain_read.sp), nominal and on 4 mismatch draws.
      - Fixed: a0_db 78.0 at tt, 75.5 at ff_hot, beta_g5 0.114 (the input device's Miller
        capacitance on G lowers it from 1/6), a0beta_g5 59 dB. Drift from ss_cold to ss_hot
-       +0.012 to +0.013 % over the 5 draws (transistors, extracted gain stage; the
-       architecture's estimate 0.07 %): nominal calibrated to 5.0029, read 5.0036 hot.
+       +0.013 to +0.014 % over the 5 draws (transistors, extracted gain stage with the trim
+       array of B11, `make drift` on commit 2344005; the architecture's estimate 0.07 %):
+       nominal calibrated to 5.0024, read 5.0031 hot.
    * - R8 bus amplifier recovery
      - A 50 ns auto-zero after a full-scale or over-range column leaves the output slewing.
      - BRST shorts CO and puts VOUT and BUS on VREF with switches; an early phase inside the

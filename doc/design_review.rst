@@ -92,9 +92,9 @@ the item stands on signoff/pending.
      - BRST shorts CO and puts VOUT and BUS on VREF with switches; an early phase inside the
        cell pulls the amplifier output to VREF before its auto-zero (S1).
      - chain transfers the measured column right after an over-range previous column.
-     - Fixed: the 110 ns reset of C2; memory_mv at most 0.582 mV (ff_hot) at the locked corners,
-       function 2.54 % at ff_hot (CI run of a117dab); 0.61 to 0.63 mV at four hot crossings
-       (B14).
+     - Fixed: the 110 ns reset of C2; memory_mv at most 0.584 mV (ff_hot) at the locked corners,
+       function 2.12 % at ff_hot (CI run of 0dc4fe0); 0.61 to 0.63 mV at four hot crossings
+       (B14, runs on a117dab).
    * - S1 the hard reset stops the auto-zero
      - BRST holds VOUT and BUS on VREF while BAZ closes the amplifier: CA stores about 0 V and
        dark VOUT is off by about 2.5 Vos.
@@ -146,8 +146,10 @@ its extracted layout) unless a ``signoff sim`` run is named.
      - Estimate fixed. Gain 1: 319 uV tt, 279 ss_cold, 324 ss_hot, 372 uV ff_hot (66.7 dB); with
        10 pF bias filters 309 / 360 uV (tt / ff_hot, ``signoff sim`` runs), but those failed the
        start-up at a crossing (F34): the 320 uV target open at ss_hot and ff_hot
-       (signoff/pending noise_g1_320uv). noise_g5 met: 103 uV at ff_hot. dr_g1 waits for the
-       model.
+       (signoff/pending noise_g1_320uv). noise_g5 met: 103 uV at ff_hot. The CI run of 0dc4fe0
+       (trim array of B11): gain 1 319.9 tt, 279.5 ss_cold, 324.1 ss_hot, 372.6 uV ff_hot; the
+       model's dr_g1 66.64 dB at ff_hot, met with 0.64 dB to spare (B22); noise_g5 103.7 uV at
+       ff_hot.
    * - C2 column memory
      - A dark column after an over-range neighbour read 7.3 mV off at tt, 16.9 mV at ss_hot.
      - Serious: 2.8 % of the output.
@@ -164,7 +166,9 @@ its extracted layout) unless a ``signoff sim`` run is named.
      - offset with 20 samples, printing col_drift_mv, s_pre_mv, bus_part_mv.
      - Open at ss_hot: sigma 0.538 mV there (95 % bound 0.74 mV), 0.419 ff_hot, 0.263 ss_cold,
        0.200 tt over 20 samples; the faster bias (F34) took most of ff_hot's dark drift away
-       (0.75 mV before). signoff/pending offset_sigma_0p5mv.
+       (0.75 mV before). With the trim array of B11 (CI run of 0dc4fe0), open at ff_hot: 0.552 mV
+       there (95 % bound 0.756 mV), 0.469 ss_hot, 0.218 ss_cold, 0.173 tt. signoff/pending
+       offset_sigma_0p5mv.
    * - C4 inl swing
      - The fixed step gave a 0.790 V column swing at ss_hot.
      - Moderate: the row judged short of its 0.8 V.
@@ -290,7 +294,10 @@ by a figure above, and each stays open until a run shows it closed.
        run of a117dab: gain5_precal -0.37 to -0.23 % over 32 samples; gain5_cal 4.973 to 5.005,
        20 of 32 outside the 0.3 % stretch (4.9868 to 5.0018 on the first cut's schematic): the
        locked 1 % row met, the stretch missed, worst at ff_hot (B11's missing code a suspect, not
-       shown).
+       shown). The CI run of 0dc4fe0, with the trim array: gain5_precal -0.82 to -0.52 % over 32
+       samples; gain5_cal 4.984 to 5.013, 1 of 32 outside the 0.3 % stretch (tt sample 3,
+       4.9839 at code 15; one code lower moves the gain about 0.31 % up, nearer 5.00, by B11's
+       steps, not run: the rounding of B15).
    * - B13 stab_gs's gain-mode output on the extraction
      - stab_gs reads its gain-mode output at 0.62 V on the extraction against 0.51 V on the
        schematic at tt: G balances a 1.24 pA residual on the 100 Gohm bench path; splitting G with

@@ -68,6 +68,21 @@ def worst(spec: dict, recs: list) -> tuple:
     return f"{min(nums):.4g} to {max(nums):.4g} ({len(nums)} runs)", ", ".join(corners)
 
 
+# the view of a row whose bench is no transistor deck (by the figure's bench)
+VIEWS = {"model": "model (parameters from transistor block runs)",
+         "logic": "model (the RTL with the gain stage and comparator models)",
+         "flow": "stock OpenROAD flow (routed)"}
+
+
+def view(spec: dict, netlists: set) -> str:
+    """What a row's figure comes from: the model, the flow, or transistors on the netlist that
+    signoff names."""
+    bench = spec["figure"].split(".")[0]
+    if bench in VIEWS:
+        return VIEWS[bench]
+    return "transistors, " + ", ".join(sorted(netlists))
+
+
 def table(values: Path, limits: Path, project: Path = None) -> str:
     specs = tomllib.loads(limits.read_text())["spec"]
     if project is not None and project.is_file():
@@ -81,7 +96,7 @@ def table(values: Path, limits: Path, project: Path = None) -> str:
             lines.append(f"| {spec['name']} | {limit_text(spec)} | no figure in this run | - | - |")
             continue
         text, corner = worst(spec, recs)
-        source = ", ".join(sorted({n for _, _, n, _ in recs}))
+        source = view(spec, {n for _, _, n, _ in recs})
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {text} | {corner} | {source} |")
     return "\n".join(lines)
 

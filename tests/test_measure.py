@@ -291,3 +291,10 @@ def test_readme_table_picks_the_worst_corner_in_both_orders(name):
 def test_readme_table_fails_on_a_missing_values_file(tmp_path):
     with pytest.raises(SystemExit):
         rt.read_values(tmp_path / "values.csv")
+
+
+def test_readme_table_names_the_view():
+    from kowgain import readme_table
+    assert readme_table.view({"figure": "model.dr_g1_db"}, {"schematic"}).startswith("model")
+    assert readme_table.view({"figure": "flow.hold_slack_ns"}, {"configured"}).startswith("stock")
+    assert readme_table.view({"figure": "inl.inl_pct"}, {"schematic"}) == "transistors, schematic"

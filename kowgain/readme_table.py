@@ -68,8 +68,9 @@ def worst(spec: dict, recs: list) -> tuple:
     return f"{min(nums):.4g} to {max(nums):.4g} ({len(nums)} runs)", ", ".join(corners)
 
 
-# the view of a row whose bench is no transistor deck (by the figure's bench)
-VIEWS = {"model": "model (parameters from transistor block runs)",
+# the view of a row whose bench is no transistor deck (by its figure, else by the figure's bench)
+VIEWS = {"logic.reset_unknowns": "RTL in Icarus (reset test)",
+         "model": "model (parameters from transistor block runs)",
          "logic": "model (the RTL with the gain stage and comparator models)",
          "flow": "stock OpenROAD flow (routed)"}
 
@@ -77,9 +78,9 @@ VIEWS = {"model": "model (parameters from transistor block runs)",
 def view(spec: dict, netlists: set) -> str:
     """What a row's figure comes from: the model, the flow, or transistors on the netlist that
     signoff names."""
-    bench = spec["figure"].split(".")[0]
-    if bench in VIEWS:
-        return VIEWS[bench]
+    for key in (spec["figure"], spec["figure"].split(".")[0]):
+        if key in VIEWS:
+            return VIEWS[key]
     return "transistors, " + ", ".join(sorted(netlists))
 
 

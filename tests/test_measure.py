@@ -297,4 +297,6 @@ def test_readme_table_names_the_view():
     from kowgain import readme_table
     assert readme_table.view({"figure": "model.dr_g1_db"}, {"schematic"}).startswith("model")
     assert readme_table.view({"figure": "flow.hold_slack_ns"}, {"configured"}).startswith("stock")
+    assert readme_table.view({"figure": "logic.failures"}, {"configured"}).startswith("model")
+    assert readme_table.view({"figure": "logic.reset_unknowns"}, {"configured"}).startswith("RTL")
     assert readme_table.view({"figure": "inl.inl_pct"}, {"schematic"}) == "transistors, schematic"

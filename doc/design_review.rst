@@ -94,7 +94,7 @@ the item stands on signoff/pending.
      - chain transfers the measured column right after an over-range previous column.
      - Fixed: the 110 ns reset of C2; memory_mv at most 0.584 mV (ff_hot) at the locked corners,
        function 2.12 % at ff_hot (CI run of 0dc4fe0); 0.61 to 0.63 mV at four hot crossings
-       (B14, runs on a117dab).
+       (B14, runs on a117dab and 219d994).
    * - S1 the hard reset stops the auto-zero
      - BRST holds VOUT and BUS on VREF while BAZ closes the amplifier: CA stores about 0 V and
        dark VOUT is off by about 2.5 Vos.
@@ -307,8 +307,10 @@ by a figure above, and each stays open until a run shows it closed.
    * - B14 memory at the hot crossings
      - `make crossings`: memory_mv 0.634 mV at sf_hot_3v6, 0.620 at ff_hot_3v0, 0.619 at
        ss_hot_bcs, 0.612 at ff_hot_wcs (nominal), against the project's 0.6 mV row; 0.582 mV at ff_hot, the worst
-       locked corner.
-     - 3 to 6 % over the row at corners the locked set does not run.
+       locked corner. With the trim array (B11), chain alone on commit 219d994 (nominal
+       ``signoff sim`` runs): 0.634, 0.614, 0.622 and 0.612 mV at the same crossings; 0.584 mV at
+       ff_hot in the CI run of 219d994.
+     - 2 to 6 % over the row at corners the locked set does not run.
      - Open (signoff/pending crossing_memory; doc/crossings.md).
    * - B15 the mean of two offset codes is one code coarse
      - The logic bench (command bench logic): with the comparator's offset e (up to 4 codes at 3

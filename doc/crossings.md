@@ -76,8 +76,13 @@ What the crossings found:
 - Both amplifiers keep their phase margin, start within 3.6 us and settle within 0.7 us.
 - memory misses its 0.6 mV by 2 to 6 % at four hot crossings (sf_hot_3v6 0.634 mV, ff_hot_3v0
   0.620, ss_hot_bcs 0.619, ff_hot_wcs 0.612); at the locked corners it is met with 0.582 mV at
-  ff_hot. These
-  stand on signoff/pending (crossing_memory) until the bus amplifier's reset gains margin.
+  ff_hot. After the gain stage's trim array (review B11), the chain bench alone at these four
+  crossings on commit 219d994 (`signoff sim signoff/crossings/kowgain_crossings.toml chain
+  --corner C --samples 0 --out build/crossings_memory/C`, nominal, extracted gain stage) reads
+  0.634 mV at sf_hot_3v6, 0.614 ff_hot_3v0, 0.622 ss_hot_bcs, 0.612 ff_hot_wcs; the locked
+  corners' worst is 0.584 mV at ff_hot (CI run of 219d994); the other benches of the table were
+  not rerun. These stand on signoff/pending (crossing_memory) until the bus amplifier's reset
+  gains margin.
 - The first run of the crossings (with 10 pF bias filters) failed at ss_cold_3v6: function
   10.4 %, the gain stage's output starting at 0.05 V, offset sigma 1.40 mV over 20 samples.
   The bias was too slow for the first row after the supply ramp (doc/failures.md F34); with

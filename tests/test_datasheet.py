@@ -263,3 +263,13 @@ def test_model_curves_from_elsewhere_are_marked_as_such(tmp_path):
     assert "test input, not a model run" in text
     with pytest.raises(ds.DatasheetError):
         gen(spec, tmp_path, pending="pending_model", model_from=tmp_path / "no_model")
+
+
+def test_checkout_path_is_inside_the_checkout(tmp_path):
+    # the run is named by its path in the checkout, not by the machine's folder
+    assert ds.checkout_path(CASES / "datasheet") == "tests/cases/datasheet"
+    assert not ds.checkout_path(ROOT / "kowgain").startswith("/")
+
+
+def test_checkout_path_outside_a_checkout_is_marked(tmp_path):
+    assert ds.checkout_path(tmp_path) == f"{tmp_path} (in no git checkout)"

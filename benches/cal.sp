@@ -6,11 +6,15 @@
 * Sequence (design review S2: the supplies ramp, reset is released at the end of the
 * ramp and the logic's own hold covers the analog start-up):
 *   0-2 us     VDDA, VDDD and VREF ramp from 0; RSTL_N low, released at 2 us
-*   2-53.5 us  calibration: hold, two 5-trial SAR passes, trim = mean code, done
-*   55-58 us   readout at gain 5 with the calibrated trim: a column step of about 0.16 V;
+*   2-42.1 us  calibration (rtl/kowgain_cal.sv): out of reset at the clock edge at 2.1 us, a
+*              20-clock hold, two 5-trial SAR passes of 6 clocks a trial, trim = mean code,
+*              done at the edge at 42.1 us
+*   44-47 us   readout at gain 5 with the calibrated trim: a column step of about 0.16 V;
 *              cal.gain5 = dOUT / dCOL
-*   58.5 us    RSTL_N low again: the trim returns to mid-code 16 (the logic's reset state)
-*   58.5-62 us the same readout at mid-code: cal.err_precal_pct = 100 (dOUT / dCOL / 5 - 1)
+*   47.5 us    RSTL_N low again: the trim returns to mid-code 16 (the logic's reset state)
+*   47.5-51 us the same readout at mid-code: cal.err_precal_pct = 100 (dOUT / dCOL / 5 - 1)
+* The readouts keep their timing from done (the pixel's reset released 1.9 us after it); each
+* readout's own timing is as before the logic's hold and trials were shortened (62.5 us run).
 * The bench holds the column (cells/column.spice), the bias and the divider: the bus, its other
 * CDS cells and the bus amplifier take no part in calibration and are left out to keep the run
 * near its CPU budget. The column's CDS sits clamped and sampling (CLAMP, SAMPLE high, COLSEL
@@ -35,13 +39,13 @@ VREF_SRC VREF_S 0 pwl(0 0 2u 1.2)
 RREF VREF_S VREF 100
 * photodiode: 10 fF and two signal pulses (the two readouts)
 CPD PD 0 10f
-IPD PD 0 pwl(0 0 56u 0 {56u+tr} {isig} 56.5u {isig} {56.5u+tr} 0 60.5u 0 {60.5u+tr} {isig} 61u {isig} {61u+tr} 0)
+IPD PD 0 pwl(0 0 45u 0 {45u+tr} {isig} 45.5u {isig} {45.5u+tr} 0 49.5u 0 {49.5u+tr} {isig} 50u {isig} {50u+tr} 0)
 * analog phases at VDDA (ramping with it), through 100 ohm
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
-VRST RSTPIX_S 0 pwl(0 0 55u 0 {55u+tr} {vdd} 58.5u {vdd} {58.5u+tr} 0 59.5u 0 {59.5u+tr} {vdd})
+VRST RSTPIX_S 0 pwl(0 0 44u 0 {44u+tr} {vdd} 47.5u {vdd} {47.5u+tr} 0 48.5u 0 {48.5u+tr} {vdd})
 RRST RSTPIX_S RSTPIX_N 100
-VAZ AZ_S 0 pwl(0 0 2u {vdd} 55.3u {vdd} {55.3u+tr} 0 58.5u 0 {58.5u+tr} {vdd} 59.8u {vdd} {59.8u+tr} 0)
+VAZ AZ_S 0 pwl(0 0 2u {vdd} 44.3u {vdd} {44.3u+tr} 0 47.5u 0 {47.5u+tr} {vdd} 48.8u {vdd} {48.8u+tr} 0)
 RAZ AZ_S AZ 100
 VG5 G5_S 0 pwl(0 0 2u {vdd})
 RG5 G5_S G5 100
@@ -57,7 +61,7 @@ RBUS VREF BUS 100
 * The reset at VDDD through 100 ohm and a kit buffer.
 VCLK CLK_S 0 pulse(0 {vddd} 0.1u {tr} {tr} {250n-tr} 500n)
 RCLK CLK_S CLK_A 100
-VRSTL RSTL_S 0 pwl(0 0 2u 0 {2u+tr} {vddd} 58.5u {vddd} {58.5u+tr} 0)
+VRSTL RSTL_S 0 pwl(0 0 2u 0 {2u+tr} {vddd} 47.5u {vddd} {47.5u+tr} 0)
 RRSTL RSTL_S RSTL_A 100
 XBRST RSTL_B RSTL_A VDDD 0 sg13g2_buf_1
 XBCMP CMP_B CMP_L VDDD 0 sg13g2_buf_1
@@ -92,32 +96,32 @@ XCOL COL VBN VBNC VBPS VOS IBGS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TA
 .save v(vddd) v(col) v(xcol.out) v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l) v(done_l) v(cal_l)
 .control
 set num_threads=1
-tran 20n 62.5u
-* the trim and done flag after calibration (read at 54.5 us, logic levels of VDDD)
-meas tran t4 find v(t4_l) at=54.5u
-meas tran t3 find v(t3_l) at=54.5u
-meas tran t2 find v(t2_l) at=54.5u
-meas tran t1 find v(t1_l) at=54.5u
-meas tran t0 find v(t0_l) at=54.5u
-meas tran done find v(done_l) at=54.5u
+tran 20n 51.5u
+* the trim and done flag after calibration (read at 43.5 us, logic levels of VDDD)
+meas tran t4 find v(t4_l) at=43.5u
+meas tran t3 find v(t3_l) at=43.5u
+meas tran t2 find v(t2_l) at=43.5u
+meas tran t1 find v(t1_l) at=43.5u
+meas tran t0 find v(t0_l) at=43.5u
+meas tran done find v(done_l) at=43.5u
 meas tran calon find v(cal_l) at=30u
-meas tran vdddv find v(vddd) at=54.5u
+meas tran vdddv find v(vddd) at=43.5u
 let h = vdddv / 2
 let code = 16*(t4 gt h) + 8*(t3 gt h) + 4*(t2 gt h) + 2*(t1 gt h) + (t0 gt h)
 let isdone = done gt h
 echo "trim_code = $&code"
 echo "done = $&isdone"
 * readout with the calibrated trim
-meas tran col_a0 find v(col) at=55.9u
-meas tran col_a1 find v(col) at=57.9u
-meas tran out_a0 find v(xcol.out) at=55.9u
-meas tran out_a1 find v(xcol.out) at=57.9u
+meas tran col_a0 find v(col) at=44.9u
+meas tran col_a1 find v(col) at=46.9u
+meas tran out_a0 find v(xcol.out) at=44.9u
+meas tran out_a1 find v(xcol.out) at=46.9u
 * readout at mid-code (trim 16, logic in reset)
-meas tran col_b0 find v(col) at=60.4u
-meas tran col_b1 find v(col) at=62.4u
-meas tran out_b0 find v(xcol.out) at=60.4u
-meas tran out_b1 find v(xcol.out) at=62.4u
-meas tran m4 find v(t4_l) at=60u
+meas tran col_b0 find v(col) at=49.4u
+meas tran col_b1 find v(col) at=51.4u
+meas tran out_b0 find v(xcol.out) at=49.4u
+meas tran out_b1 find v(xcol.out) at=51.4u
+meas tran m4 find v(t4_l) at=49u
 let dcol_a = col_a0 - col_a1
 let dcol_b = col_b0 - col_b1
 let gain_cal = (out_a1 - out_a0) / dcol_a

@@ -1,7 +1,7 @@
 # Timing constraints of the calibration logic (rtl/kowgain_cal.sv), 1.2 V stdcells.
 current_design kowgain_cal
 
-# 2 MHz logic clock from the bench (architecture: one trial = 7 cycles at 2 MHz)
+# 2 MHz logic clock from the bench (one trial = 6 cycles at 2 MHz, rtl/kowgain_cal.sv)
 set clk_period 500.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]

@@ -3,22 +3,38 @@
 // From reset (rstl_n low, asynchronous): every output defined, trim at 16 (mid-code), the
 // column left to the readout (cal_l low), crst_l high: outside the trials the comparator's
 // input nodes are held on VREF, never left floating on their coupling capacitors. One clock
-// after reset is released, the logic holds cal_l high and the gain stage in auto-zero for WAIT_CYCLES clocks (16 us at 2 MHz), so the analog
-// blocks have started before the first decision (design review S2). Then two SAR
-// passes of five trials each run; the second with swap_l high and the comparator's decision
-// inverted, so the comparator's offset moves its code the other way; the trim is then set to
-// the mean of the two codes (cancelling that offset), done_l rises and cal_l falls.
+// after reset is released, the logic holds cal_l high and the gain stage in auto-zero for
+// WAIT_CYCLES clocks, so the analog blocks have started before the first decision (design
+// review S2). Then two SAR passes of five trials each run; the second with swap_l high and the
+// comparator's decision inverted, so the comparator's offset moves its code the other way; the
+// trim is then set to the mean of the two codes (cancelling that offset), done_l rises and
+// cal_l falls.
 //
-// One trial is seven clocks (3.5 us at 2 MHz), with the trial code on trim_l throughout:
+// Timing at the 2 MHz clock (500 ns), and the rows it follows (CI run of 219d994, extracted
+// gain stage):
+//   hold   WAIT_CYCLES = 20 clocks, 10 us: the start-up row's own limit (startup <= 10 us from
+//          the supply ramp until both auto-zeroed amplifiers sit within 1 mV), so every part
+//          that meets that row has started before the first trial; the row's worst figure is
+//          3.38 us (ff_hot), 6.6 us inside the hold. (Before: 32 clocks, 16 us.)
+//   settle one settle clock: STEP rises at the start of clock 3 and the strobe at the start of
+//          clock 5, 1.0 us later; the settling row's worst figure is 0.70 us at ss_hot
+//          (settle_g5: the sample capacitor S, after the follower and the CDS, within 0.1 % of
+//          a full-scale gain-5 step; OUT, which the comparator reads through cmpin, is ahead of
+//          S), 0.30 us inside it. (Before: two settle clocks, 1.5 us.)
+//   whole  1 clock out of reset, 20 of hold, 10 trials of 6 clocks: done_l rises on the 81st
+//          clock edge after reset's release, 40 to 40.5 us after it (before: on the 103rd, 51
+//          to 51.5 us after it).
+//
+// One trial is six clocks (3.0 us), with the trial code on trim_l throughout:
 //   0: az_l and crst_l high, step_l low (gain stage at gain 5 on TAP2, comparator inputs reset)
 //   1: az_l low          2: crst_l low          3: step_l high (input steps TAP2 -> VSS)
-//   4, 5: settle         6: strobe_l high; the decision cmp_l is taken at the next edge.
+//   4: settle            5: strobe_l high; the decision cmp_l is taken at the next edge.
 // cmp_l high means the output step exceeded the reference step (gain above 5.00, with the
 // reference half an LSB low so the search rounds): the trial bit is kept (more feedback
 // capacitance, less gain). A higher trim code means a lower gain.
 `timescale 1ns/1ps
 module kowgain_cal #(
-    parameter int WAIT_CYCLES = 32
+    parameter int WAIT_CYCLES = 20
 ) (
     input  logic       clk,
     input  logic       rstl_n,
@@ -37,7 +53,7 @@ module kowgain_cal #(
 
     state_t     state;
     logic [5:0] wait_cnt;   // counts WAIT_CYCLES clocks (up to 63)
-    logic [2:0] cyc;        // cycle within a trial, 0..6
+    logic [2:0] cyc;        // cycle within a trial, 0..5
     logic [2:0] bitn;       // trial bit, 4 down to 0
     logic       pass;       // 0: direct, 1: swapped
     logic [4:0] code;       // bits decided so far in this pass
@@ -84,7 +100,7 @@ module kowgain_cal #(
                     end
                 end
                 S_TRIAL: begin
-                    if (cyc != 3'd6) begin
+                    if (cyc != 3'd5) begin
                         cyc <= cyc + 3'd1;
                     end else begin
                         cyc <= '0;
@@ -135,7 +151,7 @@ module kowgain_cal #(
                 az_l     = (cyc == 3'd0);
                 crst_l   = (cyc <= 3'd1);
                 step_l   = (cyc >= 3'd3);
-                strobe_l = (cyc == 3'd6);
+                strobe_l = (cyc == 3'd5);
             end
             default: begin  // S_DONE
                 trim_l = trim_done;

@@ -136,9 +136,9 @@ module kowgain_cal_reset_tb;
         #0 rst_m = 1'b0;
         arm_m = 1'b1;
         #2100 rst_m = 1'b1;
-        // 40.1 us: the second pass (from 35.75 us; trials of 3.5 us from 18.25 us), between two
+        // 34.6 us: the second pass (from 27.25 us; trials of 3.0 us from 12.25 us), between two
         // edges: reset asserted, and the clock stopped low at its next falling edge
-        #38000 rst_m = 1'b0;
+        #32500 rst_m = 1'b0;
         #1   sample_reset("midcal", out_m);
         #9   sample_reset("midcal", out_m);
         #90  sample_reset("midcal", out_m);
@@ -160,9 +160,9 @@ module kowgain_cal_reset_tb;
     always @(negedge clk_s) if (arm_s && rst_s === 1'b0) sample_reset("stopped in reset", out_s);
 
     initial begin
-        // done: the running copy at 53.25 us (hold from 2.25 us, trials from 18.25 us), the
-        // stopped one at 56.25 us (its clock from 3 us, hold from 5.25 us)
-        #62000;
+        // done: the running copy at 42.25 us (hold from 2.25 us, trials from 12.25 us), the
+        // stopped one at 45.25 us (its clock from 3 us, hold from 5.25 us)
+        #50000;
         if (out_s[0] !== 1'b1 || out_r[0] !== 1'b1) begin
             $display("kowgain_cal_reset_tb: a calibration did not reach done (stopped %b, running %b)",
                      out_s[0], out_r[0]);

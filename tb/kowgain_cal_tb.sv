@@ -17,9 +17,9 @@
 // Checks of each case (a case fails on the first that misses; each failing case is one line of
 // logic_failures.txt in the output folder):
 //   seq    every output at every clock's falling edge from reset through done and 8 clocks past
-//          it: reset state (trim 16, crst high, the rest low), the 32-clock hold (cal, g5, az,
-//          crst high, trim 16), ten 7-clock trials (az in clock 0, crst in 0 and 1, step from 3,
-//          strobe in 6, swap in the second pass; trim = this pass's kept bits plus the trial
+//          it: reset state (trim 16, crst high, the rest low), the 20-clock hold (cal, g5, az,
+//          crst high, trim 16), ten 6-clock trials (az in clock 0, crst in 0 and 1, step from 3,
+//          strobe in 5, swap in the second pass; trim = this pass's kept bits plus the trial
 //          bit, the bit kept on cmp_l high in the first pass and on cmp_l low in the second),
 //          then done high, cal low, crst high, trim the result; no output unknown;
 //   pass   each pass's code is the search's result for its comparator threshold: the largest
@@ -61,7 +61,7 @@ module kowgain_cal_case #(
 );
     localparam real TAP2  = 0.16;       // the divider's calibration input level, V
     localparam real VCOL  = 1.8;        // the column line in readout (reset level), V
-    localparam int  WAIT  = 32;         // the logic's start-up hold, clocks (its default)
+    localparam int  WAIT  = 20;         // the logic's start-up hold, clocks (its default)
     localparam real S     = 320.0 / (U0 + 304.0);
     localparam real A5    = S * 304.0 / 1600.0;
     localparam real B5    = S / 1600.0;
@@ -160,10 +160,10 @@ module kowgain_cal_case #(
             if (t == 5) code_ref = '0;
             tc = code_ref | (5'd1 << bitn);
             dec = 1'b0;
-            for (int c = 0; c < 7; c++) begin
+            for (int c = 0; c < 6; c++) begin
                 expect_out($sformatf("trial %0d clock %0d", t, c), tc, 1, c == 0, 1, c >= 3,
-                           c <= 1, c == 6, pass[0], 0);
-                if (c == 6) begin
+                           c <= 1, c == 5, pass[0], 0);
+                if (c == 5) begin
                     dec = cmp_l;
                     if ($isunknown(cmp_l) && nbad == 0) begin
                         why = $sformatf("seq trial %0d: comparator decision unknown", t);
@@ -258,7 +258,7 @@ module kowgain_cal_tb;
     localparam int  N         = NG * NO;
     localparam real SIGMA_VOS = 2.0e-3;
     localparam real NOISE     = 64e-6;
-    localparam time T_END     = 62000;     // ns: reset 2.1 us + 111 clocks of 500 ns + margin
+    localparam time T_END     = 50000;     // ns: reset 2.1 us + 90 clocks of 500 ns + margin
 
     logic clk = 1'b0;
     logic rstl_n;

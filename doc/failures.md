@@ -389,3 +389,13 @@ lived in build/work/ (not committed). All on the schematic.
 - Left: with the new schematic, `gain_read --schematic` at tt, code 4 stops with "timestep too
   small" at 0.65 us (it passes without the bench's `.option klu`, and at the other corners); the
   extracted runs pass at every code. Schematic-only runs are outside CI.
+
+## F60 The cal bench ran the old logic after the RTL changed
+- Symptom: `signoff sim signoff/kowgain.toml cal --corner tt --samples 2` (and ss_hot) with the
+  shortened logic (20-clock hold, 6-clock trials) and the cal bench's new timestamps: done = 0 at
+  43.5 us, trim codes 12 and 20, no gain5 (the row not measured).
+- Cause: the bench co-simulates build/rtl/kowgain_cal, which only `make rtl` rebuilds; `signoff
+  sim` does not, so the old 32-clock, 7-clock-trial logic ran against the new timestamps and was
+  still in its first pass's last trials at the read instant.
+- Fix: `make rtl` before any cal run after an RTL change (`make test` and `make` build it first);
+  the same runs after it are the ones reported.

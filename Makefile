@@ -15,6 +15,8 @@
 #   make model  the chain's real-number model linted (Verilator) and compiled alone (Icarus)
 #   make linearity  the full linearity from the model at every corner (outside CI): the model
 #               bench at each corner, then 801 points a gain; recorded in doc/model_linearity.md
+#   make model-trim the gain stage's trim (each bit's weight) from its block simulation at every
+#               corner (outside CI), in the run folders of `make linearity`; doc/model_trim.md
 # signoff (on PATH) is the project's sign-off: only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -23,7 +25,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings drift datasheet logic flow flow-png model linearity
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings drift datasheet logic flow flow-png model linearity model-trim
 
 all: signoff
 
@@ -139,6 +141,15 @@ linearity: rtl layout
 	@(for c in $(LIN_CORNERS1); do $(L_ONE); done) & \
 	 (for c in $(LIN_CORNERS2); do $(L_ONE); done); wait
 	$(PYTHON) -m kowgain.model linearity build/linearity doc/model_linearity.md $(LIN_CORNERS1) $(LIN_CORNERS2)
+
+# the gain stage's trim from its block simulation at codes 0, 1, 2, 4, 8, 16 and 31 (the CI model
+# bench simulates code 16 alone, where the model runs): model_gs.sp in each corner's model bench
+# run folder of `make linearity` (its models and netlist), one corner after the other
+MT_RUNS = $(foreach c,$(LIN_CORNERS1) $(LIN_CORNERS2),build/linearity/$(c)/spec/model/$(c))
+model-trim:
+	@for d in $(MT_RUNS); do [ -f $$d/header.spice ] || { echo "model-trim: $$d has no finished model bench run: run make linearity" >&2; exit 1; }; done
+	rm -rf build/model-trim
+	$(PYTHON) -m kowgain.model trim build/model-trim doc/model_trim.md $(MT_RUNS)
 
 clean:
 	rm -rf build

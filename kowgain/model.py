@@ -12,10 +12,13 @@ file is never included (the netlist holds it). Decks:
   model_gs.sp     the gain stage in its column (bias, divider, column with sfbuf, cds, cmpin and
                   comparator as its loads), the column line driven by the pixel (reset under
                   each auto-zero, then photodiode current pulses): at gain 5 and gain 1, after
-                  an auto-zero at each of trim codes 16, 0, 31, 1, 2, 4 and 8, a staircase of
-                  column steps (code 16, for the polynomial) or one full-scale step (each
-                  bit's weight, code 31 as a check); the output start level after auto-zero;
-                  OUT's waveform at gain 5 up to the signal's start (for model_rest).
+                  an auto-zero at trim code 16 (the code the model is evaluated at), a staircase
+                  of column steps (for the polynomial); at gain 5 also codes 0, 31, 1, 2, 4 and
+                  8, one full-scale step each (each bit's weight, code 31 as a check); the
+                  output start level after auto-zero; OUT's waveform at gain 5 up to the
+                  signal's start (for model_rest). Gain 1's trim codes feed no figure and run
+                  outside CI: `make model-trim` (python3 -m kowgain.model trim), recorded in
+                  doc/model_trim.md.
   model_rest.sp   the rest of the chain (sfbuf, cds with CC and CS, the bus with the previous
                   column and the 14 idle ones, the bus amplifier, its wire loads and VOUT's
                   next stage) with the readout row's phases (benches/row.inc); the sfbuf input
@@ -190,7 +193,22 @@ T_WAIT = 0.8e-6      # auto-zero release to the first step (the row's 2.2 to 3.0
 T_DWELL = 1.0e-6     # each column level held this long; read 10 ns before its end
 T_READ = 10e-9
 N_STAIR = 8          # staircase steps at code 16: 9 levels over the column swing
-CODES = (16, 0, 31, 1, 2, 4, 8)   # code 16 first (the staircase), then each bit alone
+# trim codes of model_gs.sp, per gain. The bench's figures use code 16 alone: the model runs at
+# P_CODE 16, where either trim of fit_gainstage gives exactly the measured 1/G16 (dr_g1_db,
+# gain_agree_pct and every curve). The seven codes at both gains took 42 s of the bench's 196 s
+# of CPU at tt (`signoff sim signoff/kowgain.toml model --corner tt`, commit 9040533). CI drops
+# gain 1's six other codes, which come last (14 s). Gain 5's stay ahead of the gain-1 staircase:
+# with code 16 alone at both gains (gain 1 then starting 23 us earlier, after one auto-zero
+# instead of seven) the gain-1 start level moved 0.6 mV (tt) and 1.0 mV (ss_cold) and its gain
+# 0.008 % (tt), beyond the readings' 10 uV resolution (doc/failures.md F61). The trim at gain 1
+# (and again at gain 5) is `make model-trim`, outside CI.
+CODES_TRIM = (16, 0, 31, 1, 2, 4, 8)   # code 16 first (the staircase), then each bit alone
+GS_CODES_TRIM = {5: CODES_TRIM, 1: CODES_TRIM}
+GS_CODES_CI = {5: CODES_TRIM, 1: (16,)}
+# gain 5: Cin + X = 1600 u over Cf = 304 u + k u; gain 1: Cin = 960 u over Cf5 + X = 944 u + k u
+# (cells/gainstage.spice, model/gainstage_model.sv's ideal A and B): with code 16 alone the trim
+# is the capacitor ratio about the measured code 16, 1/G(k) = (1/G16) (F + k) / (F + 16)
+TRIM_FIXED_U = {5: 304, 1: 944}
 FULL_SCALE = {5: 0.16, 1: 0.8}   # column swing per gain (specification)
 
 
@@ -199,7 +217,7 @@ T_FS = 1.0e-6                      # the signal's length (benches/row.inc, chain
 T_RST_LEAD = 0.2e-6                # the pixel's reset ends this long before AZ falls (row: 2.0, 2.2)
 
 
-def gs_schedule(vdd: float) -> dict:
+def gs_schedule(vdd: float, codes: dict = GS_CODES_TRIM) -> dict:
     """The deck's phases as PWL corner lists and its reading instants.
 
     The column is driven by the pixel (cells/pixel3t.spice, as benches/pixel_on_col.inc places
@@ -208,7 +226,11 @@ def gs_schedule(vdd: float) -> dict:
     of a T_DWELL, then one more T_DWELL without current (the drift of OUT against the column);
     at codes 0 and 31 one full-scale pulse of T_FS, read T_FS after it (as the row's SAMPLE).
     Returns {'az', 'g5', 'rst' (V), 'bits' (VDDD fraction), 'ipd' (A): [(t, v)],
-    'reads': [(name, t, g, code, x_nominal)], 't_end'}."""
+    'reads': [(name, t, g, code, x_nominal)], 't_end'}. codes: {gain: trim codes}, gain 5 and
+    gain 1, each with code 16 first (the staircase), each code once."""
+    if sorted(codes) != [1, 5] or any(not c or c[0] != 16 or len(set(c)) != len(c)
+                                      for c in codes.values()):
+        raise ModelError(f"gain stage deck: codes {codes} (per gain: code 16 first, each once)")
     az = [(0.0, 0.0), (T_RAMP, vdd)]
     g5 = [(0.0, 0.0), (T_RAMP, vdd)]
     rst = [(0.0, 0.0), (T_AZ_FIRST - T_RST_LEAD, 0.0), (T_AZ_FIRST - T_RST_LEAD + TR, vdd)]
@@ -223,7 +245,7 @@ def gs_schedule(vdd: float) -> dict:
         ipd.extend([(t0, 0.0), (t0 + TR, amp), (t0 + width, amp), (t0 + width + TR, 0.0)])
 
     for g in (5, 1):
-        for code in CODES:
+        for code in codes[g]:
             if not first:
                 # AZ rises and the pixel resets, then mode and code change under AZ
                 az += [(t, 0.0), (t + TR, vdd)]
@@ -275,10 +297,11 @@ def pwl(points: list, scale: str = "") -> str:
     return "pwl(" + " ".join(f"{tp:.6e} {vp:.6g}" for tp, vp in clean) + ")"
 
 
-def deck_gs(env: dict) -> tuple:
-    """model_gs.sp: the gain stage in its column. Returns (lines, schedule)."""
+def deck_gs(env: dict, codes: dict = GS_CODES_CI) -> tuple:
+    """model_gs.sp: the gain stage in its column, after an auto-zero at each trim code of codes.
+    Returns (lines, schedule)."""
     vdd = env["vdd"]
-    sch = gs_schedule(vdd)
+    sch = gs_schedule(vdd, codes)
     L = header_lines(env, "model_gs: the gain stage in its column, for the chain model")
     L += ["* The column (cells/column.spice) with the bias and the divider, as the cal bench",
           "* places them: the gain stage loaded by its real next stages (sfbuf into the clamped",
@@ -607,7 +630,11 @@ def fit_gainstage(figs: dict, sch: dict) -> dict:
     slope over the codes; code 31 is not fitted, its residual is printed. The drift of OUT in
     the staircase's last dwell (no current), less what the column's own move explains at the
     chord gain, is printed only: it is a few uV/us, inside what the pixel's own settling leaves
-    in that estimate, and would move the fit by under 0.01 %."""
+    in that estimate, and would move the fit by under 0.01 %.
+
+    With code 16 alone (gain 1 in the CI bench, GS_CODES_CI) the trim is the capacitor ratio
+    about the measured code 16: A = F/(F + 16) / G16, B = 1/(F + 16) / G16, every D_b = 0 (F: the fixed
+    feedback units, TRIM_FIXED_U), so 1/G at code 16 is the measured one; 'trim' says which."""
     reads = {name: (t, g, code, xn) for name, t, g, code, xn in sch["reads"]}
     segs = {}
     for name, (t, g, code, xn) in reads.items():
@@ -630,7 +657,18 @@ def fit_gainstage(figs: dict, sch: dict) -> dict:
             raise ModelError(f"gain stage at gain {g}: fitted gain {gain:.4g}")
         c2, c3 = coef[2] / gain, coef[3] / gain
         inv = {16: 1 / gain}
-        for code in CODES:
+        codes = sorted({code for (gg, code) in segs if gg == g})
+        if codes == [16]:
+            f = TRIM_FIXED_U[g]
+            a0, bslope = inv[16] * f / (f + 16), inv[16] / (f + 16)
+            out[g] = {"A": a0, "B": bslope, "D": [0.0] * 5, "C2": c2, "C3": c3, "VOS_OUT": vos,
+                      "G16": gain, "fit_rms": rms, "fit_max": worst, "drift": drift,
+                      "trim": "ratio"}
+            continue
+        if codes != sorted(CODES_TRIM):
+            raise ModelError(f"gain stage at gain {g}: codes {codes}, not 16 alone nor "
+                             f"{sorted(CODES_TRIM)}")
+        for code in CODES_TRIM:
             if code == 16:
                 continue
             s = segs[(g, code)]
@@ -649,7 +687,7 @@ def fit_gainstage(figs: dict, sch: dict) -> dict:
         out[g] = {"A": a0, "B": bslope, "D": d, "C2": c2, "C3": c3, "VOS_OUT": vos,
                   "G16": gain, "fit_rms": rms, "fit_max": worst,
                   "trim31_pct": 100 * (pred31 / inv[31] - 1), "drift": drift,
-                  "G0": 1 / inv[0], "G31": 1 / inv[31]}
+                  "G0": 1 / inv[0], "G31": 1 / inv[31], "trim": "measured"}
     return out
 
 
@@ -714,6 +752,8 @@ def svh_text(gs: dict, rest: dict, noise: dict, row: dict, vcol0: float, corner:
         "// row's column line (model_row: at 2.99 us, where the gain stage's waveform that",
         "// model_rest replays ends, and at SAMPLE's fall). Not a source file: made again on",
         "// every run.",
+        f"// The trim at gain 5 / gain 1: {gs[5]['trim']} / {gs[1]['trim']} (ratio: the capacitor ratio",
+        "// about the measured code 16, kowgain.model.fit_gainstage).",
         f"`define KOWGAIN_CHAIN_PARAMS {plist}",
         "localparam real P_VREF = 1.2;",
         f"localparam real P_VCOL0 = {vcol0:.6f};",
@@ -798,6 +838,23 @@ def cpu_children() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def gs_figure_lines(p: dict, g: int) -> list:
+    """The gain stage's fitted figures at gain g; the trim's (codes 0 and 31, A, B, each bit's
+    D) only where the trim was measured (make model-trim), not with the ratio trim of the CI
+    bench."""
+    out = [f"gs_g{g}_code16 = {p['G16']:.6f}"]
+    if p["trim"] == "measured":
+        out += [f"gs_g{g}_code0 = {p['G0']:.6f}", f"gs_g{g}_code31 = {p['G31']:.6f}",
+                f"gs_a{g} = {p['A']:.7f}", f"gs_b{g} = {p['B']:.4e}",
+                *[f"gs_d{g}_bit{b} = {p['D'][b]:.4e}" for b in range(5)],
+                f"gs_trim31_resid_g{g}_pct = {p['trim31_pct']:.4f}"]
+    out += [f"gs_c2_g{g} = {p['C2']:.5f}", f"gs_c3_g{g} = {p['C3']:.5f}",
+            f"gs_vos_out_g{g}_v = {p['VOS_OUT']:.5f}",
+            f"gs_fit_rms_g{g}_uv = {1e6 * p['fit_rms']:.3f}",
+            f"gs_drift_g{g}_uv_per_us = {p['drift']:.3f}"]   # V/s is uV/us
+    return out
+
+
 def bench() -> list:
     """All of the model bench at this corner; returns the figure lines to print."""
     env = corner_env()
@@ -873,15 +930,7 @@ def bench() -> list:
            f"inl_model_g5_pct = {inl[5]:.4f}",
            f"gain_stage_row_g5 = {(row['row_out_sm'] - row['row_out_cl']) / (row['row_col_cl'] - row['row_col_sm']):.6f}"]
     for g in (5, 1):
-        p = gs[g]
-        out += [f"gs_g{g}_code16 = {p['G16']:.6f}", f"gs_g{g}_code0 = {p['G0']:.6f}",
-                f"gs_g{g}_code31 = {p['G31']:.6f}", f"gs_a{g} = {p['A']:.7f}",
-                f"gs_b{g} = {p['B']:.4e}", f"gs_c2_g{g} = {p['C2']:.5f}",
-                *[f"gs_d{g}_bit{b} = {p['D'][b]:.4e}" for b in range(5)],
-                f"gs_c3_g{g} = {p['C3']:.5f}", f"gs_vos_out_g{g}_v = {p['VOS_OUT']:.5f}",
-                f"gs_fit_rms_g{g}_uv = {1e6 * p['fit_rms']:.3f}",
-                f"gs_trim31_resid_g{g}_pct = {p['trim31_pct']:.4f}",
-                f"gs_drift_g{g}_uv_per_us = {p['drift']:.3f}"]   # V/s is uV/us
+        out += gs_figure_lines(gs[g], g)
     out += [f"sf_gain = {rest['GSF']:.6f}", f"sf_2 = {rest['SF2']:.5f}",
             f"cds_k = {rest['K']:.6f}", f"cds_k2 = {rest['K2']:.5f}",
             f"cds_s0_mv = {1e3 * rest['S0']:.4f}", f"ctia_gain = {rest['GCT']:.6f}",
@@ -953,6 +1002,59 @@ def linearity(runs: list, work: Path) -> str:
     return "\n".join(out) + "\n"
 
 
+def trim_record(runs: list, work: Path) -> str:
+    """doc/model_trim.md's text: the gain stage's trim measured at each corner whose finished
+    model bench run folder is in runs (its header.spice and cells.spice: the corner's models and
+    netlist), with model_gs.sp at every code of CODES_TRIM, run in work/CORNER."""
+    if not runs:
+        raise ModelError("trim: no model run folders")
+    rows = []
+    for run in runs:
+        header, netlist = run / "header.spice", run / "cells.spice"
+        if not header.is_file() or not netlist.is_file():
+            raise ModelError(f"{run}: no header.spice and cells.spice (not a model bench run)")
+        text = header.read_text()
+        mc = re.match(r"^\*\s*(\S+)", text)
+        mv = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if not mc or not mv:
+            raise ModelError(f"{header}: no corner name or vdd")
+        corner = mc.group(1)
+        dest = work / corner
+        dest.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(dest)
+        env = {"run": dest, "header": str(header.resolve()), "netlist": str(netlist.resolve()),
+               "corner": corner, "vdd": float(mv.group(1))}
+        lines, sch = deck_gs(env, GS_CODES_TRIM)
+        expect = [f"gs_{q}_{name}" for name, *_ in sch["reads"] for q in ("col", "out")]
+        gs = fit_gainstage(run_ngspice(dest, "model_gs", lines, expect, "gs_"), sch)
+        rows.append((corner, gs))
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+    except FileNotFoundError:
+        commit = "unknown"
+    out = ["# The gain stage's trim from its block simulation",
+           "",
+           "Generated by `make model-trim` (python3 -m kowgain.model trim); do not edit.",
+           f"Commit {commit}: model_gs.sp (kowgain/model.py) at trim codes "
+           f"{', '.join(str(c) for c in CODES_TRIM)} at each corner, in the models and netlist of",
+           "a finished model bench run (`signoff sim signoff/kowgain.toml model --corner C`,",
+           "schematic with the extracted gain stage). 1/G = A + B k + sum_b D_b bit_b: A = 1/G at",
+           "code 0, B the least-squares slope over the codes, D_b each bit's own departure; code 31",
+           "is predicted, not fitted (its residual). The CI bench simulates gain 1 at code 16 alone,",
+           "where the model runs (kowgain.model GS_CODES_CI); this record is outside CI.",
+           "",
+           "| corner | gain | G at 0 | G at 16 | G at 31 | A | B | D_0 | D_1 | D_2 | D_3 | D_4 | code 31 residual (%) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, gs in rows:
+        for g in (5, 1):
+            p = gs[g]
+            out.append(f"| {corner} | {g} | {p['G0']:.5f} | {p['G16']:.5f} | {p['G31']:.5f} | "
+                       f"{p['A']:.6f} | {p['B']:.4e} | " +
+                       " | ".join(f"{v:.2e}" for v in p["D"]) + f" | {p['trim31_pct']:.4f} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "linearity":
@@ -972,6 +1074,19 @@ def main(argv=None) -> int:
             text = linearity(runs, Path(argv[1]) / "lin")
         except ModelError as err:
             print(f"model linearity: {err}", file=sys.stderr)
+            return 1
+        Path(argv[2]).write_text(text)
+        print(text, end="")
+        return 0
+    if argv and argv[0] == "trim":
+        if len(argv) < 4:
+            print("usage: python3 -m kowgain.model trim WORK_DIR OUT.md RUN_FOLDER...",
+                  file=sys.stderr)
+            return 2
+        try:
+            text = trim_record([Path(a) for a in argv[3:]], Path(argv[1]))
+        except (ModelError, measure.MeasureError) as err:
+            print(f"model trim: {err}", file=sys.stderr)
             return 1
         Path(argv[2]).write_text(text)
         print(text, end="")

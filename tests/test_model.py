@@ -40,10 +40,10 @@ def test_polyfit_refuses_short_or_bad_input():
 
 # ---- the gain stage's fit -------------------------------------------------------------------
 
-def gs_readings(a, w, c2, c3, vos, drift=0.0, vcol0=2.2):
+def gs_readings(a, w, c2, c3, vos, drift=0.0, vcol0=2.2, codes=md.GS_CODES_TRIM):
     """model_gs.sp's readings for a gain stage with 1/G = a[g] + sum_b w[g][b] bit_b, OUT
-    drifting by drift (V/s) after each auto-zero."""
-    sch = md.gs_schedule(3.3)
+    drifting by drift (V/s) after each auto-zero, at the trim codes codes."""
+    sch = md.gs_schedule(3.3, codes)
     figs = {}
     t_az = {}
     for name, t, g, code, x in sch["reads"]:
@@ -101,6 +101,69 @@ def test_gainstage_drift_estimate():
     fit = md.fit_gainstage(figs, sch)
     assert fit[5]["drift"] == pytest.approx(5.0, rel=0.01)
     assert fit[1]["drift"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_gainstage_fit_code16_alone_is_the_ratio_trim():
+    # code 16 alone at a gain (gain 1 in the CI bench): the model's 1/G at code 16 is the
+    # measured one, and the trim about it the capacitor ratio (F + k)/(F + 16), F = 304 u at
+    # gain 5 and 944 u at gain 1
+    c2 = {5: 0.02, 1: -0.004}
+    c3 = {5: -0.05, 1: 0.002}
+    vos = {5: 0.53, 1: 0.54}
+    figs, sch = gs_readings(A, W, c2, c3, vos, codes={5: (16,), 1: (16,)})
+    assert {code for *_, code, _ in sch["reads"]} == {16}
+    fit = md.fit_gainstage(figs, sch)
+    for g, f in ((5, 304), (1, 944)):
+        g16 = 1 / (A[g] + W[g][4])
+        assert fit[g]["trim"] == "ratio"
+        assert fit[g]["G16"] == pytest.approx(g16, rel=1e-6)
+        assert inv_gain(fit, g, 16) == pytest.approx(1 / g16, rel=1e-9)
+        assert inv_gain(fit, g, 0) == pytest.approx(f / (f + 16) / g16, rel=1e-9)
+        assert inv_gain(fit, g, 31) == pytest.approx((f + 31) / (f + 16) / g16, rel=1e-9)
+        assert fit[g]["D"] == [0.0] * 5
+        assert fit[g]["C2"] == pytest.approx(c2[g], abs=1e-6)
+        assert fit[g]["VOS_OUT"] == pytest.approx(vos[g], abs=1e-9)
+    # the trim's own figures are printed only where it was measured
+    lines = md.gs_figure_lines(fit[5], 5)
+    assert any(l.startswith("gs_g5_code16 = ") for l in lines)
+    assert not any(l.startswith(("gs_g5_code0 ", "gs_a5 ", "gs_d5_bit", "gs_trim31")) for l in lines)
+    full, sch_full = gs_readings(A, W, c2, c3, vos)
+    lines = md.gs_figure_lines(md.fit_gainstage(full, sch_full)[5], 5)
+    assert any(l.startswith("gs_g5_code0 = ") for l in lines)
+    assert any(l.startswith("gs_trim31_resid_g5_pct = ") for l in lines)
+
+
+def test_gainstage_ci_deck_keeps_gain5_trim_and_gain1_code16():
+    # the CI deck: gain 5 at every trim code (measured), then gain 1 at code 16 alone, on the
+    # full deck's timeline up to the end of gain 1's staircase; code 16 fits as in the full deck
+    args = (A, W, {5: 0.02, 1: -0.004}, {5: -0.05, 1: 0.002}, {5: 0.53, 1: 0.54})
+    figs_ci, sch_ci = gs_readings(*args, codes=md.GS_CODES_CI)
+    figs_full, sch_full = gs_readings(*args)
+    assert sch_ci["reads"] == sch_full["reads"][:len(sch_ci["reads"])]
+    assert {(g, code) for _, _, g, code, _ in sch_ci["reads"]} == \
+        {(5, c) for c in md.CODES_TRIM} | {(1, 16)}
+    ci = md.fit_gainstage(figs_ci, sch_ci)
+    full = md.fit_gainstage(figs_full, sch_full)
+    assert ci[5]["trim"] == "measured" and ci[1]["trim"] == "ratio"
+    for key in ("A", "B", "G0", "G31", "trim31_pct"):
+        assert ci[5][key] == pytest.approx(full[5][key], rel=1e-12), key
+    for g in (5, 1):
+        for key in ("G16", "C2", "C3", "VOS_OUT"):
+            assert ci[g][key] == pytest.approx(full[g][key], rel=1e-12), (g, key)
+        assert inv_gain(ci, g, 16) == pytest.approx(inv_gain(full, g, 16), rel=1e-9)
+
+
+def test_gainstage_schedule_and_fit_refuse_other_code_sets():
+    with pytest.raises(md.ModelError):
+        md.gs_schedule(3.3, {5: (0, 16), 1: (16,)})   # code 16 (the staircase) must come first
+    with pytest.raises(md.ModelError):
+        md.gs_schedule(3.3, {5: (16, 0, 0), 1: (16,)})
+    with pytest.raises(md.ModelError):
+        md.gs_schedule(3.3, {5: (16,)})               # both gains
+    figs, sch = gs_readings(A, W, {5: 0, 1: 0}, {5: 0, 1: 0}, {5: 0.5, 1: 0.5},
+                            codes={5: (16, 0), 1: (16,)})
+    with pytest.raises(md.ModelError):
+        md.fit_gainstage(figs, sch)          # neither 16 alone nor every trim code
 
 
 def test_gainstage_fit_missing_reading_fails():

@@ -399,3 +399,16 @@ lived in build/work/ (not committed). All on the schematic.
   still in its first pass's last trials at the read instant.
 - Fix: `make rtl` before any cal run after an RTL change (`make test` and `make` build it first);
   the same runs after it are the ones reported.
+
+## F61 The gain-1 staircase moved when the model bench's trim codes were dropped
+- Symptom: `signoff sim signoff/kowgain.toml model --corner tt` (and ss_cold) with model_gs.sp
+  at code 16 alone at both gains: dr_g1_db, gain_agree_pct and every gain-5 figure equal to the
+  run before, but the gain-1 figures moved: gs_g1_code16 0.997899 -> 0.997975 at tt (0.998177 ->
+  0.998165 at ss_cold), gs_vos_out_g1_v 0.54182 -> 0.54242 V (0.58873 -> 0.58976), inl_model_g1_pct
+  0.0144 -> 0.0141 (0.0267 -> 0.0277), conv_fs_model_g1 0.758493 -> 0.758504.
+- Cause: the gain-1 staircase then began 23 us earlier, after one auto-zero instead of seven
+  (gain 5's six trim codes no longer ahead of it): its start level and gain carry that history,
+  far beyond the readings' 10 uV resolution. Not found which node holds it (not run further).
+- Fix: the CI deck keeps gain 5's seven codes and drops only gain 1's six, which come last, so
+  every reading up to the end of the gain-1 staircase is on the same timeline as before; gain
+  1's trim is `make model-trim`, outside CI.

@@ -16,10 +16,12 @@
 set num_threads=1
 * the row counter lives in the const plot (made before the first tran), so every tran sees it
 let k = 0
-* the step for this corner: the top row's fall at the nominal step, scaled to 0.82 V
+* the step for this corner: the top row's fall at the nominal step, scaled to 0.82 V. This row
+* only measures the column's fall (COL at 2.9 and 5.9 us), so it stops at SAMPLE's fall (6.0 us):
+* the bus slots after it take about a quarter of a row's time points and feed no figure
 alterparam isig = 12.32n
 reset
-tran 4n 6.4u
+tran 4n 6u
 meas tran col_rst find v(col) at=2.9u
 meas tran col_sig find v(col) at=5.9u
 let dcol_nom = col_rst - col_sig

@@ -412,3 +412,42 @@ lived in build/work/ (not committed). All on the schematic.
 - Fix: the CI deck keeps gain 5's seven codes and drops only gain 1's six, which come last, so
   every reading up to the end of the gain-1 staircase is on the same timeline as before; gain
   1's trim is `make model-trim`, outside CI.
+
+## F62 The calibration's length is not its cost
+- Symptom: with the hold cut from 32 to 20 clocks and one settle clock a trial (the run 62.5 to
+  51.5 us, 18 % shorter) the cal bench's time points fell 5 % only (17861 at tt, nominal, commit
+  9040533; 17034 and 16863 at tt samples 1 and 2, 16917 and 16947 at ss_cold, 16140 and 16172 at
+  ss_hot); the CPU a run, 148.9 s at tt before (machine at load under 1), was 148.7 s at tt,
+  141.7 s at ss_hot, 153.4 s at ss_cold and 156.3 s at ff_hot after (load 2 to 4 from other
+  jobs), no fall that the load's own spread would show.
+- Cause: a scratch copy of the tt run writing every time point (build/prof/cal_tt) shows where
+  they go: each trial costs about 1320 points, nearly all in the 25 ns after each of its five
+  logic edges (140 to 300 points an edge, in two bursts of 5 to 10 ps steps: the logic's kit
+  buffers and the level shifters' thin-oxide inverters switching), while a clock with no logic
+  change costs about 42 points (its two edges and the 20 ns step limit). The ten trials hold 74 %
+  of the points, the hold 7.5 %, the supply ramp 7 %, the readouts 8 %. The hold and the settle
+  clocks are quiet clocks.
+- Fix: none that keeps the trials: the rows' levers leave the cal bench near 95 % of its cost.
+  Kept: the shorter logic (a shorter power-up, same codes and gains at every sample run).
+- Runs: `signoff sim signoff/kowgain.toml cal --corner C --samples 2 -j 1` at tt, ss_cold,
+  ss_hot, ff_hot on commit 0a17bb5; the profile deck from `cal --corner tt --samples 0`.
+
+## F63 A longer time step moved the offset bench's figures
+- Symptom: the offset bench at tt (nominal, scratch copy build/prof/off_tt of `signoff sim
+  signoff/kowgain.toml offset --corner tt --samples 0`) spends 1600 of its 2626 time points at
+  its 4 ns step limit, 25 points in every 100 ns outside the phase edges. With `tran 20n` the
+  points fell to 1517 and the iterations 8916 to 6850 (CPU 26.0 to 21.1 s), but VOUT's dark
+  level moved 0.29 mV (vos_mv 5.61 to 5.90), the column's level at the clamp 6.0 mV and S before
+  the transfer 0.28 mV.
+- Cause: the 4 ns limit carries accuracy in the slow stretches (the column's and the pixel's
+  start-up); a longer limit is an accuracy option everywhere, not a lever.
+- Fix: not kept; every row bench keeps its step.
+
+## F64 A higher Newton iteration limit left the cal bench as it was
+- Symptom: the cal bench at tt, sample 1 (scratch copies build/prof/cal_ref, cal_itl4 of the run
+  `signoff sim signoff/kowgain.toml cal --corner tt --samples 2` on commit 0a17bb5), with
+  `.option itl4=30` against the default: the same 68448 iterations, 17034 accepted and 4682
+  rejected time points, the same figures (code 14, gain5 4.99995, err_precal_pct -0.647571).
+- Cause: no time step is cut for want of Newton convergence; every rejected point is the
+  truncation-error check's (the logic edges of F62).
+- Fix: not kept (no effect).

@@ -6,7 +6,7 @@
 * The same circuit as benches/cal.sp (pixel, column, bias, divider; the bus held on VREF through
 * 100 ohm) with the logic at rest instead of the calibration: CAL_L and the logic's phases low,
 * CRST_L high (ip_at_rest.inc), and the trim bits driven from VDDD or 0 through 100 ohm.
-* Readout timing as the cal bench's first readout, 50 us earlier: supplies ramp 0-2 us, pixel
+* Readout timing as the cal bench's first readout, 39 us earlier: supplies ramp 0-2 us, pixel
 * reset until 5.0 us, AZ until 5.3 us, dCOL and dOUT between 5.9 us and 7.9 us (signal 6.0-6.5 us).
 .param isig=4.9n tr=5n
 .param b4={floor(trim/16)} b3={floor(trim/8)-2*floor(trim/16)} b2={floor(trim/4)-2*floor(trim/8)}

@@ -109,8 +109,9 @@ the item stands on signoff/pending.
    * - S2 calibration before start-up
      - The logic starts its first trial at once after reset; amplifiers ready at 8 us reject
        bits 16 and 8 and the mean lands 2.2-2.6 % high.
-     - The logic holds CAL high with the gain stage in auto-zero for 32 clocks (16 us) after
-       reset before the first trial (rtl/kowgain_cal.sv).
+     - The logic holds CAL high with the gain stage in auto-zero for 20 clocks (10 us, the
+       startup row's own limit; 32 clocks, 16 us, until the CPU budget's step) after reset
+       before the first trial (rtl/kowgain_cal.sv).
      - cal starts from a supply ramp with RSTL_N released at its end.
      - Fixed: nominal runs at every corner end on trim 16, gain5 4.9972 (tt), 4.9983 (ss_cold),
        4.9987 (ss_hot), 4.9975 (ff_hot); 32 samples within 4.9868 to 5.0018 (CI run f3bc89c).

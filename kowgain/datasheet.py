@@ -669,13 +669,14 @@ The calibration logic (rtl/kowgain_cal.sv, VDDD, clock 2 MHz) runs once after RS
 
 | phase | clocks | time |
 |---|---|---|
-| hold: CAL high, gain stage in auto-zero, while the analog blocks start | 32 | 16 us |
-| first SAR pass: 5 trials (bits 4 to 0) of 7 clocks (AZ; release AZ; release CRST; STEP; two settle clocks; strobe) | 35 | 17.5 us |
-| second SAR pass, SWAP high and the decision inverted (cancels the comparator's offset) | 35 | 17.5 us |
+| hold: CAL high, gain stage in auto-zero, while the analog blocks start (the startup row's own 10 us limit) | 20 | 10 us |
+| first SAR pass: 5 trials (bits 4 to 0) of 6 clocks (AZ; release AZ; release CRST; STEP; one settle clock; strobe) | 30 | 15 us |
+| second SAR pass, SWAP high and the decision inverted (cancels the comparator's offset) | 30 | 15 us |
 | trim = rounded mean of the two codes; done high, CAL low | 1 | 0.5 us |
 
-About 51.5 us in all; the cal bench releases RSTL_N at 2 us, at the end of the supply ramp,
-and the logic is done by 53.5 us. A trial applies the step TAP2 (0.16 V from the divider on VREF)
+About 40.5 us in all; the cal bench releases RSTL_N at 2 us, at the end of the supply ramp,
+and the logic is done by 42.1 us. STEP to strobe is 1.0 us, against settle_g5's limit of 2 us
+for S (OUT, which the comparator reads, is ahead of S). A trial applies the step TAP2 (0.16 V from the divider on VREF)
 through the gain stage's own input capacitor; the comparator checks OUT's step against TAP10
 (five times the step, from the same divider) and keeps the trial bit when the gain is above
 5.00 (a higher code is more feedback, less gain)."""

@@ -30,7 +30,7 @@ faults.
                      divider ------+ TAP2 / VSS  AZ: G <-> OUT    +-> cmpin -> comparator -> lsdown -> CMP_L
                      (rppd, VREF)  TAP10 ------------------------------^   phasemux <- lsup x12 <- *_L (logic)
                      bias (IBIAS 10 uA -> VBN, VBNC, VBPS, VOS, 10 uA to the gain stage, CTIA, comparator)
- rtl/kowgain_cal.sv: power-up calibration (hold 16 us, two 5-trial SAR passes, the second swapped; trim = mean)
+ rtl/kowgain_cal.sv: power-up calibration (hold 10 us, two 5-trial SAR passes, the second swapped; trim = mean)
 ```
 
 Blocks, one file each in cells/: pixel3t (bench pixel), colload, bias, calmux, gainstage, sfbuf,

@@ -9,6 +9,15 @@
 * and one after a dark previous column (prev_amp 0); memory_mv = worst over both gains of the
 * |difference| of VREF - VOUT at 6.39 us between the two, in mV. The dark rows use a 4 ns step
 * (the two rows of a pair alike), the function rows 2 ns.
+* The transfer (design review D1): in each gain's function row the measured column's COLSEL is held
+* 600 ns (6.315-6.915 us) instead of 80; VOUT up to the read instant and up to COLSEL's fall in the
+* slot's own timing (6.395 us) does not depend on what follows, so it is the real row's.
+* transfer_short_mv = worst over both gains of |VOUT at the read instant - VOUT after 600 ns of
+* COLSEL (6.91 us)|; transfer_window_ns = the least over both gains of the time from the last
+* time point at which VOUT is more than 0.3 mV from that settled value until COLSEL's fall in the
+* slot (6.395 us), pessimistic by up to one time step (2 ns); read_instant_us is the instant.
+* The dark level (review D4): dark_level_mv = VREF - VOUT at the read instant of the dark row
+* after a dark previous column, the worse of both gains, with its sign.
 .param g5on=0 isig=12.3n prev_amp=1.5 tsig_end=4u
 .include benches/row.inc
 .include benches/pixel_on_col.inc
@@ -17,6 +26,9 @@
 set num_threads=1
 let worst = 0
 let memw = 0
+let shortw = 0
+let winw = 1e6
+let darkw = 0
 foreach g 1 5
   alterparam g5on = 0
   alterparam isig = 12.3n
@@ -25,8 +37,10 @@ foreach g 1 5
     alterparam isig = 2.46n
   end
   alterparam prev_amp = 1.5
+  * the measured column's COLSEL held 600 ns (see the header)
+  alterparam tsel1m = 715n
   reset
-  tran 2n 6.4u
+  tran 2n 6.93u
   meas tran col_rst find v(col) at=2.9u
   meas tran col_sig find v(col) at=5.9u
   meas tran vout_end find v(vout) at=6.39u
@@ -53,6 +67,21 @@ foreach g 1 5
   if err > worst
     let worst = err
   end
+  * the transfer: VOUT at the read instant against VOUT after 600 ns of COLSEL
+  meas tran vout_held find v(vout) at=6.91u
+  let short = 1000 * abs(vout_end - vout_held)
+  let outside = (abs(v(vout) - vout_held) gt 0.3e-3) * (time lt 6.395e-6) * time
+  let t_in = vecmax(outside)
+  let win = 1e9 * (6.395e-6 - t_in)
+  echo "transfer_short_mv_g$g = $&short"
+  echo "transfer_window_ns_g$g = $&win"
+  if short > shortw
+    let shortw = short
+  end
+  if win < winw
+    let winw = win
+  end
+  alterparam tsel1m = 195n
   * memory: dark measured column after the over-range one, then after a dark one
   alterparam isig = 0
   reset
@@ -76,8 +105,16 @@ foreach g 1 5
   if mem > memw
     let memw = mem
   end
+  if abs(dad_mv) > abs(darkw)
+    let darkw = dad_mv
+  end
 end
 echo "conv_err_pct = $&worst"
 echo "memory_mv = $&memw"
+echo "transfer_short_mv = $&shortw"
+let winw_ns = winw
+echo "transfer_window_ns = $&winw_ns"
+echo "read_instant_us = 6.39"
+echo "dark_level_mv = $&darkw"
 .endc
 .end

@@ -28,15 +28,16 @@ VCLAMP CLAMP_S 0 pwl(0 0 {tramp} {vdd} 2.4u {vdd} {2.4u+tr} 0)
 RCLAMP CLAMP_S CLAMP 100
 VSAMPLE SAMPLE_S 0 pwl(0 0 {tramp} {vdd} 6u {vdd} {6u+tr} 0)
 RSAMPLE SAMPLE_S SAMPLE 100
-* bus slot: BRST falls 100 ns and BAZ 110 ns into each slot; COLSEL 115-195 ns
-.param tbrst=100n tbaz=110n tsel0=115n tsel1=195n
+* bus slot: BRST falls 100 ns and BAZ 110 ns into each slot; COLSEL 115-195 ns. tsel1m is the
+* measured column's COLSEL fall: the slot's 195 ns, unless a deck holds it longer (chain)
+.param tbrst=100n tbaz=110n tsel0=115n tsel1=195n tsel1m=195n
 VBRST BRST_S 0 pwl(0 0 {tramp} {vdd} {6u+tbrst} {vdd} {6u+tbrst+tr} 0 6.2u 0 {6.2u+tr} {vdd} {6.2u+tbrst} {vdd} {6.2u+tbrst+tr} 0)
 RBRST BRST_S BRST 100
 VBAZ BAZ_S 0 pwl(0 0 {tramp} {vdd} {6u+tbaz} {vdd} {6u+tbaz+tr} 0 6.2u 0 {6.2u+tr} {vdd} {6.2u+tbaz} {vdd} {6.2u+tbaz+tr} 0)
 RBAZ BAZ_S BAZ 100
 VPSEL PSEL_S 0 pwl(0 0 {6u+tsel0} 0 {6u+tsel0+tr} {vdd} {6u+tsel1} {vdd} {6u+tsel1+tr} 0)
 RPSEL PSEL_S PREV_COLSEL 100
-VCSEL CSEL_S 0 pwl(0 0 {6.2u+tsel0} 0 {6.2u+tsel0+tr} {vdd} {6.2u+tsel1} {vdd} {6.2u+tsel1+tr} 0)
+VCSEL CSEL_S 0 pwl(0 0 {6.2u+tsel0} 0 {6.2u+tsel0+tr} {vdd} {6.2u+tsel1m} {vdd} {6.2u+tsel1m+tr} 0)
 RCSEL CSEL_S COLSEL 100
 * the previous column's follower output (about 1.5 V), stepped by prev_amp with the signal
 VPREV PREV_S 0 pwl(0 0 {tramp} 1.5 3u 1.5 {3u+tr} {1.5+prev_amp})

@@ -59,10 +59,10 @@ RSTBL 0 STROBE_L 100
 RSWL 0 SWAP_L 100
 CCMPL CMP_L 0 5f
 XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-XBIAS IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA 0 bias
+XBIAS IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA 0 bias
 XDIV VREF CAL_H TAP2 TAP10 0 divider
 XMCT IBCT IBCT VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u
-XCOL COL VBN VBNC VBPS VOS IBGS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
+XCOL COL VBN VBNC VBPS VOS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 column
 .save v(col) v(xcol.out) v(vddd) v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l)
 .control

@@ -41,6 +41,11 @@
 *   100: with the drawn gain stage's 135 MIM units on G the gain-1 operating point failed at tt
 *   with 100 Gohm (gmin and source stepping, then the transient op; doc/failures.md); its corner
 *   with the 5 pF on G is about 3 Hz.
+*   RFXBN, RFXBP: the held bias lines of the column (cells/colbias.spice: VBNH, VBPSH), which
+*   only their hold capacitors hold once AZ is low: 100 Gohm from each to a DC source (VFXBN,
+*   VFXBP) set to the level that the node tracked in the AZ operating point, as the part holds it
+*   (corners under 1 Hz with the 2 and 3 pF hold capacitors). In every phase below the hold is
+*   open, so the bias block reaches the column only through VBNC (the load's cascode gate).
 *   RFXS*: 1 Gohm from each column's S to VREF, and RFXINM 1 Gohm from the amplifier output to
 *   INM: DC paths of the nodes that only capacitors hold in P2 to P4 (corners 20 to 80 Hz, over 100x
 *   below the lowest frequency used).
@@ -82,6 +87,11 @@ XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
 * gain-mode DC path of G (bench fixture, see header)
 RFXG xdut.xcol.xgs.g GDC 1e10
 VSH GDC xdut.xcol.out 0
+* DC paths of the column's held bias lines (bench fixtures, see header; set in .control)
+RFXBN xdut.xcol.vbnh VBNHDC 1e11
+VFXBN VBNHDC 0 0
+RFXBP xdut.xcol.vbpsh VBPSHDC 1e11
+VFXBP VBPSHDC 0 0
 * DC paths of S (every column) and INM (bench fixtures, see header)
 RFXS0 xdut.xcol.xcds.s VREF 1e9
 RFXSP xdut.xprev.s VREF 1e9
@@ -139,8 +149,17 @@ foreach g 5 1
   op
   let vsh = v(xdut.xcol.xgs.g) - v(xdut.vos)
   set vshv = "$&vsh"
+  * the column's bias lines as tracked during AZ, then held (fixtures VFXBN, VFXBP)
+  let vbnh = v(xdut.xcol.vbnh)
+  let vbpsh = v(xdut.xcol.vbpsh)
+  set vbnhv = "$&vbnh"
+  set vbpshv = "$&vbpsh"
+  echo "vbnh_held_v_g$g = $&vbnh"
+  echo "vbpsh_held_v_g$g = $&vbpsh"
   alter VAZ dc=0
   alter VSH dc=$vshv
+  alter VFXBN dc=$vbnhv
+  alter VFXBP dc=$vbpshv
   * ---- P2: SAMPLE closed, CLAMP open ----
   alter VCLAMP dc=0
   op

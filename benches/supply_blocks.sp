@@ -18,6 +18,7 @@ XPIX COL RSTPIX_N SELPIX_N PD VDDA_PIX 0 pixel3t
 CPD PD 0 10f
 IPD PD 0 pwl(0 0 3u 0 {3u+tr} {isig} {tsig_end} {isig} {tsig_end+tr} 0)
 .include cells/bias.spice
+.include cells/colbias.spice
 .include cells/divider.spice
 .include cells/colload.spice
 .include cells/calmux.spice
@@ -45,14 +46,15 @@ VAM_IDLE VDDA VDDA_IDLE 0
 VAM_CTIA VDDA VDDA_CTIA 0
 VAM_LSD  VDDD VDDD_LS   0
 * ---- cells/kowgain.spice, its blocks on their own supply nets -----------------------------------
-XBIAS IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA_BIAS 0 bias
+XBIAS IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA_BIAS 0 bias
 XDIV VREF CAL_H TAP2 TAP10 0 divider
 * ---- cells/column.spice (the active column) ----
-XLOAD COL VBN VBNC 0 colload
+XCB VBN VBPS AZG VBNH VBPSH IBGS VDDA_BIAS 0 colbias
+XLOAD COL VBNH VBNC 0 colload
 XMUX COL TAP2 CB CAL_H STEP_H VDDA_MUX 0 calmux
 XPHM AZ G5 AZ_H G5_H CAL_H AZG G5G VDDA_PHM 0 phasemux
 XGS CB OUT OUT AZG G5G T0_H T1_H T2_H T3_H T4_H VOS IBGS VDDA_GS 0 gainstage
-XSF OUT SFO VBPS VDDA_SF 0 sfbuf
+XSF OUT SFO VBPSH VDDA_SF 0 sfbuf
 XCDS SFO BUS CLAMP SAMPLE COLSEL VREF VDDA_CDS 0 cds
 XCIN OUT TAP10 INP INM CRST_H STEP_H SWAP_H VREF VDDA_CIN 0 cmpin
 XCMP INP INM STROBE_H CAL_H Q IBCMP VDDA_CMP 0 comparator

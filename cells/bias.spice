@@ -1,10 +1,12 @@
 * bias: mirrors and bias voltages from the bench's IBIAS (10 uA into IBIAS).
 * No self-biased loop, so no start-up circuit is needed (architecture).
 * Outputs: VBN, VBNC (column load), VBPS (sfbuf current source, review R3: its own bias),
-* VOS (about 0.5 V, the gain stage's auto-bias level), and 10 uA sinks IBGS (gain stage),
-* IBCT (bus amplifier), IBCMP (comparator): each block makes its own voltages from them.
+* VOS (about 0.5 V, the gain stage's auto-bias level), and 10 uA sinks IBCT (bus amplifier),
+* IBCMP (comparator): each block makes its own voltages from them. Each column samples VBN and
+* VBPS on its own hold capacitors and sinks its gain stage's 10 uA itself (cells/colbias.spice):
+* the noise of these lines is common to every column of a row (design review D2).
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29 um).
-.subckt bias IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA VSS
+.subckt bias IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA VSS
 * Master NMOS diode on IBIAS: the column sink's size (8u/4u), gm/ID about 6 at 10 uA (nmos_tt
 * L4u: 1.17 uA/um), so colload mirrors 1:1. Every NMOS mirror below is the same unit.
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
@@ -19,13 +21,11 @@ XRVBN IBIAS VBN VSS rppd w=1u l=19.2u
 XCVBN VBN VSS cap_cmim w=36.5u l=36.5u
 * 10 uA sinks to the blocks (same unit as the master: 1:1)
 XMN1 VBPSD VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMN2 IBGS VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMN3 IBCT VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-* IBGS and IBCT end on PMOS diodes in the gain stage and the bus amplifier (their VBP lines): 1 pF
-* MIM from each to VDDA (25.8u square), with the diode's 1/gm (about 10 kohm) a corner near
-* 16 MHz, takes the top of the sinks' and the diodes' noise (20-27 uV of the gain-1 noise from
-* XMN2 at tt, noise bench) off the amplifiers; small, since the sinks' 10 uA slew it at power-up
-XCIBGS IBGS VDDA cap_cmim w=25.8u l=25.8u
+* IBCT ends on the bus amplifier's PMOS diode: 1 pF MIM to VDDA (25.8u square), with the diode's
+* 1/gm (about 12 kohm) a corner near 13 MHz, takes the top of the sink's and the diode's noise off
+* the amplifier; small, since the sink's 10 uA slews it at power-up (the gain stage's sink and its
+* filter are in each column: cells/colbias.spice)
 XCIBCT IBCT VDDA cap_cmim w=25.8u l=25.8u
 XMN4 IBCMP VBN VSS VSS sg13_hv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * PMOS diode on VBPS: half the sfbuf current source (60u/1u at 10 uA, gm/ID 14 from pmos_tt
@@ -54,7 +54,7 @@ cw_vbps VBPS VSS 50f
 * estimated: the VBPS filter MIM's bottom plate on VDDA, 10 % of 2 pF
 cw_cvbps VDDA VSS 0.2p
 cw_vbpsd VBPSD VSS 10f
-* estimated: the IBGS and IBCT filter MIMs' bottom plates on VDDA, 10 % of 1 pF each
-cw_cib VDDA VSS 0.2p
+* estimated: the IBCT filter MIM's bottom plate on VDDA, 10 % of 1 pF
+cw_cib VDDA VSS 0.1p
 cw_vos VOS VSS 50f
 .ends bias

@@ -6,14 +6,18 @@
 * Names by purpose and domain (review R1): bench phases AZ, G5 (gain stage), CLAMP, SAMPLE,
 * COLSEL (cds); logic-side nets end in _L, shifted ones in _H.
 * CAL_H (output): the shifted calibration enable, which also switches the divider on.
-.subckt column COL VBN VBNC VBPS VOS IBGS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
+* Bias: the shared lines VBN and VBPS are sampled in the column while the gain stage auto-zeroes
+* (AZG) and held over the CDS samples (colbias, design review D2); VBNC (the load's cascode gate)
+* and VOS (used only during AZ) come straight from the bias block.
+.subckt column COL VBN VBNC VBPS VOS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA VSS
-XLOAD COL VBN VBNC VSS colload
+XCB VBN VBPS AZG VBNH VBPSH IBGS VDDA VSS colbias
+XLOAD COL VBNH VBNC VSS colload
 XMUX COL TAP2 CB CAL_H STEP_H VDDA VSS calmux
 XPHM AZ G5 AZ_H G5_H CAL_H AZG G5G VDDA VSS phasemux
 * OUT and the gain stage's feedback return OUTF are one net here (split only in stab_gs).
 XGS CB OUT OUT AZG G5G T0_H T1_H T2_H T3_H T4_H VOS IBGS VDDA VSS gainstage
-XSF OUT SFO VBPS VDDA VSS sfbuf
+XSF OUT SFO VBPSH VDDA VSS sfbuf
 XCDS SFO BUS CLAMP SAMPLE COLSEL VREF VDDA VSS cds
 XCIN OUT TAP10 INP INM CRST_H STEP_H SWAP_H VREF VDDA VSS cmpin
 XCMP INP INM STROBE_H CAL_H Q IBCMP VDDA VSS comparator

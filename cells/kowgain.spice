@@ -8,9 +8,9 @@
 .include cells/column.spice
 .subckt kowgain COL IBIAS VREF AZ G5 CLAMP SAMPLE COLSEL BRST BAZ PREV_IN PREV_COLSEL VOUT
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA VSS
-XBIAS IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA VSS bias
+XBIAS IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA VSS bias
 XDIV VREF CAL_H TAP2 TAP10 VSS divider
-XCOL COL VBN VBNC VBPS VOS IBGS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
+XCOL COL VBN VBNC VBPS VOS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA VSS column
 * previous column on the bus
 XPREV PREV_IN BUS CLAMP SAMPLE PREV_COLSEL VREF VDDA VSS cds

@@ -4,7 +4,8 @@
 - the CDS difference (reset sample minus signal sample: positive for a falling column);
 - settling into a band around the final value;
 - the noise estimate: per-device .noise contributions of each phase grouped into terms by block,
-  referred to the column line and summed (root of the sum of squares).
+  referred to the column line and summed (root of the sum of squares), and its row-correlated
+  part (what all columns of a row share) against the rest.
 
 Post scripts: `python3 -m kowgain.measure inl|settle|noise|offset` runs after a deck, reads the
 file that the deck wrote in $SIGNOFF_DIR (the run folder; the current folder if unset), and
@@ -222,6 +223,7 @@ NOISE_BLOCKS = (
     ("sfbuf", "xdut.xcol.xsf."),
     ("cds", "xdut.xcol.xcds."),
     ("bias", "xdut.xbias."),
+    ("bias", "xdut.xcol.xcb."),      # the column's own bias cell (colbias): counted with the bias
     ("ctia", "xdut.xctia."),
     ("ip_other", "xdut."),
 )
@@ -306,6 +308,70 @@ def noise_estimate(meta: dict, phases: dict) -> dict:
     return terms, extra
 
 
+# What all columns of a row share (design review D2): the bias block, the divider, and the bench's
+# IBIAS and VREF sources (their source impedances RBIAS, RREF). Their noise is the same waveform in
+# every column at each sampling phase, so CDS keeps it as row-correlated noise. Paths are matched
+# as prefixes (ending in '.'), bench devices by their whole name.
+ROW_SHARED = ("xdut.xbias.", "xdut.xdiv.", "rbias", "rref")
+
+
+def row_shared(device: str) -> bool:
+    """Whether a device belongs to what all columns of a row share (ROW_SHARED)."""
+    path = device_path(device)
+    return any(path.startswith(s) if s.endswith(".") else path == s for s in ROW_SHARED)
+
+
+def row_noise(meta: dict, phases: dict) -> dict:
+    """The row-correlated part of one gain's input-referred noise, and the rest apart from it.
+
+    meta and phases as for noise_estimate. Every device of ROW_SHARED counts in every phase in
+    which it reaches the output, with that phase's referral (P1, P2: 1/G_s; P3: NG CO/(CS G_s);
+    P4: CO/(CS G_s)); the rest is every other device of the same phases and the CO reset term.
+    Both are root sums of squares of their own devices, so row^2 + rest^2 is noise_estimate's
+    total^2 (checked). Returns row, rest, ratio (row / rest), row_front (P1 and P2: the clamp and
+    the sample, common in time to every column of the row), row_bus (P3 and P4: each column's
+    own bus slot) and shared: {device: V rms over all phases}. A phase without a device of the
+    bias block fails: the row part would be missing, not zero."""
+    for p in ("p1", "p2", "p3", "p4"):
+        if p not in phases:
+            raise MeasureError(f"noise: phase {p} missing")
+        if not any(device_path(d).startswith("xdut.xbias.") for d in phases[p]):
+            raise MeasureError(f"noise: phase {p} has no device of the bias block")
+    terms, _ = noise_estimate(meta, phases)
+    g_s = meta["g_s"]
+    to_in_s = 1 / g_s
+    to_in_out = meta["co"] / (meta["cs"] * g_s)
+    scale = {"p1": to_in_s, "p2": to_in_s, "p3": meta["ng"] * to_in_out, "p4": to_in_out}
+    shared2 = {}
+    front2 = bus2 = 0.0
+    rest2 = terms["ctia_co"] ** 2
+    for p in ("p1", "p2", "p3", "p4"):
+        for dev, value in phases[p].items():
+            if noise_block(dev) == "fixture":
+                continue
+            v2 = (value * scale[p]) ** 2
+            if row_shared(dev):
+                shared2[dev] = shared2.get(dev, 0.0) + v2
+                if p in ("p1", "p2"):
+                    front2 += v2
+                else:
+                    bus2 += v2
+            else:
+                rest2 += v2
+    row2 = front2 + bus2
+    total2 = noise_sum(terms) ** 2
+    if abs(row2 + rest2 - total2) > 1e-9 * total2:
+        raise MeasureError(f"noise: row^2 + rest^2 = {row2 + rest2:.6g} differs from the "
+                           f"total^2 {total2:.6g}")
+    if row2 <= 0:
+        raise MeasureError("noise: no noise from what the columns of a row share")
+    if rest2 <= 0:
+        raise MeasureError("noise: no noise apart from the row part")
+    row, rest = math.sqrt(row2), math.sqrt(rest2)
+    return {"row": row, "rest": rest, "ratio": row / rest, "row_front": math.sqrt(front2),
+            "row_bus": math.sqrt(bus2), "shared": {d: math.sqrt(v) for d, v in shared2.items()}}
+
+
 def top_devices(devices: dict, scale: float, n: int) -> list:
     """The n largest (device, scaled noise), fixtures left out, largest first."""
     ranked = sorted(((scale * v, d) for d, v in devices.items() if noise_block(d) != "fixture"),
@@ -387,6 +453,15 @@ def post_noise(run: Path) -> None:
         total = noise_sum(terms)
         out.append(f"vin_{tag}_uv = {1e6 * total:.3f}")
         out.append(f"fixture_{tag}_uv = {1e6 * extra['fixture']:.4f}")
+        row = row_noise(m, {"p1": phases[f"p1_{tag}"], "p2": phases[f"p2_{tag}"],
+                            "p3": phases["p3"], "p4": phases["p4"]})
+        out.append(f"vin_row_{tag}_uv = {1e6 * row['row']:.3f}")
+        out.append(f"vin_rest_{tag}_uv = {1e6 * row['rest']:.3f}")
+        out.append(f"row_ratio_{tag} = {row['ratio']:.4f}")
+        out.append(f"vin_row_front_{tag}_uv = {1e6 * row['row_front']:.3f}")
+        out.append(f"vin_row_bus_{tag}_uv = {1e6 * row['row_bus']:.3f}")
+        for d, v in top_devices(row["shared"], 1.0, 4):
+            out.append(f"row_{short_device(d)}_{tag}_uv = {1e6 * v:.3f}")
         if tag == "g1":
             out.append(f"dr_g1_est_db = {20 * math.log10(0.8 / total):.3f}")
             to_in_out = meta["co"] / (meta["cs"] * meta["g_s_g1"])

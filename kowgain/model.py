@@ -310,11 +310,11 @@ def deck_gs(env: dict) -> tuple:
           f"VRST RSTPIX_S 0 {pwl(sch['rst'])}", "RRST RSTPIX_S RSTPIX_N 100",
           "XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t", "CPD PD 0 10f",
           f"IPD PD 0 {pwl(sch['ipd'])}",
-          "XBIAS IBIAS VBN VBNC VBPS VOS IBGS IBCT IBCMP VDDA 0 bias",
+          "XBIAS IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA 0 bias",
           "XDIV VREF CAL_H TAP2 TAP10 0 divider",
           "* the bus amplifier's bias sink, unused here, ends on a kit PMOS diode as in the bus amplifier",
           "XMCT IBCT IBCT VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u",
-          "XCOL COL VBN VBNC VBPS VOS IBGS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H",
+          "XCOL COL VBN VBNC VBPS VOS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H",
           "+ T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA 0 column",
           ".save v(col) v(xcol.out)",
           ".control", "set num_threads=1",
@@ -375,6 +375,12 @@ def rest_subckt(root: Path = ROOT) -> list:
     _, cbody = subckt_body(col, "column")
     xsf = instance(cbody, "XSF")
     xcds = instance(cbody, "XCDS")
+    # the column's bias sampling (its held VBPSH feeds the sfbuf), tracking on AZ (AZG outside
+    # calibration)
+    xcb = instance(cbody, "XCB")
+    if " AZG " not in xcb:
+        raise ModelError("column's XCB does not track on AZG")
+    xcb = xcb.replace(" AZG ", " AZ ", 1)
     instance(body, "XCOL")
     instance(body, "XDIV")
     keep = [l for l in body if not (l.split() and l.split()[0].upper() in ("XCOL", "XDIV"))]
@@ -386,6 +392,7 @@ def rest_subckt(root: Path = ROOT) -> list:
            "* the column reduced to its sfbuf (input: this cell's first port) and its cds",
            xsf.replace(" OUT ", " COL ", 1) if " OUT " in xsf else None,
            xcds,
+           xcb,
            "XFXGS IBGS IBGS VDDA VDDA sg13_hv_pmos w=50u l=2u as=11p ad=11p ps=62.2u pd=62.2u",
            "XFXCM IBCMP IBCMP VDDA VDDA sg13_hv_pmos w=14u l=1u as=4.06p ad=4.06p ps=28.58u pd=28.58u",
            "* the comparator's decision line, without its shifter here: a DC path (bench fixture)",

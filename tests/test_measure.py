@@ -203,7 +203,10 @@ def test_noise_top_contributors_in_both_orders(tmp_path):
         code, fig, err = noise_run(tmp_path, edit)
         assert code == 0, err
         order = [k for k in fig if k.startswith("ctia_az_")]
-        assert order == ["ctia_az_xctia_xm1_g1_uv", "ctia_az_xctia_xsrb_g1_uv"]
+        # (the bias block's IBCT sink, silent in this case, comes last)
+        assert order == ["ctia_az_xctia_xm1_g1_uv", "ctia_az_xctia_xsrb_g1_uv",
+                         "ctia_az_xbias_xmn3_g1_uv"]
+        assert fig["ctia_az_xbias_xmn3_g1_uv"] == 0
         assert fig["ctia_az_xctia_xm1_g1_uv"] == pytest.approx(100.0, abs=0.01)
         assert fig["ctia_az_xctia_xsrb_g1_uv"] == pytest.approx(30.0, abs=0.01)
     devs = {"a": 1.0, "b": 2.0, "rfxq": 5.0}
@@ -244,6 +247,106 @@ def test_noise_nan_or_garbled_or_short_fails(tmp_path):
     assert code == 1 and not fig
     code, fig, err = noise_run(tmp_path, {"noise_meta.txt": lambda t: t.replace("ng 2.5\n", "")})
     assert code == 1 and not fig and "ng missing" in err
+
+
+# tests/cases/noise_row/: the row-correlated part. Made-up terms (uV at the column line, both
+# gains alike in P1 and P2; P3 and P4 at gain 1, a fifth at gain 5). Shared by every column of a
+# row: the bias block's master diode xmn0 30 (clamp) and 40 (sample), VREF's source rref 20
+# (clamp), the divider 10 and IBIAS's source rbias 20 (sample), the bus amplifier's bias sink xmn3
+# 30 (auto-zero), rref 20 (auto-zero) and 30 (transfer). The column's own: pixel 60 / 80, gain
+# stage 80 / 60, the column's bias cell xcb 40 / 30, the bus amplifier 100 (auto-zero) and 80
+# (transfer), the bus switch 20, CO reset 68.465 (13.693 at gain 5).
+# Gain 1: row^2 = 3400 (front) + 2200 (bus) = 5600 -> 74.833; rest^2 = 43987.5 -> 209.732.
+# Gain 5: row^2 = 3400 + 88 = 3488 -> 59.059; rest^2 = 23359.5 -> 152.838.
+ROW_CASE = CASES / "noise_row"
+ROW_G1 = {"vin_row_g1_uv": 74.833, "vin_rest_g1_uv": 209.732, "row_ratio_g1": 0.3568,
+          "vin_row_front_g1_uv": 58.310, "vin_row_bus_g1_uv": 46.904}
+ROW_G5 = {"vin_row_g5_uv": 59.059, "vin_rest_g5_uv": 152.838, "row_ratio_g5": 0.3864,
+          "vin_row_front_g5_uv": 58.310, "vin_row_bus_g5_uv": 9.381}
+
+
+def row_run(tmp_path, edit=None):
+    for name in NOISE_FILES:
+        text = (ROW_CASE / (name + ".txt" if name.endswith(".raw") else name)).read_text()
+        if edit and name in edit:
+            text = edit[name](text)
+        (tmp_path / name).write_text(text)
+    return run_post("noise", tmp_path)
+
+
+def row_phases(tag):
+    meta = m.read_meta(ROW_CASE / "noise_meta.txt")
+    phases = {}
+    for p, f in (("p1", f"p1_{tag}"), ("p2", f"p2_{tag}"), ("p3", "p3"), ("p4", "p4")):
+        total, entries = m.read_noise_raw(ROW_CASE / f"noise_{f}.raw.txt")
+        phases[p] = m.device_noise(total, entries)
+    return dict(meta, g_s=meta[f"g_s_{tag}"]), phases
+
+
+def test_noise_row_part_of_a_known_case(tmp_path):
+    code, fig, err = row_run(tmp_path)
+    assert code == 0, err
+    for name, value in {**ROW_G1, **ROW_G5}.items():
+        assert fig[name] == pytest.approx(value, abs=1e-3 if "ratio" in name else 0.01), name
+    for tag in ("g1", "g5"):
+        # the row part and the rest make up the whole estimate
+        assert math.hypot(fig[f"vin_row_{tag}_uv"], fig[f"vin_rest_{tag}_uv"]) == \
+            pytest.approx(fig[f"vin_{tag}_uv"], abs=0.01)
+    # each shared device over its phases: xmn0 hypot(30, 40), rref hypot(20, 20, 30) at gain 1
+    assert fig["row_xbias_xmn0_g1_uv"] == pytest.approx(50.0, abs=0.01)
+    assert fig["row_rref_g1_uv"] == pytest.approx(41.231, abs=0.01)
+    assert fig["row_xbias_xmn3_g1_uv"] == pytest.approx(30.0, abs=0.01)
+    assert fig["row_rref_g5_uv"] == pytest.approx(21.260, abs=0.01)
+
+
+def test_noise_row_part_moves_with_a_swapped_term(tmp_path):
+    # VREF's transfer-phase source renamed to the previous column's (a column's own): 900 uV^2 of
+    # the row part at gain 1 moves to the rest
+    code, fig, err = row_run(tmp_path, {"noise_p4.raw": lambda t: t.replace("_rref", "_rprev")})
+    assert code == 0, err
+    assert fig["vin_row_g1_uv"] == pytest.approx(math.sqrt(5600 - 900), abs=0.01)
+    assert fig["vin_rest_g1_uv"] == pytest.approx(math.sqrt(43987.5 + 900), abs=0.01)
+    assert fig["vin_row_front_g1_uv"] == pytest.approx(58.310, abs=0.01)
+    # the column's bias cell renamed into the bias block: 1600 uV^2 moves into the row part
+    code, fig, err = row_run(tmp_path, {"noise_p1_g1.raw": lambda t: t.replace("xcol.xcb.xmng", "xbias.xmng")})
+    assert code == 0, err
+    assert fig["vin_row_g1_uv"] == pytest.approx(math.sqrt(5600 + 1600), abs=0.01)
+    assert fig["vin_row_front_g1_uv"] == pytest.approx(math.sqrt(3400 + 1600), abs=0.01)
+    assert fig["term_g1_bias_uv"] == pytest.approx(70.711, abs=0.01)
+
+
+def test_noise_row_devices_ranked_in_both_orders():
+    # gain 1: xmn0 50 > rref 41.2 > xmn3 30 > rbias 20 > divider 10; gain 5: rref 21.26 > rbias 20
+    for tag, first in (("g1", ["n.xdut.xbias.xmn0.nsg13_hv_nmos", "rref",
+                               "n.xdut.xbias.xmn3.nsg13_hv_nmos", "rbias"]),
+                       ("g5", ["n.xdut.xbias.xmn0.nsg13_hv_nmos", "rref", "rbias",
+                               "n.xdut.xdiv.xr1.nr1"])):
+        meta, phases = row_phases(tag)
+        backwards = {p: dict(reversed(list(d.items()))) for p, d in phases.items()}
+        for ph in (phases, backwards):
+            row = m.row_noise(meta, ph)
+            assert [d for d, _ in m.top_devices(row["shared"], 1.0, 4)] == first
+        assert m.row_noise(meta, phases)["row"] == pytest.approx(m.row_noise(meta, backwards)["row"])
+    assert m.row_shared("rref") and m.row_shared("n.xdut.xdiv.xr1.nr1")
+    assert not m.row_shared("rrefx") and not m.row_shared("n.xdut.xcol.xcb.xmng.nsg13_hv_nmos")
+
+
+def test_noise_row_missing_or_garbled_fails(tmp_path):
+    # the transfer phase without any device of the bias block: the row part would be missing
+    code, fig, err = row_run(tmp_path, {"noise_p4.raw": lambda t: t.replace("xbias.xmn3", "xctia.xmn3")})
+    assert code == 1 and not fig and "bias block" in err
+    # a shared source's value garbled
+    code, fig, err = row_run(tmp_path, {"noise_p3.raw": lambda t: t.replace("6.400000000000000e-06", "nan")})
+    assert code == 1 and not fig
+    meta, phases = row_phases("g1")
+    del phases["p3"]
+    with pytest.raises(m.MeasureError):
+        m.row_noise(meta, phases)
+    # every shared device silent: no row figure, not a zero
+    meta, phases = row_phases("g1")
+    quiet = {p: {d: (0.0 if m.row_shared(d) else v) for d, v in devs.items()} for p, devs in phases.items()}
+    with pytest.raises(m.MeasureError, match="share"):
+        m.row_noise(meta, quiet)
 
 
 # ---- missing or garbled input fails -----------------------------------------------------

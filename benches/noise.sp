@@ -31,6 +31,13 @@
 *      the MIM elements' capacitance at the corner. This term and P3 both hold the bus reset
 *      switch's noise (it is in CA's held voltage too): the sum counts it twice, on the high side.
 * Referral to COL: the LF gain COL -> S in P2 (G_s), and S -> VOUT = CS/CO for VOUT quantities.
+* Row-correlated part (design review D2; rows row_noise_g1, row_noise_g5): the post script also
+* sums, apart from the rest, the devices of what all columns of a row share (the bias block, the
+* divider, the IBIAS and VREF sources) in every phase with the same referrals: vin_row_g*_uv,
+* vin_rest_g*_uv, row_ratio_g* = row / rest, and the row part's split into the clamp and sample
+* phases (vin_row_front_*, the same instant in every column) and the bus phases (vin_row_bus_*,
+* each column's own slot). The column's own bias cell (colbias) counts in the bias term, not in
+* the row part.
 * kT is measured in the same run from a bench RC (1 kohm, 1 pF: its total noise is kT/1 pF).
 * Files for the post script (run folder): noise_meta.txt (gains, k, NG, capacitances, kT) and
 * noise_p1_g5.raw, noise_p2_g5.raw, noise_p1_g1.raw, noise_p2_g1.raw, noise_p3.raw,

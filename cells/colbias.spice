@@ -32,7 +32,10 @@ XDP VBPSH TRK VBPSH VDDA sg13_hv_pmos w=1.2u l=0.4u as=0.348p ad=0.348p ps=2.98u
 * VBPS hold capacitor: 3 pF MIM (44.7u square) to VDDA, the PMOS gates' reference. The follower's
 * current source has its drain on the signal: its gate-drain capacitance (about 20 fF) couples the
 * output's move onto the held gate, a linear loss of the follower's gain of about 1.1 % at 2 pF,
-* 0.6 % at 4 pF (scratch sfbuf deck, build/scratch/hold, tt)
+* 0.6 % at 4 pF (scratch sfbuf deck, build/scratch/hold, tt); with 3 pF the chain's conversion
+* gain is 0.8 % lower: conv_g1 0.7496 at tt and 0.7555 at ff_hot (`signoff sim
+* signoff/kowgain.toml chain --corner tt|ff_hot` on c13fb8a) against 0.7554 and 0.7620 with the
+* former shared VBPS (scratch copies of the chain on 9040533, build/scratch)
 XCP VBPSH VDDA cap_cmim w=44.7u l=44.7u
 * the gain stage's bias sink: the bias block's mirror unit (8u/4u, gm/ID about 6 at 10 uA) on the
 * held VBN, so it mirrors the master diode 1:1

@@ -29,11 +29,12 @@ faults.
            colload                 ^           ||Cf + X + trim||  |                  15 more cds on BUS
                      divider ------+ TAP2 / VSS  AZ: G <-> OUT    +-> cmpin -> comparator -> lsdown -> CMP_L
                      (rppd, VREF)  TAP10 ------------------------------^   phasemux <- lsup x12 <- *_L (logic)
-                     bias (IBIAS 10 uA -> VBN, VBNC, VBPS, VOS, 10 uA to the gain stage, CTIA, comparator)
+                     bias (IBIAS 10 uA -> VBN, VBNC, VBPS, VOS, 10 uA to the CTIA and comparator)
+                     colbias (each column: VBN, VBPS held from AZ's fall past SAMPLE; the gain stage's 10 uA)
  rtl/kowgain_cal.sv: power-up calibration (hold 10 us, two 5-trial SAR passes, the second swapped; trim = mean)
 ```
 
-Blocks, one file each in cells/: pixel3t (bench pixel), colload, bias, calmux, gainstage, sfbuf,
+Blocks, one file each in cells/: pixel3t (bench pixel), colload, bias, colbias, calmux, gainstage, sfbuf,
 cds, ctia, divider, cmpin, comparator, lsup, lsdown, phasemux; parents column.spice and
 kowgain.spice are .included by the decks. Sizes come from the gm/ID tables (`make gmid`, Python
 in kowgain/gmid.py); the reason for each size stands beside the device.

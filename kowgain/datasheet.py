@@ -659,6 +659,7 @@ READOUT_TIMING = """\
 | 6.0 | SAMPLE low, 2 us after the signal stops (settle_g5 row: the sample settles to 0.1 % in under 2 us) |
 | 6.0 to 6.2 | bus slot of one column, 200 ns: BAZ high for 110 ns with BRST high for its first 100 ns (bus amplifier reset and auto-zero), then COLSEL high from 115 to 195 ns; VOUT = VREF - 0.75 x gain x dV(COL) |
 | 6.2, 6.4, ... | the next columns' slots (16 columns on the bus: 3.2 us) |
+| 190 ns into a slot (6.39 us for the benches' measured column) | the read instant: VOUT is read 5 ns before COLSEL opens (chain's read_instant_us); the window in which VOUT stays within 0.3 mV of its settled value before COLSEL opens is the row transfer_window (at least 10 ns) and the shortfall at the read instant the row transfer (at most 0.3 mV), both in the table below |
 
 Every phase swings 0 to VDDA, and the benches drive them through 100 ohm with 5 ns edges. This
 is the timing the benches run (benches/row.inc); the architecture's first plan had a 50 ns reset

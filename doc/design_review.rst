@@ -195,6 +195,90 @@ its extracted layout) unless a ``signoff sim`` run is named.
      - ``grep`` of the tree.
      - Fixed.
 
+Review of the signed-off IP
+---------------------------
+
+The signed-off IP's netlists and layout script were reviewed, with scratch runs at single
+corners (D1 to D7). D1, D2 and D4 belong to the bus readout's step, D3 and D5 to D7 to the
+column's step. Figures are from the clean-clone CI run of commit ea0d405 (schematic, the gain stage
+from its extracted layout) unless a ``signoff sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 25 20 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - D1 transfer incomplete
+     - At ss_hot the transfer loop has 12.2 MHz and 94 deg (Cc sized for the auto-zero loop);
+       at the read instant (6.39 us) VOUT is 0.85 / 1.86 / 4.34 mV short of its settled value
+       at 0.2 / 0.4 / 0.79 V column steps; the bow is 0.054 % FS of inl_g1's 0.0588 %.
+     - Serious
+     - Not fixed yet: the bus amplifier is unchanged. The chain bench now holds the measured
+       column's COLSEL 600 ns in its function rows, which leaves VOUT up to the read instant
+       as in the real slot, and prints the shortfall and the window.
+     - chain: transfer_short_mv (project row transfer, at most 0.3 mV), transfer_window_ns
+       (row transfer_window, at least 10 ns), read_instant_us.
+     - Open: transfer_short_mv 4.54 mV at ss_hot (1.95 ss_cold, 0.63 ff_hot, 0.43 tt), transfer_window_ns 0.28 ns at ss_cold; VOUT is never within 0.3 mV before COLSEL opens (signoff/pending).
+   * - D2 row noise
+     - One bias block feeds every column's load, gain stage and follower; its noise is common to
+       the columns at both CDS samples: 38-44 of 91-104 uV at gain 5.
+     - Serious
+     - cells/colbias.spice: each column tracks VBN and VBPS during the gain stage's auto-zero
+       and holds them on its own 2 pF and 3 pF from AZ's fall (before the clamp opens) past
+       SAMPLE; the gain stage's 10 uA sink sits on the held VBN. The bias block's master and
+       sinks are degenerated (75 kohm rppd) and its filters resized (cells/bias.spice).
+     - noise: vin_row_g1_uv, vin_row_g5_uv (every term of the bias block, divider, IBIAS and
+       VREF sources, every phase), row_ratio_g1 and _g5 (project rows row_noise_g1 and
+       row_noise_g5, at most 0.2); kowgain.measure's row split tested in tests/test_measure.py.
+     - Fixed: row_ratio_g1 0.103 and row_ratio_g5 0.079, both worst at ff_hot (vin_row_g1_uv 36.9, of which 36.6 in the bus slot, each column's own: mostly the bench's 100 ohm VREF source and the bus amplifier's bias); the rest of the rows met (memory 0.593 mV at ff_hot, F56; offset_dark 0.576 mV); the held follower gate costs 0.8 % of conversion gain (F53).
+   * - D3 the drawn gain stage is square
+     - 207 x 194 um: no column pitch can hold it.
+     - Serious
+     - The column drawn as a 20 um strip (the column's step).
+     - The strip's configurations and its width (not built).
+     - Open (signoff/pending sfbuf_drawn, cds_drawn).
+   * - D4 bus amplifier dark level
+     - A dark row reads 12.5-12.7 mV below VREF at ff_hot; 10.2-10.4 mV of it is the bus
+       switches' charge on CO (B3).
+     - Serious
+     - Not fixed yet: no compensating charge or balanced switch has landed.
+     - chain: dark_level_mv (project row dark_level, within 3 mV).
+     - Open: dark_level_mv 26.5 mV at ff_hot (gain 5; 11.8 mV at gain 1), 7.9 tt, 5.5 ss_hot, 3.2 ss_cold (signoff/pending).
+   * - D5 bench pixel dark drift
+     - After its PMOS reset PD sits 27-30 mV above VDDA at ff_hot and leaks back 2.5-6.4 mV
+       before SAMPLE: most of offset_dark's hot-corner sigma.
+     - Serious
+     - A reset that leaves PD below VDDA (the column's step).
+     - The offset bench's pixel share (not built).
+     - Open (signoff/pending offset_sigma_0p5mv).
+   * - D6 no column clamp
+     - An over-range row pulls COL to about 0 V and drags every deselected pixel's PD (3.3 to
+       2.2 V at gain 1, tt).
+     - Serious
+     - A clamp on COL (the column's step).
+     - COL's lowest level and a deselected pixel's kept charge, at most 1 mV (not built).
+     - Open (signoff/pending column_clamp).
+   * - D7 logic glitches
+     - The calibration logic's outputs are decoded combinationally from its cycle counter (B17).
+     - Serious
+     - Registered outputs (the column's step).
+     - The logic bench checking that outputs change only after a clock edge (not built).
+     - Open (signoff/pending logic_registered_outputs).
+   * - D8 CI's CPU time
+     - A clean-clone ``.ci/run`` took 392 CPU-minutes; the cal bench's cost sits in the 25 ns
+       after each of its trials' logic edges, not in its length (F62).
+     - Minor
+     - The calibration's hold 20 clocks (10 us, the startup row's limit) and trials of 6 clocks
+       (STEP to strobe 1.0 us against settle_g5's 0.70 us); the model bench's gain 1 at trim code
+       16 only (the trim's record is ``make model-trim``); inl's scaling row stops at SAMPLE.
+     - ``python3 -m kowgain.cpu_record --out DIR -- bash .ci/run`` on a clean clone.
+     - Met: 197.2 CPU-minutes (2272 s wall on 8 cores) for the CI run of ea0d405 against the 240 budget; the 160 aim is open. The landed main's 392 were taken on a shared machine; the benches' own changes cut about 5 % of their CPU (F62-F64).
+
 Findings of this build
 ----------------------
 

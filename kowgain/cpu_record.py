@@ -49,8 +49,7 @@ def bench_of(cwd: str) -> tuple:
     """(configuration, fault, bench) of a signoff run folder, from its path.
 
     .../build/signoff/CONFIG/spec/BENCH/CORNER -> (CONFIG, '', BENCH); a planted fault's copy
-    lies inside such a folder tree, and the nearest folder named like a fault's patch or name
-    before it is given as the fault. Any other folder -> ('', '', '') (not a bench run)."""
+    runs in .../build/signoff/CONFIG/faults/FAULT/run/spec/BENCH/CORNER. Any other folder -> ('', '', '') (not a bench run)."""
     parts = Path(cwd).parts
     if "spec" not in parts:
         return "", "", ""
@@ -61,9 +60,10 @@ def bench_of(cwd: str) -> tuple:
     config = parts[k - 1]
     fault = ""
     if "faults" in parts[:k]:
+        # a planted fault's runs: .../build/signoff/CONFIG/faults/FAULT/run/spec/BENCH/CORNER
         j = len(parts[:k]) - 1 - parts[:k][::-1].index("faults")
-        if j + 1 < k:
-            fault = parts[j + 1]
+        if j + 1 < k and j >= 1:
+            fault, config = parts[j + 1], parts[j - 1]
     return config, fault, bench
 
 

@@ -28,7 +28,7 @@ def test_garbled_stat_fails():
 def test_bench_of_run_folders():
     assert cr.bench_of("/c/build/signoff/kowgain/spec/cal/tt_sample_3") == ("kowgain", "", "cal")
     assert cr.bench_of("/c/build/signoff/gainstage/spec/stab_gs/ff_hot") == ("gainstage", "", "stab_gs")
-    f = "/c/build/signoff/kowgain/faults/cs_tenth/build/signoff/kowgain/spec/model/tt"
+    f = "/c/build/signoff/kowgain/faults/cs_tenth/run/spec/model/tt"
     assert cr.bench_of(f) == ("kowgain", "cs_tenth", "model")
     assert cr.bench_of("/c/build/layout-venv") == ("", "", "")
 

@@ -501,3 +501,14 @@ lived in build/work/ (not committed). All on the schematic.
 - Cause: no time step is cut for want of Newton convergence; every rejected point is the
   truncation-error check's (the logic edges of F62).
 - Fix: not kept (no effect).
+
+## F65 The CDS clamp fault's patch stopped applying when the column changed
+- Symptom: the clean-clone CI run of ea0d405 ended SIGNOFF FAIL on signoff/kowgain.toml with
+  "error clamp_by_sample: patch exited with 1: 1 out of 1 hunk FAILED" (faults check); every
+  spec row ran.
+- Cause: tests/faults/clamp_by_sample.patch carried the context lines of cells/column.spice before
+  the column's sampled bias (the follower's instance now on VBPSH); the patch was not rebased with
+  the column, and no run of the faults was made before CI.
+- Fix: the patch rebased on the new column (commit 811b4d8): the same one-line slip, CLAMP wired to
+  SAMPLE on the column's CDS instance; `patch -p1 --dry-run` on a copy of cells/ applies it.
+- Run: the CI runs of ea0d405 (failed) and 811b4d8.

@@ -277,7 +277,7 @@ from its extracted layout) unless a ``signoff sim`` run is named.
        (STEP to strobe 1.0 us against settle_g5's 0.70 us); the model bench's gain 1 at trim code
        16 only (the trim's record is ``make model-trim``); inl's scaling row stops at SAMPLE.
      - ``python3 -m kowgain.cpu_record --out DIR -- bash .ci/run`` on a clean clone.
-     - Met: 197.2 CPU-minutes (2272 s wall on 8 cores) for the CI run of ea0d405 against the 240 budget; the 160 aim is open. The landed main's 392 were taken on a shared machine; the benches' own changes cut about 5 % of their CPU (F62-F64).
+     - Met: 196.7 CPU-minutes (2054 s wall on 8 cores, every fault) for the CI run of 811b4d8 against the 240 budget (197.2 for ea0d405); the 160 aim is open. The landed main's 392 were taken on a shared machine; the benches' own changes cut about 5 % of their CPU (F62-F64).
 
 Findings of this build
 ----------------------

@@ -46,8 +46,9 @@ HOME) of commit ea0d405 in a clean clone on 2026-12-23: its signoff/kowgain.toml
 (every row at its corners and samples) and signoff/gainstage.toml (SIGNOFF PASS). That run ended
 SIGNOFF FAIL on one planted fault only: the clamp_by_sample patch no longer applied to the
 column with its sampled bias. Commit 811b4d8 rebases the patch (and regenerates the datasheet)
-with no change to a circuit or bench, and its own clean-clone CI run is the one named in the
-closing lines of this section. Rows not met stand on signoff/pending, which `make test` prints:
+with no change to a circuit or bench; its own clean-clone CI run passed with the same
+values.csv (SIGNOFF OPEN on kowgain with only signoff/pending's rows, SIGNOFF PASS on gainstage;
+CPU time below). Rows not met stand on signoff/pending, which `make test` prints:
 transfer, transfer_window, dark_level (the bus amplifier is unchanged in this design; review D1,
 D4) and noise_g1. Each row shows its worst corner over tt, ss_cold, ss_hot and ff_hot, and over
 the mismatch samples where the row takes them (a row bounded both ways shows its range over
@@ -130,32 +131,34 @@ Outside the table (same CI run unless named):
 
 `python3 -m kowgain.cpu_record --out DIR -- bash .ci/run` runs CI and reads each of its
 processes' user plus system time from /proc, by run folder (kowgain/cpu_record.py). On the clean
-clone of ea0d405 (8 cores): 197.2 CPU-minutes of user plus system time in all, 2272 s of wall time; 195.5 of the minutes seen by run folder, 1.6 in processes that ended between two reads. The faults' runs are
-included but for clamp_by_sample's (its patch did not apply in that run; it reruns the chain at
-tt, about 3 minutes). The budget for `make test` is 240 CPU-minutes (CI's 120 minutes on 4
-cores), heading for 160. The landed main's 392 CPU-minutes were measured while other work shared
-the machine: the benches' own changes here (the calibration's 20-clock hold and 6-clock trials,
-the model bench's gain 1 at trim code 16 only, inl's scaling row stopping at SAMPLE) cut their
-time points by 5 to 36 %, but their CPU by only about 5 % (doc/failures.md F62: the cal bench's
-cost sits in its trials' logic edges). A bench's runs share the machine's 8 cores, so a run's
-CPU rises with the load (a supply run took 31 s alone and 38 to 41 s beside five others).
+clone of 811b4d8 (8 cores, the whole CI with every planted fault; its values.csv is the same as
+ea0d405's, row for row): 196.7 CPU-minutes of user plus system time in all, 2054 s of wall time; 195.0 of the minutes seen by run folder, 1.7 in processes that ended between two reads. `make test` took 2051 s and ended SIGNOFF PASS
+(gainstage) and SIGNOFF OPEN (kowgain, only signoff/pending's rows failing; 3 of 3 faults
+caught). The budget for `make test` is 240 CPU-minutes (CI's 120 minutes on 4 cores), heading
+for 160. The landed main's 392 CPU-minutes were measured while other work shared the machine:
+the benches' own changes here (the calibration's 20-clock hold and 6-clock trials, the model
+bench's gain 1 at trim code 16 only, inl's scaling row stopping at SAMPLE) cut their time points
+by 5 to 36 %, but their CPU by only about 5 % (doc/failures.md F62: the cal bench's cost sits in
+its trials' logic edges). A bench's runs share the machine's 8 cores, so a run's CPU rises with
+the load (a supply run took 31 s alone and 38 to 41 s beside five others).
 
 | bench | runs | CPU (min) | per run (min) |
 |---|---|---|---|
-| kowgain: cal | 32 | 75.6 | 2.36 |
-| kowgain: offset | 80 | 33.8 | 0.42 |
-| kowgain: model (fault cs_tenth) | 4 | 18.2 | 4.56 |
-| kowgain: inl | 4 | 17.7 | 4.43 |
-| kowgain: model | 4 | 17.2 | 4.31 |
-| kowgain: chain | 4 | 13.3 | 3.32 |
-| kowgain: noise | 4 | 7.9 | 1.99 |
-| outside the bench run folders (pytest, lint, layout, the logic and flow commands, which start in the project root, and signoff's own steps) | - | 2.9 | - |
-| kowgain: startup | 4 | 2.7 | 0.68 |
-| kowgain: settle | 4 | 2.7 | 0.66 |
-| kowgain: stab_ctia | 4 | 1.9 | 0.47 |
-| kowgain: supply_blocks | 1 | 0.5 | 0.50 |
-| kowgain: supply | 1 | 0.4 | 0.41 |
-| gainstage: stab_gs | 4 | 0.3 | 0.07 |
+| kowgain: cal | 32 | 75.7 | 2.37 |
+| kowgain: offset | 80 | 35.3 | 0.44 |
+| kowgain: inl | 4 | 18.6 | 4.64 |
+| kowgain: model | 4 | 16.1 | 4.02 |
+| kowgain: model (fault cs_tenth) | 4 | 15.6 | 3.91 |
+| kowgain: chain | 4 | 10.9 | 2.72 |
+| kowgain: noise | 4 | 7.7 | 1.92 |
+| kowgain: settle | 4 | 3.2 | 0.79 |
+| kowgain: chain (fault clamp_by_sample) | 1 | 3.0 | 3.02 |
+| outside the bench run folders (pytest, lint, layout, the logic and flow commands, which start in the project root, and signoff's own steps) | - | 2.8 | - |
+| kowgain: startup | 4 | 2.6 | 0.65 |
+| kowgain: stab_ctia | 4 | 1.9 | 0.49 |
+| kowgain: supply | 1 | 0.5 | 0.50 |
+| kowgain: supply_blocks | 1 | 0.4 | 0.40 |
+| gainstage: stab_gs | 4 | 0.4 | 0.10 |
 | kowgain: stab_gs | 4 | 0.3 | 0.07 |
 
 ## Commands

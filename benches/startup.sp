@@ -1,72 +1,304 @@
-* startup: from the supply ramp until both auto-zeroed amplifiers sit within 1 mV of their
-* bias, worst starting state (row startup). The gain stage sits in auto-zero (AZ high: its output
-* at its own Vgs) and the bus amplifier in auto-zero with its hard reset (BAZ, BRST high): the
-* states the logic and the readout hold them in after power-up. VDDA, VDDD, VREF and IBIAS ramp
-* from 0 in 1 us. Two starts: (start = 0) the phases follow VDDA, so the amplifiers come up from
-* 0 V in their auto-zero loops; (start = 1) the phases rise only at 3 us, so both amplifiers
-* first run open-loop to a rail (the gain stage's output to the top rail) and must recover.
-* (Forcing the outputs to 3.6 V by .ic while VDDA is still 0 V forward-biases the junctions into
-* VDDA and stops the solver at ss_hot and ff_hot: no physical state, doc/failures.md F14.)
-* t_ready_us: the later of the two amplifiers, worst of the two starts, measured from t = 0 as the
-* last time the output is more than 1 mV from its value at 20 us.
-.param start=0 tr=5n
+* startup: the sixteen-column group (cells/kowgain.spice) from its supply ramp, then four readout
+* rows at gain 1 (rows startup, held_lines, first_row, row_memory, out_start). What depends on the
+* shared lines' sixteen loads (VBN and VBPS into sixteen column holds, VOS under sixteen feedback
+* plates, the bus under sixteen CDS cells) is judged here; the benches that judge one column's
+* figure keep the one-column top (cells/kowgain_one.spice).
+* Each column reads its own bench pixel (cells/pixel3t.spice, 10 fF and a current on PD).
+* Power-up, the worst starting state: VDDA, VDDD, VREF and IBIAS ramp from 0 in 1 us (tramp) and
+* every phase stays low until 3 us (tph), so the gain stages and the bus amplifier first run
+* open-loop to a rail and the column holds start empty and unconnected; at 3 us AZ, CLAMP,
+* SAMPLE, BRST and BAZ rise and stay high (the gain stages in auto-zero, as the calibration's
+* hold keeps them). (The one-column bench's other start, phases following VDDA, starts the
+* loops and the holds earlier and is not run here.)
+* Rows: the first starts at t1 = 11 us, the calibration's 10 us hold (rtl/kowgain_cal.sv,
+* WAIT_CYCLES) after the end of the ramp; rows every 6.4 us, each as benches/row.inc times it
+* (pixel reset to 2.0 us, AZ to 2.2, CLAMP to 2.4, signal 3.0-4.0, SAMPLE to 6.0), then two bus
+* slots of 200 ns: column 1 (6.0-6.2 us) and column 16 (6.2-6.4 us); the other columns' bus
+* switches stay open (their slots would only repeat these two and cost the most time steps).
+* Row 1 dark (the first after power-up), row 2 dark, row 3 three times full scale on every
+* column (PD current 3 x 12.3 nA for 1 us: COL falls to its floor), row 4 dark.
+* Figures (mV unless named; "read columns" are 1 and 16, "all columns" the sixteen):
+*   t_ready_us      the last time before row 1's pixel reset ends (t1 + 1.95 us) that any gain
+*                   stage's OUT or the bus amplifier's output CTAO is more than 1 mV from its value
+*                   there (both in auto-zero), from t = 0 (row startup)
+*   t_gainstage_us, t_ctia_us   the same for the gain stages alone and the bus amplifier alone
+*   held_first_mv   the worst over all columns of |VBNH| and |VBPSH| at row 1's AZ fall less their
+*                   value at row 4's AZ fall (the held lines at the first row, against final)
+*   first_row_mv    the worst over the read columns of |D(row 1) - D(row 2)|, D = VREF - VOUT at the
+*                   column's read instant (5 ns before its COLSEL opens)
+*   row_memory_mv   the worst over the read columns of |D(row 4) - D(row 2)| (the dark row after the
+*                   three-times row)
+*   out_start_mv    the worst over all columns of |OUT at 2.9 us into row 1 or row 4 - OUT at 2.9 us
+*                   into row 2| (each column's start level, 0.7 us after AZ's fall, as chain's
+*                   out_start_v)
+*   out_start_v_cK_rN, dark_mv_cK_rN   each read column's start level and D, by row
+*   vos_az_fall_v_rN  VOS at each row's AZ fall (printed)
+.param tr=5n tramp=1u tph=3u t1=11u trow=6.4u isig=12.3n
+.param s1={t1} s2={t1+trow} s3={t1+2*trow} s4={t1+3*trow} tend={t1+4*trow}
 .include cells/pixel3t.spice
+.include cells/kowgain.spice
 * KLU: the default sparse solver was about 10x slower at -20 C (doc/failures.md, F16)
 .option klu
-VDDA_SRC VDDA_S 0 pwl(0 0 1u {vdd})
+VDDA_SRC VDDA_S 0 pwl(0 0 {tramp} {vdd})
 RDDA VDDA_S VDDA 0.5
-VDDD_SRC VDDD_S 0 pwl(0 0 1u {vddd})
+VDDD_SRC VDDD_S 0 pwl(0 0 {tramp} {vddd})
 RDDD VDDD_S VDDD 0.5
-IBIAS_SRC VDDA IBIAS pwl(0 0 1u 10u)
+* bias reference: 10 uA, 10 Mohm parallel
+IBIAS_SRC VDDA IBIAS pwl(0 0 {tramp} 10u)
 RBIAS VDDA IBIAS 10Meg
-VREF_SRC VREF_S 0 pwl(0 0 1u 1.2)
+* reference voltage: 1.2 V through 100 ohm
+VREF_SRC VREF_S 0 pwl(0 0 {tramp} 1.2)
 RREF VREF_S VREF 100
-CPD PD 0 10f
+* phases (VDDA level), each through 100 ohm with 5 ns edges; low until tph, see the header
 VSEL SELPIX_S 0 0
 RSEL SELPIX_S SELPIX_N 100
-VHI HI_S 0 pwl(0 0 1u {vdd*(1-start)} 3u {vdd*(1-start)} {3u+tr} {vdd})
-RRST 0 RSTPIX_N 100
-RAZ HI_S AZ 100
+VRST RSTPIX_S 0 pwl(0 0 {s1+2u} 0 {s1+2u+tr} {vdd} {s2} {vdd} {s2+tr} 0 {s2+2u} 0 {s2+2u+tr} {vdd}
++ {s3} {vdd} {s3+tr} 0 {s3+2u} 0 {s3+2u+tr} {vdd} {s4} {vdd} {s4+tr} 0 {s4+2u} 0 {s4+2u+tr} {vdd})
+RRST RSTPIX_S RSTPIX_N 100
+VAZ AZ_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd} {s1+2.2u} {vdd} {s1+2.2u+tr} 0 {s2} 0 {s2+tr} {vdd}
++ {s2+2.2u} {vdd} {s2+2.2u+tr} 0 {s3} 0 {s3+tr} {vdd} {s3+2.2u} {vdd} {s3+2.2u+tr} 0
++ {s4} 0 {s4+tr} {vdd} {s4+2.2u} {vdd} {s4+2.2u+tr} 0)
+RAZ AZ_S AZ 100
 RG5 0 G5 100
-RCLAMP HI_S CLAMP 100
-RSAMPLE HI_S SAMPLE 100
-RBRST HI_S BRST 100
-RBAZ HI_S BAZ 100
-RCSEL 0 COLSEL 100
-RPSEL 0 PREV_COLSEL 100
-VPREV PREV_S 0 pwl(0 0 1u 1.5)
-RPREV PREV_S PREV_IN 1k
-XPIX COL RSTPIX_N SELPIX_N PD VDDA 0 pixel3t
-* the IP, its logic side at rest, and its output load
-.include benches/ip_at_rest.inc
-.save v(xdut.xcol.out) v(xdut.ctao)
+VCLAMP CLAMP_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd} {s1+2.4u} {vdd} {s1+2.4u+tr} 0 {s2} 0 {s2+tr} {vdd}
++ {s2+2.4u} {vdd} {s2+2.4u+tr} 0 {s3} 0 {s3+tr} {vdd} {s3+2.4u} {vdd} {s3+2.4u+tr} 0
++ {s4} 0 {s4+tr} {vdd} {s4+2.4u} {vdd} {s4+2.4u+tr} 0)
+RCLAMP CLAMP_S CLAMP 100
+VSAMPLE SAMPLE_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd} {s1+6u} {vdd} {s1+6u+tr} 0 {s2} 0 {s2+tr} {vdd}
++ {s2+6u} {vdd} {s2+6u+tr} 0 {s3} 0 {s3+tr} {vdd} {s3+6u} {vdd} {s3+6u+tr} 0
++ {s4} 0 {s4+tr} {vdd} {s4+6u} {vdd} {s4+6u+tr} 0)
+RSAMPLE SAMPLE_S SAMPLE 100
+* bus slots as benches/row.inc: BRST high the first 100 ns, BAZ 110 ns, COLSEL 115-195 ns of a
+* slot; between rows the bus amplifier sits in its reset and auto-zero (BRST, BAZ high)
+.param tbrst=100n tbaz=110n tsel0=115n tsel1=195n
+VBRST BRST_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd}
++ {s1+6u+tbrst} {vdd} {s1+6u+tbrst+tr} 0 {s1+6.2u} 0 {s1+6.2u+tr} {vdd} {s1+6.2u+tbrst} {vdd} {s1+6.2u+tbrst+tr} 0 {s2} 0 {s2+tr} {vdd}
++ {s2+6u+tbrst} {vdd} {s2+6u+tbrst+tr} 0 {s2+6.2u} 0 {s2+6.2u+tr} {vdd} {s2+6.2u+tbrst} {vdd} {s2+6.2u+tbrst+tr} 0 {s3} 0 {s3+tr} {vdd}
++ {s3+6u+tbrst} {vdd} {s3+6u+tbrst+tr} 0 {s3+6.2u} 0 {s3+6.2u+tr} {vdd} {s3+6.2u+tbrst} {vdd} {s3+6.2u+tbrst+tr} 0 {s4} 0 {s4+tr} {vdd}
++ {s4+6u+tbrst} {vdd} {s4+6u+tbrst+tr} 0 {s4+6.2u} 0 {s4+6.2u+tr} {vdd} {s4+6.2u+tbrst} {vdd} {s4+6.2u+tbrst+tr} 0)
+RBRST BRST_S BRST 100
+VBAZ BAZ_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd}
++ {s1+6u+tbaz} {vdd} {s1+6u+tbaz+tr} 0 {s1+6.2u} 0 {s1+6.2u+tr} {vdd} {s1+6.2u+tbaz} {vdd} {s1+6.2u+tbaz+tr} 0 {s2} 0 {s2+tr} {vdd}
++ {s2+6u+tbaz} {vdd} {s2+6u+tbaz+tr} 0 {s2+6.2u} 0 {s2+6.2u+tr} {vdd} {s2+6.2u+tbaz} {vdd} {s2+6.2u+tbaz+tr} 0 {s3} 0 {s3+tr} {vdd}
++ {s3+6u+tbaz} {vdd} {s3+6u+tbaz+tr} 0 {s3+6.2u} 0 {s3+6.2u+tr} {vdd} {s3+6.2u+tbaz} {vdd} {s3+6.2u+tbaz+tr} 0 {s4} 0 {s4+tr} {vdd}
++ {s4+6u+tbaz} {vdd} {s4+6u+tbaz+tr} 0 {s4+6.2u} 0 {s4+6.2u+tr} {vdd} {s4+6.2u+tbaz} {vdd} {s4+6.2u+tbaz+tr} 0)
+RBAZ BAZ_S BAZ 100
+* column 1's slot 6.0-6.2 us into each row, column 16's 6.2-6.4 us
+VCSEL1 CSEL1_S 0 pwl(0 0 {s1+6u+tsel0} 0 {s1+6u+tsel0+tr} {vdd} {s1+6u+tsel1} {vdd} {s1+6u+tsel1+tr} 0
++ {s2+6u+tsel0} 0 {s2+6u+tsel0+tr} {vdd} {s2+6u+tsel1} {vdd} {s2+6u+tsel1+tr} 0
++ {s3+6u+tsel0} 0 {s3+6u+tsel0+tr} {vdd} {s3+6u+tsel1} {vdd} {s3+6u+tsel1+tr} 0
++ {s4+6u+tsel0} 0 {s4+6u+tsel0+tr} {vdd} {s4+6u+tsel1} {vdd} {s4+6u+tsel1+tr} 0)
+RCSEL1 CSEL1_S COLSEL1 100
+VCSEL16 CSEL16_S 0 pwl(0 0 {s1+6.2u+tsel0} 0 {s1+6.2u+tsel0+tr} {vdd} {s1+6.2u+tsel1} {vdd} {s1+6.2u+tsel1+tr} 0
++ {s2+6.2u+tsel0} 0 {s2+6.2u+tsel0+tr} {vdd} {s2+6.2u+tsel1} {vdd} {s2+6.2u+tsel1+tr} 0
++ {s3+6.2u+tsel0} 0 {s3+6.2u+tsel0+tr} {vdd} {s3+6.2u+tsel1} {vdd} {s3+6.2u+tsel1+tr} 0
++ {s4+6.2u+tsel0} 0 {s4+6.2u+tsel0+tr} {vdd} {s4+6.2u+tsel1} {vdd} {s4+6.2u+tsel1+tr} 0)
+RCSEL16 CSEL16_S COLSEL16 100
+* the other columns' bus switches held open (one bench line through 100 ohm)
+RCSOFF 0 COLSEL_OFF 100
+* the photodiode current of every column's pixel: row 3 only, three times the gain-1 full scale
+* (12.3 nA for 1 us: about 0.8 V on COL)
+.param i3={3*isig}
+XPIX1 COL1 RSTPIX_N SELPIX_N PD1 VDDA 0 pixel3t
+CPD1 PD1 0 10f
+IPD1 PD1 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX2 COL2 RSTPIX_N SELPIX_N PD2 VDDA 0 pixel3t
+CPD2 PD2 0 10f
+IPD2 PD2 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX3 COL3 RSTPIX_N SELPIX_N PD3 VDDA 0 pixel3t
+CPD3 PD3 0 10f
+IPD3 PD3 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX4 COL4 RSTPIX_N SELPIX_N PD4 VDDA 0 pixel3t
+CPD4 PD4 0 10f
+IPD4 PD4 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX5 COL5 RSTPIX_N SELPIX_N PD5 VDDA 0 pixel3t
+CPD5 PD5 0 10f
+IPD5 PD5 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX6 COL6 RSTPIX_N SELPIX_N PD6 VDDA 0 pixel3t
+CPD6 PD6 0 10f
+IPD6 PD6 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX7 COL7 RSTPIX_N SELPIX_N PD7 VDDA 0 pixel3t
+CPD7 PD7 0 10f
+IPD7 PD7 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX8 COL8 RSTPIX_N SELPIX_N PD8 VDDA 0 pixel3t
+CPD8 PD8 0 10f
+IPD8 PD8 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX9 COL9 RSTPIX_N SELPIX_N PD9 VDDA 0 pixel3t
+CPD9 PD9 0 10f
+IPD9 PD9 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX10 COL10 RSTPIX_N SELPIX_N PD10 VDDA 0 pixel3t
+CPD10 PD10 0 10f
+IPD10 PD10 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX11 COL11 RSTPIX_N SELPIX_N PD11 VDDA 0 pixel3t
+CPD11 PD11 0 10f
+IPD11 PD11 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX12 COL12 RSTPIX_N SELPIX_N PD12 VDDA 0 pixel3t
+CPD12 PD12 0 10f
+IPD12 PD12 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX13 COL13 RSTPIX_N SELPIX_N PD13 VDDA 0 pixel3t
+CPD13 PD13 0 10f
+IPD13 PD13 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX14 COL14 RSTPIX_N SELPIX_N PD14 VDDA 0 pixel3t
+CPD14 PD14 0 10f
+IPD14 PD14 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX15 COL15 RSTPIX_N SELPIX_N PD15 VDDA 0 pixel3t
+CPD15 PD15 0 10f
+IPD15 PD15 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+XPIX16 COL16 RSTPIX_N SELPIX_N PD16 VDDA 0 pixel3t
+CPD16 PD16 0 10f
+IPD16 PD16 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
+* the logic side at rest (benches/logic_at_rest.inc: trim at mid-code 16 on every column,
+* calibration off, CRST high); column 1's decision on its CMP_L load there, the others' on theirs
+.include benches/logic_at_rest.inc
+CCMP2 CMP2_L 0 5f
+CCMP3 CMP3_L 0 5f
+CCMP4 CMP4_L 0 5f
+CCMP5 CMP5_L 0 5f
+CCMP6 CMP6_L 0 5f
+CCMP7 CMP7_L 0 5f
+CCMP8 CMP8_L 0 5f
+CCMP9 CMP9_L 0 5f
+CCMP10 CMP10_L 0 5f
+CCMP11 CMP11_L 0 5f
+CCMP12 CMP12_L 0 5f
+CCMP13 CMP13_L 0 5f
+CCMP14 CMP14_L 0 5f
+CCMP15 CMP15_L 0 5f
+CCMP16 CMP16_L 0 5f
+XDUT IBIAS VREF AZ G5 CLAMP SAMPLE BRST BAZ VOUT
++ CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L VDDD VDDA 0
++ COL1 COLSEL1 T4_L T3_L T2_L T1_L T0_L CMP_L
++ COL2 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP2_L
++ COL3 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP3_L
++ COL4 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP4_L
++ COL5 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP5_L
++ COL6 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP6_L
++ COL7 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP7_L
++ COL8 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP8_L
++ COL9 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP9_L
++ COL10 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP10_L
++ COL11 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP11_L
++ COL12 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP12_L
++ COL13 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP13_L
++ COL14 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP14_L
++ COL15 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP15_L
++ COL16 COLSEL16 T4_L T3_L T2_L T1_L T0_L CMP16_L kowgain
+* VOUT's next stage: the sampling input of a column ADC, estimated 1 pF
+CVOUT VOUT 0 1p
+.save v(vout) v(vref) v(xdut.ctao) v(xdut.vos) v(xdut.xc1.out) v(xdut.xc1.vbnh) v(xdut.xc1.vbpsh) v(xdut.xc2.out)
+.save v(xdut.xc2.vbnh) v(xdut.xc2.vbpsh) v(xdut.xc3.out) v(xdut.xc3.vbnh) v(xdut.xc3.vbpsh) v(xdut.xc4.out) v(xdut.xc4.vbnh) v(xdut.xc4.vbpsh)
+.save v(xdut.xc5.out) v(xdut.xc5.vbnh) v(xdut.xc5.vbpsh) v(xdut.xc6.out) v(xdut.xc6.vbnh) v(xdut.xc6.vbpsh) v(xdut.xc7.out) v(xdut.xc7.vbnh)
+.save v(xdut.xc7.vbpsh) v(xdut.xc8.out) v(xdut.xc8.vbnh) v(xdut.xc8.vbpsh) v(xdut.xc9.out) v(xdut.xc9.vbnh) v(xdut.xc9.vbpsh) v(xdut.xc10.out)
+.save v(xdut.xc10.vbnh) v(xdut.xc10.vbpsh) v(xdut.xc11.out) v(xdut.xc11.vbnh) v(xdut.xc11.vbpsh) v(xdut.xc12.out) v(xdut.xc12.vbnh) v(xdut.xc12.vbpsh)
+.save v(xdut.xc13.out) v(xdut.xc13.vbnh) v(xdut.xc13.vbpsh) v(xdut.xc14.out) v(xdut.xc14.vbnh) v(xdut.xc14.vbpsh) v(xdut.xc15.out) v(xdut.xc15.vbnh)
+.save v(xdut.xc15.vbpsh) v(xdut.xc16.out) v(xdut.xc16.vbnh) v(xdut.xc16.vbpsh)
+
 .control
 set num_threads=1
-* each output's distance outside a +-1 mV band around its value at 20 us; its last zero
-* crossing is the time it entered the band for good (it starts outside, at a rail)
-tran 10n 20u
-meas tran gs_end find v(xdut.xcol.out) at=20u
-meas tran ct_end find v(xdut.ctao) at=20u
-set gsendv = "$&gs_end"
-set ctendv = "$&ct_end"
-let gs_err = abs(v(xdut.xcol.out) - gs_end) - 1m
-let ct_err = abs(v(xdut.ctao) - ct_end) - 1m
-meas tran gs_a when gs_err=0 cross=last
-meas tran ct_a when ct_err=0 cross=last
-set gsav = "$&gs_a"
-set ctav = "$&ct_a"
-alterparam start=1
-reset
-tran 10n 20u
-let gs_err = abs(v(xdut.xcol.out) - $gsendv) - 1m
-let ct_err = abs(v(xdut.ctao) - $ctendv) - 1m
-meas tran gs_b when gs_err=0 cross=last
-meas tran ct_b when ct_err=0 cross=last
-let t_gs = 1e6 * max($gsav, gs_b)
-let t_ct = 1e6 * max($ctav, ct_b)
+* the times below follow the .param line: t1 = 11 us, trow = 6.4 us; rows start at 11, 17.4,
+* 23.8 and 30.2 us and the run ends with column 16's slot in row 4 (tend 36.6 us)
+tran 4n 36.6u
+* power-up: every gain stage's OUT and the bus amplifier's CTAO against their values at
+* t1 + 1.95 us (12.95 us), in auto-zero
+let tgs = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran oref find v(xdut.xc{$k}.out) at=12.95u
+  let outside = (abs(v(xdut.xc{$k}.out) - oref) gt 1m) * (time lt 12.95e-6) * time
+  let tl = vecmax(outside)
+  if tl > tgs
+    let tgs = tl
+  end
+end
+meas tran cref find v(xdut.ctao) at=12.95u
+let outside = (abs(v(xdut.ctao) - cref) gt 1m) * (time lt 12.95e-6) * time
+let tct = vecmax(outside)
+let t_gs = 1e6 * tgs
+let t_ct = 1e6 * tct
 let t_ready = max(t_gs, t_ct)
 echo "t_gainstage_us = $&t_gs"
 echo "t_ctia_us = $&t_ct"
 echo "t_ready_us = $&t_ready"
+* held lines at row 1's AZ fall (13.2 us) against row 4's (32.4 us); start levels at 2.9 us into
+* rows 1, 2 and 4 (13.9, 20.3, 33.1 us)
+let heldw = 0
+let startw = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran n1 find v(xdut.xc{$k}.vbnh) at=13.19u
+  meas tran n4 find v(xdut.xc{$k}.vbnh) at=32.39u
+  meas tran p1 find v(xdut.xc{$k}.vbpsh) at=13.19u
+  meas tran p4 find v(xdut.xc{$k}.vbpsh) at=32.39u
+  let dh = 1000 * max(abs(n1 - n4), abs(p1 - p4))
+  if dh > heldw
+    let heldw = dh
+  end
+  meas tran o1 find v(xdut.xc{$k}.out) at=13.9u
+  meas tran o2 find v(xdut.xc{$k}.out) at=20.3u
+  meas tran o3 find v(xdut.xc{$k}.out) at=26.7u
+  meas tran o4 find v(xdut.xc{$k}.out) at=33.1u
+  let ds = 1000 * max(abs(o1 - o2), abs(o4 - o2))
+  if ds > startw
+    let startw = ds
+  end
+  if $k = 1
+    echo "out_start_v_c1_r1 = $&o1"
+    echo "out_start_v_c1_r2 = $&o2"
+    echo "out_start_v_c1_r3 = $&o3"
+    echo "out_start_v_c1_r4 = $&o4"
+  end
+  if $k = 16
+    echo "out_start_v_c16_r1 = $&o1"
+    echo "out_start_v_c16_r2 = $&o2"
+    echo "out_start_v_c16_r3 = $&o3"
+    echo "out_start_v_c16_r4 = $&o4"
+  end
+end
+echo "held_first_mv = $&heldw"
+echo "out_start_mv = $&startw"
+* VOS at each row's AZ fall
+meas tran vos1 find v(xdut.vos) at=13.19u
+meas tran vos2 find v(xdut.vos) at=19.59u
+meas tran vos3 find v(xdut.vos) at=25.99u
+meas tran vos4 find v(xdut.vos) at=32.39u
+echo "vos_az_fall_v_r1 = $&vos1"
+echo "vos_az_fall_v_r2 = $&vos2"
+echo "vos_az_fall_v_r3 = $&vos3"
+echo "vos_az_fall_v_r4 = $&vos4"
+* D = VREF - VOUT at each read column's read instant: column 1 at 6.19 us into the row, column 16
+* at 6.39 us
+let firstw = 0
+let memw = 0
+foreach c 1 16
+  if $c = 1
+    set ta = ( 17.19u 23.59u 29.99u 36.39u )
+  else
+    set ta = ( 17.39u 23.79u 30.19u 36.59u )
+  end
+  meas tran va1 find v(vout) at=$ta[1]
+  meas tran ra1 find v(vref) at=$ta[1]
+  meas tran va2 find v(vout) at=$ta[2]
+  meas tran ra2 find v(vref) at=$ta[2]
+  meas tran va3 find v(vout) at=$ta[3]
+  meas tran ra3 find v(vref) at=$ta[3]
+  meas tran va4 find v(vout) at=$ta[4]
+  meas tran ra4 find v(vref) at=$ta[4]
+  let d1 = 1000 * (ra1 - va1)
+  let d2 = 1000 * (ra2 - va2)
+  let d3 = 1000 * (ra3 - va3)
+  let d4 = 1000 * (ra4 - va4)
+  echo "dark_mv_c$c""_r1 = $&d1"
+  echo "dark_mv_c$c""_r2 = $&d2"
+  echo "over_mv_c$c""_r3 = $&d3"
+  echo "dark_mv_c$c""_r4 = $&d4"
+  let f = abs(d1 - d2)
+  let m = abs(d4 - d2)
+  if f > firstw
+    let firstw = f
+  end
+  if m > memw
+    let memw = m
+  end
+end
+echo "first_row_mv = $&firstw"
+echo "row_memory_mv = $&memw"
 .endc
 .end

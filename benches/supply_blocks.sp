@@ -1,6 +1,6 @@
 * supply_blocks: the supply bench's row (benches/supply.sp: gain 1, a mid-scale signal, one active
 * column with the bus amplifier) with each of the IP's blocks on its own supply net. The deck places
-* the blocks of cells/kowgain.spice and cells/column.spice itself, wired as there, and feeds each
+* the blocks of cells/kowgain_one.spice and cells/column.spice itself, wired as there, and feeds each
 * block's VDDA (and the shifters' VDDD) from the bench's supply through a 0 V bench ammeter (VAM_*):
 * measurement elements on the supply side, outside the IP; the blocks' signal nets are the IP's own.
 * Prints each block's mean current from 1 us to 6.4 us (as benches/supply.sp), the bias reference
@@ -45,7 +45,7 @@ VAM_LSA  VDDA VDDA_LS   0
 VAM_IDLE VDDA VDDA_IDLE 0
 VAM_CTIA VDDA VDDA_CTIA 0
 VAM_LSD  VDDD VDDD_LS   0
-* ---- cells/kowgain.spice, its blocks on their own supply nets -----------------------------------
+* ---- cells/kowgain_one.spice, its blocks on their own supply nets -------------------------------
 XBIAS IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA_BIAS 0 bias
 XDIV VREF CAL_H TAP2 TAP10 0 divider
 * ---- cells/column.spice (the active column) ----
@@ -88,7 +88,7 @@ XIDL12 VREF BUS CLAMP SAMPLE 0 VREF VDDA_IDLE 0 cds
 XIDL13 VREF BUS CLAMP SAMPLE 0 VREF VDDA_IDLE 0 cds
 XIDL14 VREF BUS CLAMP SAMPLE 0 VREF VDDA_IDLE 0 cds
 XCTIA BUS VOUT CTAO CTAO BRST BAZ VREF IBCT VDDA_CTIA 0 ctia
-* the IP's estimated wire loads (cells/kowgain.spice) and VOUT's next stage (benches/ip_at_rest.inc)
+* the IP's estimated wire loads (cells/kowgain_one.spice) and VOUT's next stage (benches/ip_at_rest.inc)
 cw_bus BUS 0 500f
 cw_vout VOUT 0 50f
 CVOUT VOUT 0 1p

@@ -599,37 +599,74 @@ def read_supply_blocks(run: Run, corners: list) -> dict:
 
 # ---- fixed text ---------------------------------------------------------------------------------
 
+# Ports of the IP's top, the sixteen-column group (cells/kowgain.spice): the shared ones by name,
+# each column's by its pattern (k = 1 to 16), described once
 PORTS = {
-    "COL": ("analog, VDDA", "input: the pixel column line (the column load inside sinks 10 uA)"),
     "IBIAS": ("analog, VDDA", "input: bias reference current, 10 uA into the IP"),
-    "VREF": ("analog", "input: 1.2 V reference (CDS clamp, bus amplifier, calibration divider)"),
-    "AZ": ("phase, VDDA", "input: gain stage auto-zero, high during pixel reset"),
-    "G5": ("phase, VDDA", "input: gain select, high = gain 5"),
+    "VREF": ("analog", "input: 1.2 V reference (CDS clamps, bus amplifier, calibration divider)"),
+    "AZ": ("phase, VDDA", "input: every gain stage's auto-zero, high during pixel reset"),
+    "G5": ("phase, VDDA", "input: gain select of every column, high = gain 5"),
     "CLAMP": ("phase, VDDA", "input: CDS clamp of every column to VREF"),
     "SAMPLE": ("phase, VDDA", "input: CDS sample of every column; falls 2 us after the signal"),
-    "COLSEL": ("phase, VDDA", "input: puts the active column's sample on the bus"),
     "BRST": ("phase, VDDA", "input: bus amplifier hard reset (CO shorted, VOUT and BUS on VREF)"),
     "BAZ": ("phase, VDDA", "input: bus amplifier auto-zero"),
-    "PREV_IN": ("analog, VDDA", "input: the previous column's follower output (its CDS cell)"),
-    "PREV_COLSEL": ("phase, VDDA", "input: the previous column's bus select"),
-    "VOUT": ("analog, VDDA", "output: bus amplifier, VREF - 0.75 x gain x dV(COL); load 1 pF"),
-    "T4_L": ("logic, VDDD", "input: trim bit 4 (MSB) from the calibration logic"),
-    "T3_L": ("logic, VDDD", "input: trim bit 3"),
-    "T2_L": ("logic, VDDD", "input: trim bit 2"),
-    "T1_L": ("logic, VDDD", "input: trim bit 1"),
-    "T0_L": ("logic, VDDD", "input: trim bit 0"),
+    "VOUT": ("analog, VDDA", "output: bus amplifier, VREF - 0.75 x gain x dV(COL) of the column "
+             "in its slot; load 1 pF"),
     "CAL_L": ("logic, VDDD", "input: calibration on (switches calmux, phasemux, divider, comparator)"),
-    "AZ_L": ("logic, VDDD", "input: the gain stage's auto-zero in calibration"),
+    "AZ_L": ("logic, VDDD", "input: the gain stages' auto-zero in calibration"),
     "G5_L": ("logic, VDDD", "input: the gain select in calibration"),
     "STEP_L": ("logic, VDDD", "input: calibration step (input TAP2 to VSS, reference VSS to TAP10)"),
     "CRST_L": ("logic, VDDD", "input: comparator input reset to VREF"),
     "STROBE_L": ("logic, VDDD", "input: comparator strobe"),
     "SWAP_L": ("logic, VDDD", "input: exchanges the comparator's inputs (second SAR pass)"),
-    "CMP_L": ("logic, VDDD", "output: comparator decision to the calibration logic"),
     "VDDD": ("supply", "1.08 to 1.32 V logic supply (level shifters)"),
     "VDDA": ("supply", "3.0 to 3.6 V analog supply"),
     "VSS": ("supply", "ground"),
+    "COLk": ("analog, VDDA", "input: column k's pixel column line (its column load sinks 10 uA)"),
+    "COLSELk": ("phase, VDDA", "input: puts column k's sample on the bus (its 200 ns slot)"),
+    "Ck_T4_L": ("logic, VDDD", "input: column k's trim bit 4 (MSB) from the calibration logic"),
+    "Ck_T3_L": ("logic, VDDD", "input: column k's trim bit 3"),
+    "Ck_T2_L": ("logic, VDDD", "input: column k's trim bit 2"),
+    "Ck_T1_L": ("logic, VDDD", "input: column k's trim bit 1"),
+    "Ck_T0_L": ("logic, VDDD", "input: column k's trim bit 0"),
+    "Ck_CMP_L": ("logic, VDDD", "output: column k's comparator decision to the calibration logic"),
 }
+COLUMNS = 16
+COLUMN_PORT_RE = re.compile(r"^(COL|COLSEL|C)(\d+)(_T[0-4]_L|_CMP_L)?$")
+
+
+def port_kind(port: str) -> str:
+    """A port's key in PORTS: a column's port by its pattern (COL7 -> COLk), else itself."""
+    m = COLUMN_PORT_RE.match(port)
+    if not m or (m.group(1) == "C") == (m.group(3) is None):
+        return port
+    return f"{m.group(1)}k{m.group(3) or ''}"
+
+
+def port_rows(ports: list) -> list:
+    """[port, domain, purpose] rows of the group's ports, a column's kind once (k = 1 to 16).
+    Every port must be described, every description used, and each column's kind present for
+    every one of the sixteen columns."""
+    kinds = [port_kind(p) for p in ports]
+    missing = sorted({p for p, k in zip(ports, kinds) if k not in PORTS})
+    if missing:
+        raise DatasheetError(f"cells/kowgain.spice: ports with no description here: {missing}")
+    stale = [k for k in PORTS if k not in kinds]
+    if stale:
+        raise DatasheetError(f"described ports not on cells/kowgain.spice: {stale}")
+    rows, seen = [], set()
+    for p, k in zip(ports, kinds):
+        if k == p:
+            rows.append([p, *PORTS[p]])
+            continue
+        if k in seen:
+            continue
+        seen.add(k)
+        cols = sorted(int(COLUMN_PORT_RE.match(q).group(2)) for q, kq in zip(ports, kinds) if kq == k)
+        if cols != list(range(1, COLUMNS + 1)):
+            raise DatasheetError(f"cells/kowgain.spice: {k} is not on columns 1 to {COLUMNS}: {cols}")
+        rows.append([f"{k} (k = 1 to {COLUMNS})", *PORTS[k]])
+    return rows
 
 
 def read_ports(path: Path, name: str = "kowgain") -> list:
@@ -861,14 +898,9 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
     md.append("")
     md.append("## Pins\n")
     ports = read_ports(root / "cells" / "kowgain.spice")
-    missing = [p for p in ports if p not in PORTS]
-    if missing:
-        raise DatasheetError(f"cells/kowgain.spice: ports with no description here: {missing}")
-    stale = [p for p in PORTS if p not in ports]
-    if stale:
-        raise DatasheetError(f"described ports not on cells/kowgain.spice: {stale}")
-    md.append("Ports of the subcircuit kowgain (cells/kowgain.spice), in order:\n")
-    md.append(md_table(["port", "domain", "purpose"], [[p, *PORTS[p]] for p in ports]))
+    md.append("Ports of the subcircuit kowgain (cells/kowgain.spice), the sixteen-column group, in "
+              "order; each column's ports once, for column k:\n")
+    md.append(md_table(["port", "domain", "purpose"], port_rows(ports)))
     md.append("\nThe bench also drives the pixel's RSTPIX_N and SELPIX_N (the pixel stays in the "
               "bench), and the logic's CLK and RSTL_N (VDDD).")
     md.append("\n## Readout timing (one row, gain set before)\n")

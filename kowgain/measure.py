@@ -212,7 +212,7 @@ def device_path(device: str) -> str:
     return device
 
 
-# Blocks of the chain, by instance path (cells/kowgain.spice, cells/column.spice, the bench):
+# Blocks of the chain, by instance path (cells/kowgain_one.spice, cells/column.spice, the bench):
 # first match wins. 'fixture': the noise bench's own DC paths and kT reference (RFX*).
 NOISE_BLOCKS = (
     ("fixture", "rfx"),

@@ -13,8 +13,10 @@
 * Rows: the first starts at t1 = 11 us, the calibration's 10 us hold (rtl/kowgain_cal.sv,
 * WAIT_CYCLES) after the end of the ramp; rows every 6.4 us, each as benches/row.inc times it
 * (pixel reset to 2.0 us, AZ to 2.2, CLAMP to 2.4, signal 3.0-4.0, SAMPLE to 6.0), then two bus
-* slots of 200 ns: column 1 (6.0-6.2 us) and column 16 (6.2-6.4 us); the other columns' bus
-* switches stay open (their slots would only repeat these two and cost the most time steps).
+* slots of 200 ns: column 1 (6.0-6.2 us) and column 16 (6.2-6.4 us), in rows 1, 2 and 4 only (no
+* figure reads row 3's bus; the bus amplifier stays in its reset and auto-zero through it); the
+* other columns' bus switches stay open (their slots would only repeat these two and cost the most
+* time steps).
 * Row 1 dark (the first after power-up), row 2 dark, row 3 three times full scale on every
 * column (PD current 3 x 12.3 nA for 1 us: COL falls to its floor), row 4 dark.
 * Figures (mV unless named; "read columns" are 1 and 16, "all columns" the sixteen):
@@ -31,7 +33,10 @@
 *   out_start_mv    the worst over all columns of |OUT at 2.9 us into row 1 or row 4 - OUT at 2.9 us
 *                   into row 2| (each column's start level, 0.7 us after AZ's fall, as chain's
 *                   out_start_v)
-*   out_start_v_cK_rN, dark_mv_cK_rN   each read column's start level and D, by row
+*   out_start_v_cK_rN, dark_mv_cK_rN   each read column's start level (rows 1 to 4) and D (rows
+*                   1, 2, 4)
+*   idd_group_ma, idd_per_column_ma   the group's supply current (VDDA plus VDDD) over row 2, the
+*                   bias block, divider and bus amplifier included, and that over sixteen
 *   vos_az_fall_v_rN  VOS at each row's AZ fall (printed)
 .param tr=5n tramp=1u tph=3u t1=11u trow=6.4u isig=12.3n
 .param s1={t1} s2={t1+trow} s3={t1+2*trow} s4={t1+3*trow} tend={t1+4*trow}
@@ -74,24 +79,20 @@ RSAMPLE SAMPLE_S SAMPLE 100
 VBRST BRST_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd}
 + {s1+6u+tbrst} {vdd} {s1+6u+tbrst+tr} 0 {s1+6.2u} 0 {s1+6.2u+tr} {vdd} {s1+6.2u+tbrst} {vdd} {s1+6.2u+tbrst+tr} 0 {s2} 0 {s2+tr} {vdd}
 + {s2+6u+tbrst} {vdd} {s2+6u+tbrst+tr} 0 {s2+6.2u} 0 {s2+6.2u+tr} {vdd} {s2+6.2u+tbrst} {vdd} {s2+6.2u+tbrst+tr} 0 {s3} 0 {s3+tr} {vdd}
-+ {s3+6u+tbrst} {vdd} {s3+6u+tbrst+tr} 0 {s3+6.2u} 0 {s3+6.2u+tr} {vdd} {s3+6.2u+tbrst} {vdd} {s3+6.2u+tbrst+tr} 0 {s4} 0 {s4+tr} {vdd}
 + {s4+6u+tbrst} {vdd} {s4+6u+tbrst+tr} 0 {s4+6.2u} 0 {s4+6.2u+tr} {vdd} {s4+6.2u+tbrst} {vdd} {s4+6.2u+tbrst+tr} 0)
 RBRST BRST_S BRST 100
 VBAZ BAZ_S 0 pwl(0 0 {tph} 0 {tph+tr} {vdd}
 + {s1+6u+tbaz} {vdd} {s1+6u+tbaz+tr} 0 {s1+6.2u} 0 {s1+6.2u+tr} {vdd} {s1+6.2u+tbaz} {vdd} {s1+6.2u+tbaz+tr} 0 {s2} 0 {s2+tr} {vdd}
 + {s2+6u+tbaz} {vdd} {s2+6u+tbaz+tr} 0 {s2+6.2u} 0 {s2+6.2u+tr} {vdd} {s2+6.2u+tbaz} {vdd} {s2+6.2u+tbaz+tr} 0 {s3} 0 {s3+tr} {vdd}
-+ {s3+6u+tbaz} {vdd} {s3+6u+tbaz+tr} 0 {s3+6.2u} 0 {s3+6.2u+tr} {vdd} {s3+6.2u+tbaz} {vdd} {s3+6.2u+tbaz+tr} 0 {s4} 0 {s4+tr} {vdd}
 + {s4+6u+tbaz} {vdd} {s4+6u+tbaz+tr} 0 {s4+6.2u} 0 {s4+6.2u+tr} {vdd} {s4+6.2u+tbaz} {vdd} {s4+6.2u+tbaz+tr} 0)
 RBAZ BAZ_S BAZ 100
 * column 1's slot 6.0-6.2 us into each row, column 16's 6.2-6.4 us
 VCSEL1 CSEL1_S 0 pwl(0 0 {s1+6u+tsel0} 0 {s1+6u+tsel0+tr} {vdd} {s1+6u+tsel1} {vdd} {s1+6u+tsel1+tr} 0
 + {s2+6u+tsel0} 0 {s2+6u+tsel0+tr} {vdd} {s2+6u+tsel1} {vdd} {s2+6u+tsel1+tr} 0
-+ {s3+6u+tsel0} 0 {s3+6u+tsel0+tr} {vdd} {s3+6u+tsel1} {vdd} {s3+6u+tsel1+tr} 0
 + {s4+6u+tsel0} 0 {s4+6u+tsel0+tr} {vdd} {s4+6u+tsel1} {vdd} {s4+6u+tsel1+tr} 0)
 RCSEL1 CSEL1_S COLSEL1 100
 VCSEL16 CSEL16_S 0 pwl(0 0 {s1+6.2u+tsel0} 0 {s1+6.2u+tsel0+tr} {vdd} {s1+6.2u+tsel1} {vdd} {s1+6.2u+tsel1+tr} 0
 + {s2+6.2u+tsel0} 0 {s2+6.2u+tsel0+tr} {vdd} {s2+6.2u+tsel1} {vdd} {s2+6.2u+tsel1+tr} 0
-+ {s3+6.2u+tsel0} 0 {s3+6.2u+tsel0+tr} {vdd} {s3+6.2u+tsel1} {vdd} {s3+6.2u+tsel1+tr} 0
 + {s4+6.2u+tsel0} 0 {s4+6.2u+tsel0+tr} {vdd} {s4+6.2u+tsel1} {vdd} {s4+6.2u+tsel1+tr} 0)
 RCSEL16 CSEL16_S COLSEL16 100
 * the other columns' bus switches held open (one bench line through 100 ohm)
@@ -185,6 +186,7 @@ XDUT IBIAS VREF AZ G5 CLAMP SAMPLE BRST BAZ VOUT
 + COL16 COLSEL16 T4_L T3_L T2_L T1_L T0_L CMP16_L kowgain
 * VOUT's next stage: the sampling input of a column ADC, estimated 1 pF
 CVOUT VOUT 0 1p
+.save i(vdda_src) i(vddd_src)
 .save v(vout) v(vref) v(xdut.ctao) v(xdut.vos) v(xdut.xc1.out) v(xdut.xc1.vbnh) v(xdut.xc1.vbpsh) v(xdut.xc2.out)
 .save v(xdut.xc2.vbnh) v(xdut.xc2.vbpsh) v(xdut.xc3.out) v(xdut.xc3.vbnh) v(xdut.xc3.vbpsh) v(xdut.xc4.out) v(xdut.xc4.vbnh) v(xdut.xc4.vbpsh)
 .save v(xdut.xc5.out) v(xdut.xc5.vbnh) v(xdut.xc5.vbpsh) v(xdut.xc6.out) v(xdut.xc6.vbnh) v(xdut.xc6.vbpsh) v(xdut.xc7.out) v(xdut.xc7.vbnh)
@@ -269,25 +271,21 @@ let firstw = 0
 let memw = 0
 foreach c 1 16
   if $c = 1
-    set ta = ( 17.19u 23.59u 29.99u 36.39u )
+    set ta = ( 17.19u 23.59u 0 36.39u )
   else
-    set ta = ( 17.39u 23.79u 30.19u 36.59u )
+    set ta = ( 17.39u 23.79u 0 36.59u )
   end
   meas tran va1 find v(vout) at=$ta[1]
   meas tran ra1 find v(vref) at=$ta[1]
   meas tran va2 find v(vout) at=$ta[2]
   meas tran ra2 find v(vref) at=$ta[2]
-  meas tran va3 find v(vout) at=$ta[3]
-  meas tran ra3 find v(vref) at=$ta[3]
   meas tran va4 find v(vout) at=$ta[4]
   meas tran ra4 find v(vref) at=$ta[4]
   let d1 = 1000 * (ra1 - va1)
   let d2 = 1000 * (ra2 - va2)
-  let d3 = 1000 * (ra3 - va3)
   let d4 = 1000 * (ra4 - va4)
   echo "dark_mv_c$c""_r1 = $&d1"
   echo "dark_mv_c$c""_r2 = $&d2"
-  echo "over_mv_c$c""_r3 = $&d3"
   echo "dark_mv_c$c""_r4 = $&d4"
   let f = abs(d1 - d2)
   let m = abs(d4 - d2)
@@ -300,5 +298,12 @@ foreach c 1 16
 end
 echo "first_row_mv = $&firstw"
 echo "row_memory_mv = $&memw"
+* the group's supply current over row 2 (17.4 to 23.8 us), both supplies
+meas tran ia2 avg i(vdda_src) from=17.4u to=23.8u
+meas tran id2 avg i(vddd_src) from=17.4u to=23.8u
+let igrp = -1000 * (ia2 + id2)
+let icol = igrp / 16
+echo "idd_group_ma = $&igrp"
+echo "idd_per_column_ma = $&icol"
 .endc
 .end

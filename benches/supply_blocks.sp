@@ -8,7 +8,8 @@
 * total with the difference (the sum must equal the total: a block left on VDDA without its
 * ammeter shows up here). The total is compared with the supply bench's idd_ma by the datasheet
 * (kowgain/datasheet.py), which catches a wiring here that differs from the IP's.
-* No row judges these figures: the supply row is benches/supply.sp's.
+* Also the group's current built from these blocks (idd_per_column_ua, idd_shared_ua,
+* idd_group_ua; see the end). No row judges these figures: the supply row is benches/supply.sp's.
 .param g5on=0 isig=7n prev_amp=0 tsig_end=4u
 .include benches/row_drive.inc
 .include benches/logic_at_rest.inc
@@ -150,5 +151,17 @@ echo "idd_ctia_ua = $&u_ctia"
 echo "idd_blocks_sum_ua = $&u_sum"
 echo "idd_total_ua = $&u_tot"
 echo "idd_sum_minus_total_ua = $&u_diff"
+* the sixteen-column group (cells/kowgain.spice) from these blocks: what each column adds (its
+* blocks, its pixel's 10 uA into the column load, its level shifters on both supplies) and what the
+* group has once (the bias block and its reference, the bus amplifier; the divider draws from VREF
+* only), as the group places them. The fifteen CDS cells on this bench's bus stand in for the
+* other columns' own CDS, so the group's figure counts the active column's sixteen times. The group
+* bench (benches/startup.sp) measures the group's current itself (idd_group_ma).
+let u_col = u_pix + u_mux + u_phm + u_gs + u_sf + u_cds + u_cin + u_cmp + u_lsa + u_lsd
+let u_shared = u_bias + u_ref + u_ctia
+let u_group = u_shared + 16 * u_col
+echo "idd_per_column_ua = $&u_col"
+echo "idd_shared_ua = $&u_shared"
+echo "idd_group_ua = $&u_group"
 .endc
 .end

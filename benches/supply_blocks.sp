@@ -49,7 +49,7 @@ VAM_LSD  VDDD VDDD_LS   0
 XBIAS IBIAS VBN VBNC VBPS VOS IBCT IBCMP VDDA_BIAS 0 bias
 XDIV VREF CAL_H TAP2 TAP10 0 divider
 * ---- cells/column.spice (the active column) ----
-XCB VBN VBPS AZG VBNH VBPSH IBGS VDDA_BIAS 0 colbias
+XCB VBN VBPS AZG SAMPLE VBNH VBPSH IBGS VDDA_BIAS 0 colbias
 XLOAD COL VBNH VBNC 0 colload
 XMUX COL TAP2 CB CAL_H STEP_H VDDA_MUX 0 calmux
 XPHM AZ G5 AZ_H G5_H CAL_H AZG G5G VDDA_PHM 0 phasemux

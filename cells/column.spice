@@ -6,12 +6,13 @@
 * Names by purpose and domain (review R1): bench phases AZ, G5 (gain stage), CLAMP, SAMPLE,
 * COLSEL (cds); logic-side nets end in _L, shifted ones in _H.
 * CAL_H (output): the shifted calibration enable, which also switches the divider on.
-* Bias: the shared lines VBN and VBPS are sampled in the column while the gain stage auto-zeroes
-* (AZG) and held over the CDS samples (colbias, design review D2); VBNC (the load's cascode gate)
-* and VOS (used only during AZ) come straight from the bias block.
+* Bias: the shared lines VBN and VBPS are held in the column over the CDS window, from the gain
+* stage's auto-zero end (AZG) until past SAMPLE's fall, and tracked outside it (colbias, design
+* review D2, E1); VBNC (the load's cascode gate) and VOS (used only during AZ) come straight from
+* the bias block.
 .subckt column COL VBN VBNC VBPS VOS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 CAL_H
 + T4_L T3_L T2_L T1_L T0_L CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L CMP_L VDDD VDDA VSS
-XCB VBN VBPS AZG VBNH VBPSH IBGS VDDA VSS colbias
+XCB VBN VBPS AZG SAMPLE VBNH VBPSH IBGS VDDA VSS colbias
 XLOAD COL VBNH VBNC VSS colload
 XMUX COL TAP2 CB CAL_H STEP_H VDDA VSS calmux
 XPHM AZ G5 AZ_H G5_H CAL_H AZG G5G VDDA VSS phasemux

@@ -17,11 +17,17 @@
 * time point at which VOUT is more than 0.3 mV from that settled value until COLSEL's fall in the
 * slot (6.395 us), pessimistic by up to one time step (2 ns); read_instant_us is the instant.
 * The dark level (review D4): dark_level_mv = VREF - VOUT at the read instant of the dark row
-* after a dark previous column, the worse of both gains, with its sign.
+* after a dark previous column, the worse of both gains, with its sign. Its two parts (review E3,
+* the review of the sampled column bias), in that row at each gain: the column's,
+* dark_col_mv_gG = (CS/CO) x (S - VREF) at 6.31 us, after SAMPLE and just before the measured
+* column's COLSEL rises (S is the column's sample node xdut.xcol.xcds.s: the charge that the
+* transfer dumps on CO); the bus amplifier's, dark_bus_mv_gG = dark_level at that gain minus the
+* column's part. dark_col_mv and dark_bus_mv are the worse of the two gains, each with its sign;
+* cs_over_co is the ratio used, read from the two capacitors' kit instances at the run's corner.
 .param g5on=0 isig=12.3n prev_amp=1.5 tsig_end=4u
 .include benches/row.inc
 .include benches/pixel_on_col.inc
-.save v(col) v(pd) v(vout) v(vref) v(xdut.xcol.out) v(xdut.bus)
+.save v(col) v(pd) v(vout) v(vref) v(xdut.xcol.out) v(xdut.bus) v(xdut.xcol.xcds.s)
 .control
 set num_threads=1
 let worst = 0
@@ -29,6 +35,8 @@ let memw = 0
 let shortw = 0
 let winw = 1e6
 let darkw = 0
+let dcolw = 0
+let dbusw = 0
 foreach g 1 5
   alterparam g5on = 0
   alterparam isig = 12.3n
@@ -95,6 +103,8 @@ foreach g 1 5
   tran 4n 6.4u
   meas tran vo_b find v(vout) at=6.39u
   meas tran vr_b find v(vref) at=6.39u
+  meas tran s_b find v(xdut.xcol.xcds.s) at=6.31u
+  meas tran vrs_b find v(vref) at=6.31u
   let dad = vr_b - vo_b
   let mem = 1000 * abs($daov - dad)
   let dao_mv = 1000 * $daov
@@ -102,6 +112,20 @@ foreach g 1 5
   echo "dark_after_over_mv_g$g = $&dao_mv"
   echo "dark_after_dark_mv_g$g = $&dad_mv"
   echo "memory_mv_g$g = $&mem"
+  * the dark level's two parts (review E3): the column's charge on CS, and the rest. CS is
+  * cells/cds.spice's XCS in the measured column, CO cells/ctia.spice's XCO, each read from its
+  * kit cap_cmim instance (its core capacitor C1) at this run's corner
+  let cs_over_co = @c.xdut.xcol.xcds.xcs.c1[capacitance] / @c.xdut.xctia.xco.c1[capacitance]
+  let dcol_mv = 1000 * cs_over_co * (s_b - vrs_b)
+  let dbus_mv = dad_mv - dcol_mv
+  echo "dark_col_mv_g$g = $&dcol_mv"
+  echo "dark_bus_mv_g$g = $&dbus_mv"
+  if abs(dcol_mv) > abs(dcolw)
+    let dcolw = dcol_mv
+  end
+  if abs(dbus_mv) > abs(dbusw)
+    let dbusw = dbus_mv
+  end
   if mem > memw
     let memw = mem
   end
@@ -116,5 +140,8 @@ let winw_ns = winw
 echo "transfer_window_ns = $&winw_ns"
 echo "read_instant_us = 6.39"
 echo "dark_level_mv = $&darkw"
+echo "dark_col_mv = $&dcolw"
+echo "dark_bus_mv = $&dbusw"
+echo "cs_over_co = $&cs_over_co"
 .endc
 .end

@@ -477,12 +477,35 @@ def post_noise(run: Path) -> None:
     print("\n".join(out))
 
 
+# the chain's nominal conversion at gain 1 from the column line to VOUT (architecture: VOUT =
+# VREF - 0.75 x gain x dCOL; the chain bench's conv_g1 is 0.7496 at tt, 0.7555 at ff_hot):
+# refers the column's fall in a dark row to the bus output
+CONV_G1 = 0.75
+
+
 def post_offset(run: Path) -> None:
-    """offset_samples.txt: 'vout_reset vout_dark' (V): dark offset after CDS, in mV."""
-    rows = read_table(run / "offset_samples.txt", 2)
+    """offset_samples.txt: 'vout_reset vout_dark col_drift_mv', one row (benches/offset.sp).
+
+    vout_reset, vout_dark (V): the bus output at 6.24 us (the measured column's BRST) and at
+    6.39 us (the end of its transfer); col_drift_mv (mV): the column line at 2.45 us (50 ns after
+    CLAMP falls) less the column line at 5.95 us (50 ns before SAMPLE falls), positive for a
+    falling column.
+
+    vos_mv = 1000 (vout_reset - vout_dark): the dark offset after CDS, the row's figure;
+    pixel_mv = CONV_G1 x col_drift_mv: the column's fall through the nominal gain-1 conversion,
+    the pixel's share (in a dark row the column moves through the pixel's follower and the
+    column load's held current, so the load's droop is in it too);
+    rest_mv = vos_mv - pixel_mv: the gain stage, the follower buffer, the CDS switches and the
+    bus amplifier."""
+    rows = read_table(run / "offset_samples.txt", 3)
     if len(rows) != 1:
         raise MeasureError("offset: expected one dark sample per run")
-    print(f"vos_mv = {1000 * cds_difference(rows[0][0], rows[0][1]):.4f}")
+    vout_reset, vout_dark, col_drift_mv = rows[0]
+    vos = 1000 * cds_difference(vout_reset, vout_dark)
+    pixel = CONV_G1 * col_drift_mv
+    print(f"vos_mv = {vos:.4f}")
+    print(f"pixel_mv = {pixel:.5f}")
+    print(f"rest_mv = {vos - pixel:.4f}")
 
 
 POSTS = {"inl": post_inl, "settle": post_settle, "noise": post_noise, "offset": post_offset}

@@ -93,10 +93,45 @@ def test_post_inl_refuses_a_swing_under_0v8(tmp_path):
 
 
 def test_offset_sign_and_scale(tmp_path):
-    (tmp_path / "offset_samples.txt").write_text((CASES / "offset_samples.txt").read_text())
+    # a known answer: a factor of 2 or a swapped edge is far outside the tolerance
+    (tmp_path / "offset_samples.txt").write_text((CASES / "offset_pixel.txt").read_text())
     code, fig, err = run_post("offset", tmp_path)
     assert code == 0, err
     assert fig["vos_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert fig["pixel_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert fig["rest_mv"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_offset_keeps_a_small_column_fall(tmp_path):
+    # a fall of 18.5 uV (the pixel's share at tt) survives to pixel_mv to 0.01 uV: the file
+    # carries the fall itself, not two 2 V levels rounded to 10 uV each
+    (tmp_path / "offset_samples.txt").write_text("1.20004 1.19417 0.0185453\n")
+    code, fig, err = run_post("offset", tmp_path)
+    assert code == 0, err
+    assert fig["pixel_mv"] == pytest.approx(0.75 * 0.0185453, abs=1e-5)
+    assert fig["rest_mv"] == pytest.approx(5.87 - 0.75 * 0.0185453, abs=1e-4)
+
+
+def test_offset_swapped_samples_change_sign(tmp_path):
+    (tmp_path / "offset_samples.txt").write_text((CASES / "offset_pixel_swapped.txt").read_text())
+    code, fig, err = run_post("offset", tmp_path)
+    assert code == 0, err
+    assert fig["vos_mv"] == pytest.approx(-0.7, rel=1e-3)
+    assert fig["pixel_mv"] == pytest.approx(-0.3, rel=1e-3)
+    assert fig["rest_mv"] == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_offset_refuses_a_short_or_garbled_sample(tmp_path):
+    # the two-column file of the bench before the pixel's share (no column fall), a row of four
+    # numbers (the column's two levels instead of its fall), a garbled number, and two samples in
+    # one run: no figure at all
+    for text in ((CASES / "offset_samples.txt").read_text(),
+                 "1.2000 1.1993 2.5000 2.4996\n",
+                 (CASES / "offset_garbled.txt").read_text(),
+                 (CASES / "offset_pixel.txt").read_text() + "1.2000 1.1990 0.3\n"):
+        (tmp_path / "offset_samples.txt").write_text(text)
+        code, fig, err = run_post("offset", tmp_path)
+        assert code == 1 and not fig, text
 
 
 # ---- settling ---------------------------------------------------------------------------

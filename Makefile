@@ -25,7 +25,7 @@ VPY     := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings drift datasheet logic flow flow-png model linearity model-trim
+.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings drift datasheet logic flow flow-png model linearity model-trim group-rest
 
 all: signoff
 
@@ -93,6 +93,10 @@ layout-png: $(GDS)
 SPEC ?= build/signoff/kowgain/spec
 datasheet: $(VPY)
 	$(VPY) -m kowgain.datasheet $(SPEC) $(DATASHEET_FLAGS)
+
+# the group bench's group (benches/kowgain_rest.inc) from cells/kowgain.spice
+group-rest:
+	python3 -m kowgain.group_rest
 
 pytest: $(VPY)
 	$(VPY) -m pytest -q tests

@@ -4,6 +4,11 @@
 * plates, the bus under sixteen CDS cells) is judged here; the benches that judge one column's
 * figure keep the one-column top (cells/kowgain_one.spice).
 * Each column reads its own bench pixel (cells/pixel3t.spice, 10 fF and a current on PD).
+* Columns 2 to 15 are simulated without the blocks that touch no shared line in this bench's
+* phases (the calibration logic at rest for the whole run): their twelve up-shifters, their
+* comparator and its down-shifter (benches/column_rest.inc says why each may go; the group is
+* benches/kowgain_rest.inc, generated from cells/kowgain.spice). That cuts the run's transistors
+* by about a third. The read columns 1 and 16 are complete.
 * Power-up, the worst starting state: VDDA, VDDD, VREF and IBIAS ramp from 0 in 1 us (tramp) and
 * every phase stays low until 3 us (tph), so the gain stages and the bus amplifier first run
 * open-loop to a rail and the column holds start empty and unconnected; at 3 us AZ, CLAMP,
@@ -33,7 +38,7 @@
 *   out_start_mv    the worst over all columns of |OUT at 2.9 us into row 1 or row 4 - OUT at 2.9 us
 *                   into row 2| (each column's start level, 0.7 us after AZ's fall, as chain's
 *                   out_start_v)
-*   out_start_v_cK_rN, dark_mv_cK_rN   each read column's start level (rows 1 to 4) and D (rows
+*   out_start_v_cK_rN, dark_rN_mv_cK   each read column's start level (rows 1 to 4) and D (rows
 *                   1, 2, 4)
 *   idd_group_ma, idd_per_column_ma   the group's supply current (VDDA plus VDDD) over row 2, the
 *                   bias block, divider and bus amplifier included, and that over sixteen
@@ -41,7 +46,9 @@
 .param tr=5n tramp=1u tph=3u t1=11u trow=6.4u isig=12.3n
 .param s1={t1} s2={t1+trow} s3={t1+2*trow} s4={t1+3*trow} tend={t1+4*trow}
 .include cells/pixel3t.spice
-.include cells/kowgain.spice
+* the group with columns 2 to 15 reduced (benches/kowgain_rest.inc, generated from
+* cells/kowgain.spice by kowgain/group_rest.py; benches/column_rest.inc says what is left out)
+.include benches/kowgain_rest.inc
 * KLU: the default sparse solver was about 10x slower at -20 C (doc/failures.md, F16)
 .option klu
 VDDA_SRC VDDA_S 0 pwl(0 0 {tramp} {vdd})
@@ -149,41 +156,28 @@ XPIX16 COL16 RSTPIX_N SELPIX_N PD16 VDDA 0 pixel3t
 CPD16 PD16 0 10f
 IPD16 PD16 0 pwl(0 0 {s3+3u} 0 {s3+3u+tr} {i3} {s3+4u} {i3} {s3+4u+tr} 0)
 * the logic side at rest (benches/logic_at_rest.inc: trim at mid-code 16 on every column,
-* calibration off, CRST high); column 1's decision on its CMP_L load there, the others' on theirs
+* calibration off, CRST high); column 1's decision on its CMP_L load there, column 16's on its own;
+* columns 2 to 15 have no down-shifter here (benches/column_rest.inc): their CMP_L pins grounded
 .include benches/logic_at_rest.inc
-CCMP2 CMP2_L 0 5f
-CCMP3 CMP3_L 0 5f
-CCMP4 CMP4_L 0 5f
-CCMP5 CMP5_L 0 5f
-CCMP6 CMP6_L 0 5f
-CCMP7 CMP7_L 0 5f
-CCMP8 CMP8_L 0 5f
-CCMP9 CMP9_L 0 5f
-CCMP10 CMP10_L 0 5f
-CCMP11 CMP11_L 0 5f
-CCMP12 CMP12_L 0 5f
-CCMP13 CMP13_L 0 5f
-CCMP14 CMP14_L 0 5f
-CCMP15 CMP15_L 0 5f
 CCMP16 CMP16_L 0 5f
 XDUT IBIAS VREF AZ G5 CLAMP SAMPLE BRST BAZ VOUT
 + CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L VDDD VDDA 0
 + COL1 COLSEL1 T4_L T3_L T2_L T1_L T0_L CMP_L
-+ COL2 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP2_L
-+ COL3 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP3_L
-+ COL4 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP4_L
-+ COL5 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP5_L
-+ COL6 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP6_L
-+ COL7 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP7_L
-+ COL8 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP8_L
-+ COL9 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP9_L
-+ COL10 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP10_L
-+ COL11 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP11_L
-+ COL12 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP12_L
-+ COL13 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP13_L
-+ COL14 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP14_L
-+ COL15 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L CMP15_L
-+ COL16 COLSEL16 T4_L T3_L T2_L T1_L T0_L CMP16_L kowgain
++ COL2 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL3 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL4 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL5 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL6 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL7 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL8 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL9 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL10 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL11 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL12 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL13 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL14 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL15 COLSEL_OFF T4_L T3_L T2_L T1_L T0_L 0
++ COL16 COLSEL16 T4_L T3_L T2_L T1_L T0_L CMP16_L kowgain_rest
 * VOUT's next stage: the sampling input of a column ADC, estimated 1 pF
 CVOUT VOUT 0 1p
 .save i(vdda_src) i(vddd_src)
@@ -284,9 +278,9 @@ foreach c 1 16
   let d1 = 1000 * (ra1 - va1)
   let d2 = 1000 * (ra2 - va2)
   let d4 = 1000 * (ra4 - va4)
-  echo "dark_mv_c$c""_r1 = $&d1"
-  echo "dark_mv_c$c""_r2 = $&d2"
-  echo "dark_mv_c$c""_r4 = $&d4"
+  echo "dark_r1_mv_c$c = $&d1"
+  echo "dark_r2_mv_c$c = $&d2"
+  echo "dark_r4_mv_c$c = $&d4"
   let f = abs(d1 - d2)
   let m = abs(d4 - d2)
   if f > firstw

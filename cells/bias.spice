@@ -68,11 +68,11 @@ XMP0 VBPS VBPS VDDA VDDA sg13_hv_pmos w=180u l=1u as=52.2p ad=52.2p ps=360.58u p
 XMP4 VBPI VBPI VDDA VDDA sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.58u pd=120.58u
 XRVBPS VBPI VBPF VSS rppd w=1u l=19.2u
 XCVBPS VBPF VDDA cap_cmim w=25.8u l=25.8u
-* PMOS sources on VBPF: the cascode diode (10 uA), VOS's replica and follower (5 uA each), VBN's
+* PMOS sources on VBPF: the cascode diode (10 uA), VOS's replica (5 uA) and follower (20 uA), VBN's
 * diode (30 uA).
 XMP1 VBNC VBPF VDDA VDDA sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.58u pd=120.58u
 XMP2 VOSG VBPF VDDA VDDA sg13_hv_pmos w=30u l=1u as=8.7p ad=8.7p ps=60.58u pd=60.58u
-XMP5 VOSA VBPF VDDA VDDA sg13_hv_pmos w=30u l=1u as=8.7p ad=8.7p ps=60.58u pd=60.58u
+XMP5 VOSA VBPF VDDA VDDA sg13_hv_pmos w=120u l=1u as=34.8p ad=34.8p ps=240.58u pd=240.58u
 XMP3 VBND VBPF VDDA VDDA sg13_hv_pmos w=180u l=1u as=52.2p ad=52.2p ps=360.58u pd=360.58u
 * VBN, the columns' sink gate: a diode of three column-sink units (24.9u/4u at the 31 uA that XMP3
 * gives), so colload and the columns' gain-stage sinks mirror it 1:3 at the former 10.35 uA
@@ -91,21 +91,22 @@ XMCB VBNC VBNC VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58
 * and 0.6 V.
 XMOR VOSG VOSG VOSR VSS sg13_hv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XRVOS VOSR VSS VSS rppd w=1u l=385u
-* Follower XMOF, the replica's twin at the same 5 uA (XMP5) and the same source level, so its
-* source VOSI sits on VOSR. XMOS sinks what the plates bring: its gate VOSA is the follower's drain,
-* where the loop's gain is (gm ro about 100); VOSA sits at XMOS's Vgs (0.75 to 0.9 V at 2.5 uA/um,
-* L 1u; build/gmid), leaving the follower 0.25 V or more of Vds. A charge that lifts VOSI cuts
-* the follower off, and XMP5's 5 uA lifts VOSA towards VDDA (2.3 V at tt, 2.1 V at ss_cold after
-* the 1.5 V plates, lines scratch): XMOS (2u/1u) then sinks the 3 kohm line's 0.3 mA. Quiescent
-* current 5 uA (the follower's; XMOS carries it too). It sources only XMP5's 5 uA: plates that
-* come in at 0 V (open-loop OUT at power-up, the lines scratch's worst case) pull VOS to about
-* 10 mV and it is back within 1 mV 6.6 us (tt) and 7.2 us (ss_cold) after the ramp's start, inside
-* the calibration's hold; a dark or bright row's plates come in above VOS.
-XMOF VOSA VOSG VOSI VSS sg13_hv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u
-XMOS VOSI VOSA VSS VSS sg13_hv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* VOSA's compensation: 0.3 pF MIM (14u square) to VSS sets the loop's dominant pole there and keeps
-* its slew at about 17 V/us
-XCOA VOSA VSS cap_cmim w=14u l=14u
+* Follower XMOF, the replica's twin at four times its current (XMP5, 20 uA, on four times its
+* width, so 1 uA/um as the replica) and the same source level, so its source VOSI sits on VOSR.
+* XMOS sinks what the plates bring: its gate VOSA is the follower's drain, where the loop's gain is
+* (gm ro about 100); VOSA sits at XMOS's Vgs (0.75 to 0.9 V at 2.5 uA/um, L 1u; build/gmid),
+* leaving the follower 0.25 V or more of Vds. A charge that lifts VOSI cuts the follower off, and
+* XMP5's current lifts VOSA towards VDDA: XMOS (8u/1u) then sinks the 3 kohm line's 0.3 mA.
+* Quiescent current 20 uA (the follower's; XMOS carries it too). It sources only XMP5's current,
+* and that sets the power-up: the group bench (benches/startup.sp, tt) showed sixteen plates that
+* come in from open-loop OUTs near 0 V pulling VOS to -0.42 V at AZ's rise, and VOS climbing back
+* at 5 uA / 35 pF = 0.13 V/us, within 1 mV only 5.7 us later (8.7 us into the run). At 20 uA it
+* climbs at about 0.57 V/us. A dark or bright row's plates come in above VOS, where XMOS sinks.
+XMOF VOSA VOSG VOSI VSS sg13_hv_nmos w=20u l=1u as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XMOS VOSI VOSA VSS VSS sg13_hv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* VOSA's compensation: 1.2 pF MIM (28u square) to VSS sets the loop's dominant pole there; scaled
+* with the follower's current, so the loop's crossover and its slew (about 17 V/us) stay as at 5 uA
+XCOA VOSA VSS cap_cmim w=28u l=28u
 * VOS line: 3 kohm of rppd (11.5 squares) from the follower's low-impedance node VOSI, so the loop
 * sees the columns' plates (33 pF during AZ, nothing outside it) as a resistor at its crossover;
 * with the 2 pF below and the plates the line settles with about 0.1 us

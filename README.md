@@ -23,14 +23,42 @@ faults.
 
 ## Block diagram
 
+The IP as it is placed: the group of sixteen columns (cells/kowgain.spice).
+
+```
+          IBIAS  VREF                        AZ G5 CLAMP SAMPLE (phases, VDDA level)
+            |     |                          CAL_L AZ_L G5_L STEP_L CRST_L STROBE_L SWAP_L (logic, VDDD)
+         +------+ +---------+                   |
+         | bias | | divider |<- CAL_H (column 1)|
+         +------+ +---------+                   |
+  VBN VBNC VBPS VOS IBCMP   TAP2 TAP10          |
+   |    |    |   |    |       |    |            |
+   +====+====+===+====+=======+====+============+======  shared lines, 320 um along the group
+   |         |         |                |
+ +----+    +----+    +----+           +-----+
+ | C1 |    | C2 |    | C3 |   ...     | C16 |   sixteen column instances (cells/column.spice)
+ +----+    +----+    +----+           +-----+
+  ^  |      ^  |      ^  |             ^  |
+COL1 |    COL2 |    COL3 |          COL16 |     each: COLk, COLSELk, Ck_T4_L..Ck_T0_L in,
+     |         |         |                |           Ck_CMP_L out
+     +=========+=========+=======...======+==== BUS (0.5 pF + sixteen CDS cells)
+                                               |
+                                        +------+------+
+                         BRST BAZ ----> | ctia (bus   | ----> VOUT
+                                        |  amplifier) |
+                                        +-------------+
+```
+
+One column (cells/column.spice):
+
 ```
  bench            column (cells/column.spice)                                      bus (cells/kowgain.spice)
  PD C+I -> pixel3t -> COL -> calmux -> CB -||Cin||- G -[gainstage]- OUT -> sfbuf -> cds -> BUS -> ctia -> VOUT
-           colload                 ^           ||Cf + X + trim||  |                  15 more cds on BUS
+           colload                 ^           ||Cf + X + trim||  |             the other 15 columns' cds
                      divider ------+ TAP2 / VSS  AZ: G <-> OUT    +-> cmpin -> comparator -> lsdown -> CMP_L
                      (rppd, VREF)  TAP10 ------------------------------^   phasemux <- lsup x12 <- *_L (logic)
                      bias (IBIAS 10 uA -> VBN, VBNC, VBPS, VOS, 10 uA to the CTIA and comparator)
-                     colbias (each column: VBN, VBPS held from AZ's fall past SAMPLE; the gain stage's 10 uA)
+                     colbias (each column: VBN, VBPS held over the CDS window, tracked outside it; the gain stage's 10 uA)
  rtl/kowgain_cal.sv: power-up calibration (hold 10 us, two 5-trial SAR passes, the second swapped; trim = mean)
 ```
 

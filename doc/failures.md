@@ -512,3 +512,30 @@ lived in build/work/ (not committed). All on the schematic.
 - Fix: the patch rebased on the new column (commit 811b4d8): the same one-line slip, CLAMP wired to
   SAMPLE on the column's CDS instance; `patch -p1 --dry-run` on a copy of cells/ applies it.
 - Run: the CI runs of ea0d405 (failed) and 811b4d8.
+
+## F66 The group bench ran past signoff's 30-minute limit
+- Symptom: `signoff sim startup --corner tt` on 5f40fad (the sixteen full columns, `tran 4n
+  36.6u`) stopped at signoff's 30-minute run limit with no figure. Scratch copies of that run
+  with a 20 ns step, and with a 20 ns step and the level shifters left out of columns 2 to 16,
+  had not finished after 24 CPU-minutes each (stopped by hand).
+- Cause: the run is about 43600 equations (5400 transistors); each Newton iteration took about
+  36 ms (80 % of it the devices' evaluation: `rusage all` over the first 0.3 us, scratch
+  build/group_cost/p0), and the power-up below (F67) kept every node moving through the
+  calibration's hold, so no stretch of the run was cheap.
+- Fix: the bias fix of F67, and columns 2 to 15 simulated without the blocks that touch no shared
+  line in the bench's phases (benches/column_rest.inc: the shifters and the comparator, 140 of
+  334 transistors a column); the read columns stay complete.
+- Run: scratch build/group_cost/p0 and p4 (segment times), then `signoff sim startup --corner tt`.
+
+## F67 Sixteen feedback plates pulled VOS below ground at power-up
+- Symptom: the group from its ramp at tt (scratch build/group_cost/p5, the bench's first 9 us on
+  d819bae's bias): at AZ's first rise (3 us) VOS fell to -0.42 V and climbed back at a steady
+  0.126 V/us, within 1 mV of final only at 8.7 us; every gain stage's OUT followed it. The run's
+  first 9 us took 550 s of CPU (2940 time points, 15209 iterations).
+- Cause: the plates come in from the open-loop OUTs near 0 V; VOS's flipped voltage follower
+  sinks hundreds of uA but sources only its 5 uA bias (XMP5), and 5 uA into the line's 35 pF is
+  0.13 V/us. The scratch deck that sized it had ideal plates at 0 V and showed 10 mV and 6.6 us.
+- Fix: the follower at four times its current and widths (XMP5 120u, XMOF 20u, XMOS 8u, XCOA
+  1.2 pF; cells/bias.spice): 20 uA, about 0.57 V/us; the one-column supply 0.643 mA at tt
+  (`signoff sim supply --corner tt`, limit 0.68 as the group's target).
+- Run: `signoff sim startup --corner tt` (figures in doc/design_review.rst, E1).

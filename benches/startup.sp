@@ -193,7 +193,14 @@ CVOUT VOUT 0 1p
 set num_threads=1
 * the times below follow the .param line: t1 = 11 us, trow = 6.4 us; rows start at 11, 17.4,
 * 23.8 and 30.2 us and the run ends with column 16's slot in row 4 (tend 36.6 us)
-tran 4n 36.6u
+* 10 ns step limit: the figures here are differences between rows of one run (and the held lines
+* and start levels against the fourth row), which a step's error shifts alike. Side by side at
+* tt (scratch copies of `signoff sim signoff/kowgain.toml startup --corner tt` on 11ab06f, 4 ns
+* against 10 ns): t_ready_us 3.7336 / 3.7322, out_start_mv 0.0085 / 0.0053, first_row_mv
+* 0.002 / 0.001, row_memory_mv 0.002 / 0.000, held_first_mv 0.0005 / 0.0005; the absolute dark
+* level D moved 0.1 mV (3.556 / 3.652 mV, column 1), which no row here judges; CPU 23 / 12.6
+* minutes. (The one-column benches keep 4 ns: their rows are absolute levels, doc/failures.md F63.)
+tran 10n 36.6u
 * power-up: every gain stage's OUT and the bus amplifier's CTAO against their values at
 * t1 + 1.95 us (12.95 us), in auto-zero
 let tgs = 0

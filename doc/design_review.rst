@@ -253,9 +253,9 @@ from its extracted layout) unless a ``signoff sim`` run is named.
      - After its PMOS reset PD sits 27-30 mV above VDDA at ff_hot and leaks back 2.5-6.4 mV
        before SAMPLE: most of offset_dark's hot-corner sigma.
      - Serious
-     - A reset that leaves PD below VDDA (the column's step).
-     - The offset bench's pixel share (not built).
-     - Open (signoff/pending offset_sigma_0p5mv).
+     - A reset that leaves PD below VDDA (moved to the group's step).
+     - The offset bench's pixel share.
+     - Fixed: see D5 under "Review of the group" below.
    * - D6 no column clamp
      - An over-range row pulls COL to about 0 V and drags every deselected pixel's PD (3.3 to
        2.2 V at gain 1, tt).
@@ -278,6 +278,82 @@ from its extracted layout) unless a ``signoff sim`` run is named.
        16 only (the trim's record is ``make model-trim``); inl's scaling row stops at SAMPLE.
      - ``python3 -m kowgain.cpu_record --out DIR -- bash .ci/run`` on a clean clone.
      - Met: 196.7 CPU-minutes (2054 s wall on 8 cores, every fault) for the CI run of 811b4d8 against the 240 budget (197.2 for ea0d405); the 160 aim is open. The landed main's 392 were taken on a shared machine; the benches' own changes cut about 5 % of their CPU (F62-F64).
+
+Review of the group
+-------------------
+
+The landed main (7da7982) was reviewed with the shared lines loaded as sixteen columns load them
+(E1 to E3); the repair of the bench pixel's reset (D5) moved to this step. The IP's top is now
+the group (cells/kowgain.spice). Figures are from ``signoff sim signoff/kowgain.toml BENCH
+--corner C`` runs (schematic, the gain stage from its extracted layout): the group bench
+(startup) on 11ab06f with a 4 ns step at tt, ss_hot and ff_hot and on f9d5488 with its 10 ns
+step at ss_cold (the 4 ns run at ss_cold stopped at signoff's 30-minute limit), and the chain
+bench on f9d5488 at all four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 25 20 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - E1 slow power-up under sixteen holds
+     - ss_cold, 15 more colbias cells on VBN and VBPS: the gain stage's auto-zero level within
+       1 mV only at 11.8 us (VBNH 12.5 us), against 2.26 us for one column; the column
+       unbiased for two rows (gain -0.36). Built here, the group from its ramp also showed VOS
+       pulled to -0.42 V by the sixteen plates at AZ's first rise and back within 1 mV only at
+       8.7 us at tt (F67).
+     - Serious
+     - cells/bias.spice: VBN and VBPS diodes at 30 uA (the columns' 16 x 5 pF slew in about
+       1 us), the block's mirrors on an inner line VBPF; cells/colbias.spice: the holds track
+       whenever the CDS window is shut (TRK = AZG or not SAMPLE), not only in AZ; VOS's
+       follower at 20 uA (F67).
+     - startup (the group from its supply ramp, phases low until 3 us): t_ready_us (row
+       startup) and held_first_mv (project row held_lines, at most 1 mV at the first row's AZ
+       fall).
+     - Fixed: startup 4.25 us at ff_hot (3.73 tt, 3.30 ss_hot, 3.34 ss_cold), inside the 5 us
+       aimed for; held_first_mv 0.0027 mV at ss_hot (0.0005 tt, ss_cold and 0.0004 ff_hot).
+   * - E2 VOS kicked by sixteen plates
+     - ss_cold, fifteen ideal copies of the feedback plate switched onto VOS: after a full-scale
+       row VOS 0.774 V at AZ's fall (final 0.570), OUT starting 0.2 V high; the first row after
+       power-up 0.17 V low.
+     - Serious
+     - VOS from a flipped voltage follower (cells/bias.spice) that sinks the plates' charge
+       through 3 kohm (0.3 mA) and sources 20 uA, instead of 50 kohm and 2 pF.
+     - startup: four gain-1 rows on every column (dark, dark, three times full scale, dark):
+       first_row_mv, row_memory_mv (project rows first_row and row_memory, at most 0.6 mV) and
+       out_start_mv (project row out_start, at most 1 mV over the sixteen columns).
+     - Fixed: first_row_mv 0.013 mV at ff_hot (0.012 ss_hot, 0.005 ss_cold, 0.002 tt);
+       row_memory_mv 0.011 mV at ff_hot (0.009 ss_hot, 0.002 ss_cold and tt); out_start_mv
+       0.0142 mV at ss_cold (0.0133 ss_hot, 0.0085 tt, 0.0061 ff_hot); VOS at each row's AZ
+       fall the same within 0.03 mV.
+   * - E3 the dark level's two causes
+     - At ff_hot, gain 5: 26.46 mV, of which 15.99 mV was the column's part (the bench
+       pixel's drift, D5) and about 10.5 mV the bus amplifier's; signoff/pending named the
+       gain stage's settling.
+     - Serious
+     - The chain bench prints both parts at each gain: dark_col_mv_gG = (CS/CO)(S - VREF)
+       after SAMPLE, dark_bus_mv_gG the rest; the pixel's reset fixed (D5).
+     - chain: dark_col_mv_g1, _g5, dark_bus_mv_g1, _g5 beside dark_level_mv.
+     - Open (signoff/pending dark_level): 13.9 mV at ff_hot, gain 5 (8.2 tt, 4.5 ss_hot, 3.3
+       ss_cold); the bus amplifier's part 10.3 mV at ff_hot (5.3 to 7.4 elsewhere), the
+       column's at most 3.6 mV (3.65 ff_hot gain 5, -3.58 ss_hot gain 1).
+   * - D5 bench pixel dark drift (from the column's step)
+     - After its PMOS reset PD sat 27-30 mV above VDDA at ff_hot and leaked back 2.5-6.4 mV
+       before SAMPLE: most of offset_dark's hot-corner sigma.
+     - Serious
+     - cells/pixel3t.spice: reset to the follower's drain behind a 1u/1u select PMOS, so PD
+       resets 110-160 mV below VDDA.
+     - offset: pixel_mv (the column's fall between the clamp's release and SAMPLE at the gain-1
+       conversion) and rest_mv beside vos_mv; the sigma (offset_dark, project target
+       offset_sigma_0p5mv).
+     - Fixed: offset_dark sigma 0.491 mV at ss_hot over 20 samples (95 % upper bound 0.673;
+       0.257 ff_hot, 0.231 ss_cold, 0.206 tt; ``signoff sim offset`` on 879f5ae); pixel_mv
+       at most 0.128 mV (ff_hot, spread 0.024). The ss_hot spread is in the column's sample
+       node, not the pixel (F68).
 
 Findings of this build
 ----------------------

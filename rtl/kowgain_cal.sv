@@ -14,8 +14,12 @@
 // gain stage):
 //   hold   WAIT_CYCLES = 20 clocks, 10 us: the start-up row's own limit (startup <= 10 us from
 //          the supply ramp until both auto-zeroed amplifiers sit within 1 mV), so every part
-//          that meets that row has started before the first trial; the row's worst figure is
-//          3.38 us (ff_hot), 6.6 us inside the hold. (Before: 32 clocks, 16 us.)
+//          that meets that row has started before the first trial. The row is judged on the
+//          sixteen-column group (benches/startup.sp, from the supply ramp with the phases low
+//          until 3 us): its worst figure is 4.25 us (ff_hot; 3.73 tt, 3.34 ss_cold, 3.30
+//          ss_hot; `signoff sim` runs of 11ab06f and f9d5488), so the hold leaves 5.75 us of
+//          margin, more than the figure itself. (Before: 32 clocks, 16 us; on one column the
+//          worst figure was 3.38 us.)
 //   settle one settle clock: STEP rises at the start of clock 3 and the strobe at the start of
 //          clock 5, 1.0 us later; the settling row's worst figure is 0.70 us at ss_hot
 //          (settle_g5: the sample capacitor S, after the follower and the CDS, within 0.1 % of

@@ -539,3 +539,35 @@ lived in build/work/ (not committed). All on the schematic.
   1.2 pF; cells/bias.spice): 20 uA, about 0.57 V/us; the one-column supply 0.643 mA at tt
   (`signoff sim supply --corner tt`, limit 0.68 as the group's target).
 - Run: `signoff sim startup --corner tt` (figures in doc/design_review.rst, E1).
+
+## F68 The offset spread at ss_hot rose with the group's bias
+- Symptom: offset_dark's sigma over 20 samples at ss_hot 0.491 mV (`signoff sim offset --corner
+  ss_hot` on 879f5ae), against 0.353 mV in the CI run of ea0d405 (tt 0.206 against 0.171); a
+  scratch copy with the former pixel gave 0.486 mV at ss_hot, so the pixel's new reset is not the
+  cause. The spread is in the CDS sample node S before the transfer (s_pre_mv sd 0.45 mV; the
+  pixel's share pixel_mv sd 0.003 mV, the bus amplifier's bus_part_mv sd 0.09 mV).
+- Cause: not established. It came with the group's bias (d819bae: the column holds track outside
+  the CDS window, new diodes and mirrors in the bias block), the only change on the path between
+  the two runs besides the pixel.
+- Fix: none yet; the target offset_sigma_0p5mv is met at every corner by that run, with a 95 %
+  upper bound of 0.673 mV at ss_hot.
+
+## F69 A charge floor on the truncation check aborted cal runs
+- Symptom: the cal bench with `.option chgtol=1e-12` (2.6 times fewer time points, 27.9 against
+  about 70 CPU-minutes over its 32 runs) stopped with "Timestep too small" in the supply ramp at
+  tt sample 4 (0.646 us) and ss_cold sample 8 (0.750 us); at ff_hot sample 5 the trim ended at
+  code 13 (gain5 5.00761) against 14 (4.99075) without it (`signoff sim cal --corner C -j 2` on
+  e527806, with and without the option at tt and ff_hot).
+- Cause: of the aborts, not established (ngspice names no node); ff_hot sample 5's two results
+  lie one code apart either side of 5.00 (4.99075 and 5.00761), the half-code ambiguity of
+  cal_round_one_lsb, which a different step sequence tipped.
+- Fix: not kept.
+
+## F70 The offset bench's pixel share came out in steps of echo's digits
+- Symptom: pixel_mv, 0.75 times the column's fall between the clamp's release and SAMPLE, came
+  out on 7.5 uV steps against a share of about 14 uV at tt (first cut of the offset bench's
+  split, `signoff sim offset --corner tt`).
+- Cause: the deck wrote the column's two levels (about 2 V) with `echo`, which prints six
+  digits (10 uV on 2 V), and `meas` keeps seven.
+- Fix: the deck writes the fall itself in mV (the node less its level at the clamp's release),
+  not the two levels (879f5ae); tests/test_measure.py checks that an 18.5 uV fall comes through.

@@ -593,7 +593,25 @@ def read_supply_blocks(run: Run, corners: list) -> dict:
         d["sum"] = need(figs, "idd_blocks_sum_ua", path)
         d["total"] = need(figs, "idd_total_ua", path)
         d["diff"] = need(figs, "idd_sum_minus_total_ua", path)
+        # the group built from these blocks (benches/supply_blocks.sp's end)
+        for k in ("per_column", "shared", "group"):
+            d[k] = need(figs, f"idd_{k}_ua", path)
         out[c] = d
+    return out
+
+
+def read_group_current(run: Run, corners: list) -> dict:
+    """The group bench's measured current (benches/startup.sp: idd_group_ma, idd_per_column_ma over
+    its second row), at the corners where it ran; none at all is an error."""
+    out = {}
+    for c in corners:
+        path = run.folder("startup", c) / "run.log"
+        if not path.parent.is_dir():
+            continue
+        figs = read_figures(path)
+        out[c] = (need(figs, "idd_group_ma", path), need(figs, "idd_per_column_ma", path))
+    if not out:
+        raise DatasheetError(f"{run.bench_dir('startup')}: no run folder (the group's current)")
     return out
 
 
@@ -985,6 +1003,22 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
         raise DatasheetError(f"supply by block: the blocks' sum differs from the supply bench's "
                              f"total by more than {SUPPLY_AGREE_PCT} % at {off}: "
                              f"{[round(diffs[c], 3) for c in off]} %")
+    grp = read_group_current(run, corners)
+    md.append(
+        "\nThe group (cells/kowgain.spice: sixteen columns, one bias block, divider and bus "
+        "amplifier). Built from the blocks above (supply_blocks: idd_per_column_ua counts each "
+        "column's blocks, its pixel's current and its shifters, idd_shared_ua the bias block, its "
+        "reference and the bus amplifier; idd_group_ua = shared + 16 x per column), and measured "
+        "on the group bench (startup: VDDA plus VDDD over its second row, a dark gain-1 row read "
+        "on two columns, idd_group_ma; columns 2 to 15 there lack their shifters and comparator, "
+        "which draw nothing at rest), in mA:\n")
+    gc = sorted(set(supply_corners) | set(grp), key=corners.index)
+    rows = [["per column, built"] + [f"{blocks[c]['per_column'] / 1000:.4f}" if c in blocks else "-" for c in gc],
+            ["shared, built"] + [f"{blocks[c]['shared'] / 1000:.4f}" if c in blocks else "-" for c in gc],
+            ["**group, built**"] + [f"**{blocks[c]['group'] / 1000:.3f}**" if c in blocks else "-" for c in gc],
+            ["group, measured (startup)"] + [f"{grp[c][0]:.3f}" if c in grp else "-" for c in gc],
+            ["per column, measured / 16"] + [f"{grp[c][1]:.4f}" if c in grp else "-" for c in gc]]
+    md.append(md_table(["group"] + gc, rows))
     sb_other = [c for c in corners if c not in supply_corners and run.folder("supply_blocks", c).is_dir()]
     if sb_other:
         ob = read_supply_blocks(run, sb_other)

@@ -231,6 +231,25 @@ def test_supply_blocks_that_do_not_add_up_fail(tmp_path):
         gen(spec, tmp_path)
 
 
+def test_group_current_built_and_measured(tmp_path):
+    md = gen(DS / "spec", tmp_path)
+    assert row_line(md, "**group, built**").split("|")[2].strip() == "**1.769**"
+    assert row_line(md, "group, measured (startup)").split("|")[2].strip() == "1.727"
+    assert row_line(md, "per column, built").split("|")[2].strip() == "0.0800"
+
+
+def test_group_current_needs_the_group_bench(tmp_path):
+    spec = copy_spec(tmp_path)
+    shutil.rmtree(spec / "startup")
+    with pytest.raises(ds.DatasheetError, match="startup"):
+        gen(spec, tmp_path)
+    spec = copy_spec(tmp_path / "b")
+    log = spec / "supply_blocks" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("idd_group_ua = 1769.000\n", ""))
+    with pytest.raises(ds.DatasheetError, match="idd_group_ua"):
+        gen(spec, tmp_path)
+
+
 def test_plots_are_small_and_say_what_made_them(tmp_path):
     gen(DS / "spec", tmp_path, plots=True)
     from PIL import Image

@@ -96,6 +96,16 @@ XCOL COL VBN VBNC VBPS VOS IBCMP AZ G5 CLAMP SAMPLE COLSEL VREF BUS TAP2 TAP10 C
 .save v(vddd) v(col) v(xcol.out) v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l) v(done_l) v(cal_l)
 .control
 set num_threads=1
+* trtol 7, ngspice's default for the analog circuit: the logic's XSPICE bridges otherwise cut it
+* to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"), and the time points
+* after the logic edges carry most of the bench's cost (doc/failures.md F62). Side by side on
+* f9d5488, `signoff sim signoff/kowgain.toml cal --corner C -j 3`, all 32 runs with and without:
+* 31 of 32 trim codes the same, gain5 within 5e-5 and err_precal_pct within 9e-4 % in those;
+* ff_hot sample 5 trims to code 13 (gain5 5.00764) against 14 (4.99074) at trtol 1, one code
+* either side of 5.00 (the half code that two passes leave, signoff/pending cal_round_one_lsb);
+* no run stopped. Wall time with three runs at a time, the two sets side by side: 20 against 30
+* minutes for the 32 runs (doc/failures.md F71).
+set xtrtol=7
 tran 20n 51.5u
 * the trim and done flag after calibration (read at 43.5 us, logic levels of VDDD)
 meas tran t4 find v(t4_l) at=43.5u

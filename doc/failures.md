@@ -524,8 +524,12 @@ lived in build/work/ (not committed). All on the schematic.
   calibration's hold, so no stretch of the run was cheap.
 - Fix: the bias fix of F67, and columns 2 to 15 simulated without the blocks that touch no shared
   line in the bench's phases (benches/column_rest.inc: the shifters and the comparator, 140 of
-  334 transistors a column); the read columns stay complete.
-- Run: scratch build/group_cost/p0 and p4 (segment times), then `signoff sim startup --corner tt`.
+  334 transistors a column); the read columns stay complete. With both, 23 CPU-minutes at tt with
+  the 4 ns step (`signoff sim startup --corner tt` on 11ab06f; 18.9 ss_hot, 20.1 ff_hot, and
+  ss_cold stopped at the 30-minute limit). Then a 10 ns step, which moved the row figures by 3 uV
+  at most at tt (benches/startup.sp's comment): 12.6 minutes at tt, 20.7 at ss_cold (f9d5488).
+- Run: scratch build/group_cost/p0, p4 to p8 (segment times, the 10 ns copy), then the `signoff
+  sim startup` runs above.
 
 ## F67 Sixteen feedback plates pulled VOS below ground at power-up
 - Symptom: the group from its ramp at tt (scratch build/group_cost/p5, the bench's first 9 us on
@@ -571,3 +575,16 @@ lived in build/work/ (not committed). All on the schematic.
   digits (10 uV on 2 V), and `meas` keeps seven.
 - Fix: the deck writes the fall itself in mV (the node less its level at the clamp's release),
   not the two levels (879f5ae); tests/test_measure.py checks that an 18.5 uV fall comes through.
+
+## F71 The logic's bridges tightened the whole cal run's step control
+- Symptom: the cal bench's runs report "Reducing trtol to 1 for xspice 'A' devices"; its cost sits
+  in the time points after the logic edges (F62), and a charge floor (F69) was not usable.
+- Cause: ngspice lowers the truncation-error tolerance trtol from its default 7 to 1 for the
+  whole circuit when XSPICE devices are present, so every analog node takes the steps that the
+  digital bridges were given.
+- Fix: `set xtrtol=7` in benches/cal.sp's control section (ngspice then prints "Override trtol to
+  7 for xspice 'A' devices"). Side by side on f9d5488, all 32 runs (`signoff sim cal --corner C
+  -j 3` in two worktrees at once): 31 codes the same, gain5 within 5e-5 and err_precal_pct within
+  9e-4 % in those; ff_hot sample 5 trims to code 13 (gain5 5.00764) against 14 (4.99074), one
+  code either side of 5.00, inside both gain5 rows; 20 against 30 minutes of wall time.
+- Run: those two sets (scratch copies of their run logs in /work/cal-compare, not committed).

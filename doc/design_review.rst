@@ -165,11 +165,11 @@ its extracted layout) unless a ``signoff sim`` run is named.
      - The bus part halved by the VOUT reset's order (F28); the rest is the pixel's dark drift
        between clamp and SAMPLE at 85 C (F33, a longer reset device made it worse).
      - offset with 20 samples, printing col_drift_mv, s_pre_mv, bus_part_mv.
-     - Open at ss_hot: sigma 0.538 mV there (95 % bound 0.74 mV), 0.419 ff_hot, 0.263 ss_cold,
+     - Met since D5's fix (below). Before it: open at ss_hot, sigma 0.538 mV (95 % bound 0.74 mV), 0.419 ff_hot, 0.263 ss_cold,
        0.200 tt over 20 samples; the faster bias (F34) took most of ff_hot's dark drift away
        (0.75 mV before). With the trim array of B11 (CI run of 0dc4fe0), open at ff_hot: 0.552 mV
-       there (95 % bound 0.756 mV), 0.469 ss_hot, 0.218 ss_cold, 0.173 tt. signoff/pending
-       offset_sigma_0p5mv.
+       there (95 % bound 0.756 mV), 0.469 ss_hot, 0.218 ss_cold, 0.173 tt. Met with the bench
+       pixel's new reset (D5 under "Review of the group"): 0.467 mV at ss_hot (fa8cb2a).
    * - C4 inl swing
      - The fixed step gave a 0.790 V column swing at ss_hot.
      - Moderate: the row judged short of its 0.8 V.
@@ -350,10 +350,11 @@ bench on f9d5488 at all four corners.
      - offset: pixel_mv (the column's fall between the clamp's release and SAMPLE at the gain-1
        conversion) and rest_mv beside vos_mv; the sigma (offset_dark, project target
        offset_sigma_0p5mv).
-     - Fixed: offset_dark sigma 0.491 mV at ss_hot over 20 samples (95 % upper bound 0.673;
-       0.257 ff_hot, 0.231 ss_cold, 0.206 tt; ``signoff sim offset`` on 879f5ae); pixel_mv
-       at most 0.128 mV (ff_hot, spread 0.024). The ss_hot spread is in the column's sample
-       node, not the pixel (F68).
+     - Fixed: offset_dark sigma 0.467 mV at ss_hot over 20 samples (95 % upper bound 0.640;
+       0.251 ff_hot, 0.226 ss_cold, 0.202 tt; ``signoff sim offset`` on fa8cb2a), so the
+       target offset_sigma_0p5mv is met at every corner (0.576 mV at ff_hot before); pixel_mv
+       at most 0.128 mV (ff_hot, spread 0.024; on 879f5ae). The ss_hot spread is in the
+       column's sample node, not the pixel (F68).
 
 Findings of this build
 ----------------------

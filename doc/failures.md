@@ -553,8 +553,8 @@ lived in build/work/ (not committed). All on the schematic.
 - Cause: not established. It came with the group's bias (d819bae: the column holds track outside
   the CDS window, new diodes and mirrors in the bias block), the only change on the path between
   the two runs besides the pixel.
-- Fix: none yet; the target offset_sigma_0p5mv is met at every corner by that run, with a 95 %
-  upper bound of 0.673 mV at ss_hot.
+- Fix: none yet; the target offset_sigma_0p5mv is met at every corner (0.467 mV at ss_hot on
+  fa8cb2a, 95 % upper bound 0.640 mV; 0.251 ff_hot, 0.226 ss_cold, 0.202 tt).
 
 ## F69 A charge floor on the truncation check aborted cal runs
 - Symptom: the cal bench with `.option chgtol=1e-12` (2.6 times fewer time points, 27.9 against

@@ -228,13 +228,20 @@ Other targets:
   (outside CI; doc/crossings.md).
 - `make datasheet SPEC=build/signoff/kowgain/spec`: doc/datasheet.md and doc/plots/ from a
   signoff run's spec folder.
+- `make group-rest`: benches/kowgain_rest.inc, the group that the group bench simulates, from
+  cells/kowgain.spice (kowgain/group_rest.py; tests/test_group_rest.py fails when the committed
+  file is stale).
 
 ## Layout of the project
 
-- cells/: the blocks (SPICE subcircuits, one a file) and their parents column.spice and
-  kowgain.spice.
+- cells/: the blocks (SPICE subcircuits, one a file) and their parents: column.spice (one
+  column), kowgain.spice (the IP: the group of sixteen columns with the bias block, divider and
+  bus amplifier) and kowgain_one.spice (one column with the shared blocks, the top of the benches
+  that judge one column's figure).
 - benches/: one plain ngspice deck per transistor row (chain, inl, noise, offset, settle,
-  supply, stab_gs, stab_ctia, startup, cal), supply_blocks (each block's supply current),
+  supply, stab_gs, stab_ctia, startup, cal; startup is the group bench, on the group of
+  kowgain_rest.inc with column_rest.inc's columns 2 to 15), supply_blocks (each block's supply
+  current and the group's built from them),
   gain_read (the gain at a given trim, for `make drift`), cmp_path (the comparator path, for the
   crossings), and the pieces they share: row.inc (one readout row: row_drive.inc's sources and
   ip_at_rest.inc, the IP with logic_at_rest.inc's logic side at rest) and pixel_on_col.inc.
@@ -247,7 +254,8 @@ Other targets:
   configuration and constraints.
 - kowgain/: gm/ID tables (gmid.py), the measurements the decks can't make (measure.py), the
   model bench (model.py), the drift target (drift.py), the README's table (readme_table.py) and
-  the datasheet (datasheet.py) and the CPU record (cpu_record.py), with tests in tests/ on inputs in tests/cases/.
+  the datasheet (datasheet.py), the CPU record (cpu_record.py) and the group bench's group
+  (group_rest.py), with tests in tests/ on inputs in tests/cases/.
 - layout/: the gain stage's layout script (gdstk with the kit's PCells) and the pictures' script.
 - signoff/: the configurations (kowgain.toml, kind models; gainstage.toml, kind analog), the
   locked limits' copies, the pending list, crossings/ and drift/ (configurations for runs

@@ -353,7 +353,7 @@ bench on f9d5488 at all four corners.
      - Fixed: offset_dark sigma 0.467 mV at ss_hot over 20 samples (95 % upper bound 0.640;
        0.251 ff_hot, 0.226 ss_cold, 0.202 tt; ``signoff sim offset`` on fa8cb2a), so the
        target offset_sigma_0p5mv is met at every corner (0.576 mV at ff_hot before); pixel_mv
-       at most 0.128 mV (ff_hot, spread 0.024; on 879f5ae). The ss_hot spread is in the
+       at most 0.18 mV (ff_hot, mean 0.127, sd 0.022; CI run of 2c3d51b, the same sigmas). The ss_hot spread is in the
        column's sample node, not the pixel (F68).
 
 Findings of this build

@@ -284,11 +284,10 @@ Review of the group
 
 The landed main (7da7982) was reviewed with the shared lines loaded as sixteen columns load them
 (E1 to E3); the repair of the bench pixel's reset (D5) moved to this step. The IP's top is now
-the group (cells/kowgain.spice). Figures are from ``signoff sim signoff/kowgain.toml BENCH
---corner C`` runs (schematic, the gain stage from its extracted layout): the group bench
-(startup) on 11ab06f with a 4 ns step at tt, ss_hot and ff_hot and on f9d5488 with its 10 ns
-step at ss_cold (the 4 ns run at ss_cold stopped at signoff's 30-minute limit), and the chain
-bench on f9d5488 at all four corners.
+the group (cells/kowgain.spice). Figures are from the clean-clone CI run of 2c3d51b
+(schematic, the gain stage from its extracted layout; the group bench with its 10 ns step) unless
+a ``signoff sim`` run is named; the 4 ns runs of 11ab06f (tt, ss_hot, ff_hot) gave the same
+figures within 0.011 mV and 0.007 us.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +313,8 @@ bench on f9d5488 at all four corners.
      - startup (the group from its supply ramp, phases low until 3 us): t_ready_us (row
        startup) and held_first_mv (project row held_lines, at most 1 mV at the first row's AZ
        fall).
-     - Fixed: startup 4.25 us at ff_hot (3.73 tt, 3.30 ss_hot, 3.34 ss_cold), inside the 5 us
-       aimed for; held_first_mv 0.0027 mV at ss_hot (0.0005 tt, ss_cold and 0.0004 ff_hot).
+     - Fixed: startup 4.24 us at ff_hot (3.73 tt, 3.34 ss_cold, 3.29 ss_hot), inside the 5 us
+       aimed for; held_first_mv 0.0027 mV at ss_hot (0.0005 tt and ss_cold, 0.0003 ff_hot).
    * - E2 VOS kicked by sixteen plates
      - ss_cold, fifteen ideal copies of the feedback plate switched onto VOS: after a full-scale
        row VOS 0.774 V at AZ's fall (final 0.570), OUT starting 0.2 V high; the first row after
@@ -326,10 +325,10 @@ bench on f9d5488 at all four corners.
      - startup: four gain-1 rows on every column (dark, dark, three times full scale, dark):
        first_row_mv, row_memory_mv (project rows first_row and row_memory, at most 0.6 mV) and
        out_start_mv (project row out_start, at most 1 mV over the sixteen columns).
-     - Fixed: first_row_mv 0.013 mV at ff_hot (0.012 ss_hot, 0.005 ss_cold, 0.002 tt);
-       row_memory_mv 0.011 mV at ff_hot (0.009 ss_hot, 0.002 ss_cold and tt); out_start_mv
-       0.0142 mV at ss_cold (0.0133 ss_hot, 0.0085 tt, 0.0061 ff_hot); VOS at each row's AZ
-       fall the same within 0.03 mV.
+     - Fixed: first_row_mv 0.010 mV at ff_hot (0.009 ss_hot, 0.005 ss_cold, 0.001 tt);
+       row_memory_mv 0.006 mV at ff_hot (0.005 ss_hot, 0.002 ss_cold, 0.000 tt); out_start_mv
+       0.0142 mV at ss_cold (0.0053 tt, 0.0034 ff_hot, 0.0032 ss_hot); VOS at each row's AZ
+       fall the same within 0.035 mV.
    * - E3 the dark level's two causes
      - At ff_hot, gain 5: 26.46 mV, of which 15.99 mV was the column's part (the bench
        pixel's drift, D5) and about 10.5 mV the bus amplifier's; signoff/pending named the

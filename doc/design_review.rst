@@ -56,7 +56,8 @@ the item stands on signoff/pending.
        it (B22). With CS a tenth, dr_g1 53.56 dB at tt (1679 uV). noise_g5 103 uV at ff_hot.
    * - R5 divider ratio mismatch
      - 2 kohm units at 1 um give a TAP10/TAP2 ratio sigma of 0.42 %.
-     - 15 rppd units of 8 um x 75 um (600 um2), dummies at both ends, common centroid when drawn.
+     - 15 rppd units of 600 um2 (20 um x 30 um, E4), dummies at both ends, common centroid when
+       drawn.
      - cal with 8 mismatch samples (resistor mismatch included) at each corner.
      - Fixed: gain5 4.9868 to 5.0018 over 8 samples at each of the four corners (limit 4.95 to
        5.05; the 0.3 % stretch met too), CI run of commit f3bc89c.
@@ -340,6 +341,12 @@ figures within 0.011 mV and 0.007 us.
      - Open (signoff/pending dark_level): 13.9 mV at ff_hot, gain 5 (8.2 tt, 4.5 ss_hot, 3.3
        ss_cold); the bus amplifier's part 10.3 mV at ff_hot (5.3 to 7.4 elsewhere), the
        column's at most 3.6 mV (3.65 ff_hot gain 5, -3.58 ss_hot gain 1).
+   * - E4 divider under sixteen inputs
+     - Group at gain 5: TAP2 unsettled at each comparator reset; code 8, 5.105 at ss_hot.
+     - Serious
+     - Divider units 20 x 30 um (393 ohm; F72).
+     - cal_group: gain5_cal_group, cal_group_tap.
+     - Fixed: 4.994 to 5.003, code 14 everywhere.
    * - D5 bench pixel dark drift (from the column's step)
      - After its PMOS reset PD sat 27-30 mV above VDDA at ff_hot and leaked back 2.5-6.4 mV
        before SAMPLE: most of offset_dark's hot-corner sigma.

@@ -588,3 +588,26 @@ lived in build/work/ (not committed). All on the schematic.
   9e-4 % in those; ff_hot sample 5 trims to code 13 (gain5 5.00764) against 14 (4.99074), one
   code either side of 5.00, inside both gain5 rows; 20 against 30 minutes of wall time.
 - Run: those two sets (scratch copies of their run logs in /work/cal-compare, not committed).
+
+## F72 Sixteen columns' input sides on the divider's TAP2 moved the calibration's step
+- Symptom: the group calibrated by the logic (`signoff sim cal_group --corner C` on 2f31e6a,
+  nominal) trimmed column 1 to code 11 at tt (gain5 5.0493) and 8 at ss_hot (5.1053, over the
+  5.05 bound), where one column alone trims to 14. TAP2 at the comparator reset's release sat
+  2.40 / 2.66 mV above its settled 0.159 V in the first trial (tt / ss_hot) and 3.9-4.4 /
+  8.0-8.7 mV below it in every later one; column 1's OUT step from the reset's release to the
+  strobe was 803 / 805 mV in the first trial and 746-799 / 722-781 mV after.
+- Cause: CAL_L and STEP_L reach every column, so each trial puts all sixteen gain-5 input sides
+  (1600 MIM units, about 3.5 pF a column, 56 pF in all) on TAP2, which sat behind 4.2 kohm
+  (units of 8 um x 75 um, 2.44 kohm): 0.24 us at tt. STEP's fall at clock 0 pulls the tap
+  towards 0 V and the auto-zero's release at clock 1 kicks it up; the comparator's reset is
+  released 1.0 and 0.5 us after these. The first trial, after the 10 us hold, sees only the kick
+  (a step too large, so the MSB is kept); the later ones see the fall not recovered (steps
+  short). The cal bench has one column on the divider (about 15 ns).
+- Fix: the divider's units at the same 600 um2, 20 um x 30 um (1.5 squares, about 393 ohm): TAP2
+  sees 681 ohm, about 38 ns with the group's 56 pF, and TAP10 1.31 kohm; the string draws about
+  0.2 mA from VREF while CAL_H is high (cells/divider.spice).
+- Run: `signoff sim cal_group --corner C` on the fix at every corner (nominal): code 14 at each,
+  gain5 4.9986 tt, 5.0024 ss_cold, 5.0030 ss_hot, 4.9938 ff_hot; TAP2 within 0.034 mV of the
+  settled tap at every reset release (cal_group_tap 0.022 % at ss_cold, its worst, the same in
+  every trial). The cal bench on the fix at tt and ss_cold (`signoff sim cal --corner C`, 8
+  samples each): the same codes as in the CI run of 2c3d51b and gains within 1e-4 of it.

@@ -5,8 +5,7 @@
 * (kowgain.measure offset) prints vos_mv and splits it (review D5): pixel_mv = 0.75 x
 * col_drift_mv, the column line's fall from 2.45 us (50 ns after CLAMP falls, 2.40 us) to
 * 5.95 us (50 ns before SAMPLE falls, 6.00 us) through the chain's nominal conversion at gain 1
-* (VOUT = VREF - 0.75 x gain x dCOL; conv_g1 of the chain bench 0.7496 at tt, 0.7555 at
-* ff_hot, cells/colbias.spice); rest_mv = vos_mv - pixel_mv. In a dark row (the calibration
+* (VOUT = VREF - 0.75 x gain x dCOL, the architecture's figure); rest_mv = vos_mv - pixel_mv. In a dark row (the calibration
 * mux on COL static) COL moves through the pixel's follower (its PD's drift, and its drain DSF
 * behind the select device) and the column load's held current, so pixel_mv holds the load's
 * droop too, and rest_mv the gain stage, the follower buffer, the CDS switches and the bus

@@ -621,7 +621,8 @@ def read_group_current(run: Run, corners: list) -> dict:
 # each column's by its pattern (k = 1 to 16), described once
 PORTS = {
     "IBIAS": ("analog, VDDA", "input: bias reference current, 10 uA into the IP"),
-    "VREF": ("analog", "input: 1.2 V reference (CDS clamps, bus amplifier, calibration divider)"),
+    "VREF": ("analog", "input: 1.2 V reference (CDS clamps, bus amplifier; the calibration divider, "
+                       "15 rppd units of about 393 ohm, while CAL_L is high)"),
     "AZ": ("phase, VDDA", "input: every gain stage's auto-zero, high during pixel reset"),
     "G5": ("phase, VDDA", "input: gain select of every column, high = gain 5"),
     "CLAMP": ("phase, VDDA", "input: CDS clamp of every column to VREF"),
@@ -735,7 +736,50 @@ and the logic is done by 42.1 us. STEP to strobe is 1.0 us, against settle_g5's 
 for S (OUT, which the comparator reads, is ahead of S). A trial applies the step TAP2 (0.16 V from the divider on VREF)
 through the gain stage's own input capacitor; the comparator checks OUT's step against TAP10
 (five times the step, from the same divider) and keeps the trial bit when the gain is above
-5.00 (a higher code is more feedback, less gain)."""
+5.00 (a higher code is more feedback, less gain).
+
+The group (cells/kowgain.spice) shares the calibration's phase pins CAL_L, AZ_L, G5_L, STEP_L,
+CRST_L, STROBE_L and SWAP_L; each column k has its own trim bits Ck_T4_L..Ck_T0_L and decision
+Ck_CMP_L. The logic trims one column, so the group is calibrated in parallel, all sixteen columns
+in the same 40.5 us: sixteen instances of rtl/kowgain_cal.sv on one clock and one RSTL_N,
+instance k driving Ck_T4_L..Ck_T0_L from Ck_CMP_L, and instance 1 driving the shared phase pins
+(the instances step together, so their phase outputs are the same; the others' stay unconnected).
+CAL_L is shared, so the columns cannot be calibrated in turn: every column's calmux, gain stage,
+cmpin and comparator take part in every trial, and the divider carries all sixteen. The
+cal_group bench runs the group so with one instance of the logic, which drives the shared phases
+and every column's trim bits and decides on column 1's comparator (a column's trim sits in its
+feedback array and does not change its load on TAP2 or TAP10); its rows gain5_cal_group and
+cal_group_tap hold column 1 at each corner with nominal devices. The figures over mismatch samples
+(gain5_cal) come from the cal bench, one column on the divider."""
+
+# What a row's figure holds beyond its `about` (benches/chain.sp, benches/row_drive.inc,
+# cells/kowgain_one.spice), printed under the table of `about`s for the rows that the
+# configuration has.
+ROW_NOTES = (
+    (("function_tt", "function"),
+     "each is a single full-scale point with the dark level included, not the conversion's "
+     "slope. The chain bench (conv_err_pct) reads VREF - VOUT at the read instant (6.39 us) of "
+     "one full-scale row at each gain, transferred right after the over-range neighbour of row "
+     "memory, divides it by dCOL, the column line's step from its reset level (2.9 us) to its "
+     "signal level (5.9 us), and gives the worse of the two gains' "
+     "|(VREF - VOUT) / dCOL / (0.75 x gain) - 1| in %. That VREF - VOUT holds the neighbour's "
+     "memory too, and a positive dark level (row dark_level) hides part of a shortfall of the "
+     "conversion."),
+    (("memory",),
+     "a neighbour driven to the follower's limit (a fully discharged pixel) leaves more than "
+     "0.6 mV on the dark column at gain 1 at ss_hot and at ff_hot (a case run outside the "
+     "project's benches; under 0.6 mV at tt): the row bounds the bench's 1.5 V step only."),
+)
+
+
+def row_notes(names) -> list:
+    """The notes of ROW_NOTES on the rows in names, as markdown list items."""
+    out = []
+    for rows, note in ROW_NOTES:
+        have = [r for r in rows if r in names]
+        if have:
+            out.append(f"- {', '.join(have)}: {note}")
+    return out
 
 
 # ---- plots --------------------------------------------------------------------------------------
@@ -944,6 +988,10 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
     md.append(md_table(["row", "of", "limit"] + corners + ["worst", "view", "runs"], row_lines))
     md.append("\nWhat each row judges (its `about` in the limits or the project's configuration):\n")
     md.append(md_table(["row", "about"], [[s["name"], s.get("about", "-")] for s in specs]))
+    notes = row_notes([s["name"] for s in specs])
+    if notes:
+        md.append("\nWhat some rows' figures hold beyond their `about`:\n")
+        md.extend(notes)
 
     # noise
     md.append("\n## Noise by block\n")

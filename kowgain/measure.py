@@ -478,8 +478,7 @@ def post_noise(run: Path) -> None:
 
 
 # the chain's nominal conversion at gain 1 from the column line to VOUT (architecture: VOUT =
-# VREF - 0.75 x gain x dCOL; the chain bench's conv_g1 is 0.7496 at tt, 0.7555 at ff_hot):
-# refers the column's fall in a dark row to the bus output
+# VREF - 0.75 x gain x dCOL): refers the column's fall in a dark row to the bus output
 CONV_G1 = 0.75
 
 

@@ -183,6 +183,29 @@ def test_datasheet_rows_and_sections(tmp_path):
     assert "other_part: a part not built yet" in text
 
 
+def test_row_notes_on_the_function_and_memory_rows():
+    notes = ds.row_notes(["inl_g1", "function_tt", "function", "memory"])
+    assert len(notes) == 2
+    assert notes[0].startswith("- function_tt, function: each is a single full-scale point with "
+                               "the dark level included, not the conversion's slope.")
+    assert "|(VREF - VOUT) / dCOL / (0.75 x gain) - 1|" in notes[0]
+    assert notes[1].startswith("- memory: a neighbour driven to the follower's limit (a fully "
+                               "discharged pixel) leaves more than 0.6 mV on the dark column at "
+                               "gain 1 at ss_hot and at ff_hot")
+    assert "the row bounds the bench's 1.5 V step only" in notes[1]
+    assert ds.row_notes(["function"])[0].startswith("- function: each is a single full-scale")
+    assert ds.row_notes(["inl_g1", "pm_ctia"]) == []
+
+
+def test_notes_follow_the_rows_of_the_configuration(tmp_path):
+    # the test configuration has the memory row and no function row
+    text = gen(DS / "spec", tmp_path)
+    assert "\n- memory: a neighbour driven to the follower's limit" in text
+    assert "- function_tt" not in text and "- function:" not in text
+    assert text.index("What each row judges") < text.index("- memory: a neighbour driven") < \
+        text.index("## Noise by block")
+
+
 def test_missing_model_is_an_error_unless_its_row_is_pending(tmp_path):
     spec = copy_spec(tmp_path)
     shutil.rmtree(spec / "model")

@@ -156,14 +156,24 @@ Outside the table (same CI run unless named):
   bench pixel resets below VDDA (review D5; it was 15.99 mV).
 - offset_dark's sigma meets the review's 0.5 mV target at every corner: 0.467 mV at ss_hot (95 %
   upper bound 0.640 mV), 0.251 ff_hot, 0.226 ss_cold, 0.202 tt over 20 samples; the pixel's share
-  (the offset bench's pixel_mv) is at most 0.18 mV (ff_hot; mean 0.127, sd 0.022). memory meets its 0.6 mV at every locked
-  corner, 0.591 mV at ff_hot (doc/failures.md F56: the bench itself scatters by about 0.006 mV).
+  (the offset bench's pixel_mv) is at most 0.18 mV (ff_hot; mean 0.127, sd 0.022).
+- memory (a dark column read right after an over-range neighbour against one read after a dark
+  neighbour; the neighbour is a bench source standing for the previous column's follower output,
+  stepped by 1.5 V, from 1.5 to 3.0 V, about twice the full-scale step, benches/row_drive.inc)
+  meets its 0.6 mV at every locked corner, 0.591 mV at ff_hot (doc/failures.md F56: the bench
+  itself scatters by about 0.006 mV). A neighbour driven to the follower's limit (a fully
+  discharged pixel) leaves more than 0.6 mV on the dark column at gain 1 at ss_hot and at ff_hot
+  (a case run outside the project's benches; under 0.6 mV at tt).
 - The calibration runs at ngspice's default trtol (doc/failures.md F71): against the bridges'
   trtol of 1, 31 of its 32 trim codes are the same, and ff_hot sample 5 trims one code the other
   way (5.0076 against 4.9907), inside both gain5 rows.
 - The sampled bias costs the follower about 0.8 % of conversion gain (its current source's
-  drain couples onto the held gate; conv_g1 0.7496 at tt), which the calibration and the
-  function rows absorb; each column carries 5 pF of hold capacitance.
+  drain couples onto the held gate); each column carries 5 pF of hold capacitance. The
+  calibration reads the gain stage's OUT, ahead of the follower, and does not see it.
+  function_tt, function and the chain's conv_g1 and conv_g5 are each a single full-scale point
+  with the dark level included, not the conversion's slope: VREF - VOUT of one full-scale row,
+  read right after the over-range neighbour, against 0.75 x gain x dCOL, so a dark level above
+  zero (dark_level, above) cancels part of the conversion's shortfall.
 - The drawn gain stage (layout/gainstage.py, `make layout`; picture doc/gainstage_layout.png):
   207.3 x 194.5 um = 40,309 um2 (review D3: the column's 20 um strip is a later step).
 - Calibration's rounding (the logic bench on the model, tb/kowgain_cal_tb.sv): 1792 cases,

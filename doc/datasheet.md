@@ -16,7 +16,7 @@ Ports of the subcircuit kowgain (cells/kowgain.spice), the sixteen-column group,
 | port | domain | purpose |
 |---|---|---|
 | IBIAS | analog, VDDA | input: bias reference current, 10 uA into the IP |
-| VREF | analog | input: 1.2 V reference (CDS clamps, bus amplifier, calibration divider) |
+| VREF | analog | input: 1.2 V reference (CDS clamps, bus amplifier; the calibration divider, 15 rppd units of about 393 ohm, while CAL_L is high) |
 | AZ | phase, VDDA | input: every gain stage's auto-zero, high during pixel reset |
 | G5 | phase, VDDA | input: gain select of every column, high = gain 5 |
 | CLAMP | phase, VDDA | input: CDS clamp of every column to VREF |
@@ -80,6 +80,20 @@ for S (OUT, which the comparator reads, is ahead of S). A trial applies the step
 through the gain stage's own input capacitor; the comparator checks OUT's step against TAP10
 (five times the step, from the same divider) and keeps the trial bit when the gain is above
 5.00 (a higher code is more feedback, less gain).
+
+The group (cells/kowgain.spice) shares the calibration's phase pins CAL_L, AZ_L, G5_L, STEP_L,
+CRST_L, STROBE_L and SWAP_L; each column k has its own trim bits Ck_T4_L..Ck_T0_L and decision
+Ck_CMP_L. The logic trims one column, so the group is calibrated in parallel, all sixteen columns
+in the same 40.5 us: sixteen instances of rtl/kowgain_cal.sv on one clock and one RSTL_N,
+instance k driving Ck_T4_L..Ck_T0_L from Ck_CMP_L, and instance 1 driving the shared phase pins
+(the instances step together, so their phase outputs are the same; the others' stay unconnected).
+CAL_L is shared, so the columns cannot be calibrated in turn: every column's calmux, gain stage,
+cmpin and comparator take part in every trial, and the divider carries all sixteen. The
+cal_group bench runs the group so with one instance of the logic, which drives the shared phases
+and every column's trim bits and decides on column 1's comparator (a column's trim sits in its
+feedback array and does not change its load on TAP2 or TAP10); its rows gain5_cal_group and
+cal_group_tap hold column 1 at each corner with nominal devices. The figures over mismatch samples
+(gain5_cal) come from the cal bench, one column on the divider.
 
 ## Specification at each corner
 
@@ -146,7 +160,7 @@ What each row judges (its `about` in the limits or the project's configuration):
 | flow_setup | stock OpenROAD flow: worst setup slack over the slow and fast corners |
 | flow_hold | stock OpenROAD flow: worst hold slack over the slow and fast corners |
 | flow_route | stock OpenROAD flow: violations left after detailed routing |
-| memory | transistors, whole chain: \|dark column after an over-range neighbour - dark column after a dark one\| at the bus output, worst of gain 1 and 5 |
+| memory | transistors, whole chain: \|dark column after an over-range neighbour - dark column after a dark one\| at the bus output, worst of gain 1 and 5; the neighbour is a bench source for the previous column's follower output, stepped by 1.5 V (1.5 to 3.0 V), about twice the follower's full-scale step (about 0.8 V) |
 | transfer | transistors, whole chain: \|VOUT at the read instant - VOUT with the measured column's COLSEL held 600 ns\|, worst of gain 1 and 5 at full scale |
 | transfer_window | transistors, whole chain: time from the last point at which VOUT is more than 0.3 mV from its settled value until the measured column's COLSEL opens, least of gain 1 and 5 |
 | dark_level | transistors, whole chain: VREF - VOUT at the read instant of a dark column after a dark one, the worse of gain 1 and 5 |
@@ -158,6 +172,11 @@ What each row judges (its `about` in the limits or the project's configuration):
 | first_row | transistors, the sixteen-column group (columns 2 to 15 without their shifters and comparator): \|VREF - VOUT of the first dark row after power-up - that of the second dark row\|, worst of the read columns (1 and 16), gain 1 |
 | row_memory | transistors, the sixteen-column group (columns 2 to 15 without their shifters and comparator): \|VREF - VOUT of a dark row after a row at three times full scale on every column - that of a dark row after a dark row\|, worst of the read columns (1 and 16), gain 1 |
 | out_start | transistors, the sixteen-column group (columns 2 to 15 without their shifters and comparator): worst over the sixteen columns of \|OUT 0.7 us after AZ's fall in the first row, or in the dark row after the three-times row - the same in the second dark row\|, gain 1 |
+
+What some rows' figures hold beyond their `about`:
+
+- function_tt, function: each is a single full-scale point with the dark level included, not the conversion's slope. The chain bench (conv_err_pct) reads VREF - VOUT at the read instant (6.39 us) of one full-scale row at each gain, transferred right after the over-range neighbour of row memory, divides it by dCOL, the column line's step from its reset level (2.9 us) to its signal level (5.9 us), and gives the worse of the two gains' |(VREF - VOUT) / dCOL / (0.75 x gain) - 1| in %. That VREF - VOUT holds the neighbour's memory too, and a positive dark level (row dark_level) hides part of a shortfall of the conversion.
+- memory: a neighbour driven to the follower's limit (a fully discharged pixel) leaves more than 0.6 mV on the dark column at gain 1 at ss_hot and at ff_hot (a case run outside the project's benches; under 0.6 mV at tt): the row bounds the bench's 1.5 V step only.
 
 ## Noise by block
 

@@ -606,8 +606,27 @@ lived in build/work/ (not committed). All on the schematic.
 - Fix: the divider's units at the same 600 um2, 20 um x 30 um (1.5 squares, about 393 ohm): TAP2
   sees 681 ohm, about 38 ns with the group's 56 pF, and TAP10 1.31 kohm; the string draws about
   0.2 mA from VREF while CAL_H is high (cells/divider.spice).
-- Run: `signoff sim cal_group --corner C` on the fix at every corner (nominal): code 14 at each,
+- Run: `signoff sim cal_group --corner C` on the fix at every corner (nominal), with every column
+  of the group complete (cells/kowgain.spice, sixteen comparators on IBCMP): code 14 at each,
   gain5 4.9986 tt, 5.0024 ss_cold, 5.0030 ss_hot, 4.9938 ff_hot; TAP2 within 0.034 mV of the
   settled tap at every reset release (cal_group_tap 0.022 % at ss_cold, its worst, the same in
   every trial). The cal bench on the fix at tt and ss_cold (`signoff sim cal --corner C`, 8
   samples each): the same codes as in the CI run of 2c3d51b and gains within 1e-4 of it.
+
+## F73 The group calibration bench takes about an hour of CPU a corner
+- Symptom: benches/cal_group.sp's first runs (`signoff sim cal_group --corner C`, four corners and
+  four more side by side on 8 cores) ran past signoff's 50-minute default and were stopped; on
+  2f31e6a and fea72ca they took 58 to 66 CPU-minutes each (minutes = 150 since).
+- Cause: sixteen extracted gain stages (each about 270 transistors, most of a column's) through
+  47 us with the logic's clock: a scratch copy of the tt deck to 6 us (the supply ramp and the
+  start of the hold) had 43,836 equations, 1,599 time points and 66 ms an iteration.
+- Tried: columns 2 to 16 without their comparator, down-shifter and strobe and trim shifters
+  (92 transistors fewer each): still running after 40 CPU-minutes a corner (four runs side by
+  side; stopped), no saving worth leaving the fifteen comparators' load on IBCMP out of the
+  group; its first try also left their decision pins floating (singular matrix, the operating
+  point lost, "Timestep too small" at 0.96 us at tt). A sine clock cut the first 14 us's time
+  points by 14 % only (2,384 against 2,769).
+- Fix: none; the bench runs the whole group. Its rows come last in signoff's order (the
+  project's rows follow the locked ones), so in CI its four runs start after the others have
+  been dispatched.
+- Run: those scratch copies (build/calgroup_probe, not committed) and `signoff sim` runs.

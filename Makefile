@@ -1,6 +1,8 @@
 # Kowgain: column readout IP on IHP SG13G2.
 #   make        the main job: signoff run signoff/kowgain.toml, with its table
-#   make test   pytest, the RTL lint, and signoff run on every configuration in signoff/
+#   make group  signoff run signoff/kowgain_group.toml: the group's calibration rows
+#   make test   pytest, the RTL lint, and signoff run on every configuration in signoff/ (the
+#               group's started first, in the background)
 #   make gmid   the gm/ID tables in build/gmid/
 #   make layout the gain stage drawn: build/gds/gainstage.gds (layout/gainstage.py, gdstk)
 #   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
@@ -22,15 +24,22 @@
 PYTHON  ?= python3
 VENV    := build/venv
 VPY     := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff/kowgain_group.toml (the group's calibration, four long runs) starts first, in the
+# background, beside the others, which run in turn; its output is printed after theirs
+GROUP   := signoff/kowgain_group.toml
+CONFIGS := $(filter-out %.limits.toml $(GROUP),$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
-.PHONY: all signoff test pytest lint rtl gmid venv clean layout layout-png crossings drift datasheet logic flow flow-png model linearity model-trim group-rest
+.PHONY: all signoff group test pytest lint rtl gmid venv clean layout layout-png crossings drift datasheet logic flow flow-png model linearity model-trim group-rest
 
 all: signoff
 
 signoff: rtl layout
 	signoff run signoff/kowgain.toml
+
+# the group's calibration rows (signoff/kowgain_group.toml: four runs of about half an hour)
+group: rtl layout
+	signoff run $(GROUP)
 
 $(VPY):
 	$(PYTHON) -m venv $(VENV)
@@ -89,10 +98,12 @@ layout-png: $(GDS)
 	  -r layout/gds_png.py
 
 # generated: doc/datasheet.md and doc/plots/*.png from a signoff run's spec folder (after `make`
-# or `make test`); DATASHEET_FLAGS for --model-from DIR or --bench-dir BENCH=DIR (kowgain/datasheet.py)
+# or `make test`), with the group's rows from GROUP_SPEC; DATASHEET_FLAGS for --model-from DIR or --bench-dir BENCH=DIR (kowgain/datasheet.py)
 SPEC ?= build/signoff/kowgain/spec
+# the group configuration's run beside it (signoff/kowgain_group.toml)
+GROUP_SPEC ?= $(patsubst %/kowgain/spec,%/kowgain_group/spec,$(SPEC))
 datasheet: $(VPY)
-	$(VPY) -m kowgain.datasheet $(SPEC) $(DATASHEET_FLAGS)
+	$(VPY) -m kowgain.datasheet $(SPEC) --group $(GROUP_SPEC) $(DATASHEET_FLAGS)
 
 # the group bench's group (benches/kowgain_rest.inc) from cells/kowgain.spice
 group-rest:
@@ -103,7 +114,10 @@ pytest: $(VPY)
 
 test: pytest lint rtl layout
 	@cat signoff/pending
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build; rc=0; \
+	signoff run $(GROUP) > build/signoff_group.log 2>&1 & gpid=$$!; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	wait $$gpid || rc=1; echo "== signoff run $(GROUP)"; cat build/signoff_group.log; exit $$rc
 
 # crossings: signoff/crossings/kowgain_crossings.toml adds the crossing corners to the project's
 # configuration; each run is nominal (--samples 0: the block works or not; mismatch is the locked

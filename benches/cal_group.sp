@@ -167,9 +167,11 @@ CVOUT VOUT 0 1p
 .save v(t4_l) v(t3_l) v(t2_l) v(t1_l) v(t0_l) v(done_l) v(cal_l) v(vdda) v(xdut.xc1.xcmp.pg)
 .control
 set num_threads=1
-* trtol 7 for the analog circuit, as benches/cal.sp (doc/failures.md F71)
+* trtol 7 for the analog circuit, as benches/cal.sp (doc/failures.md F71); steps up to 100 ns
+* where nothing moves (the hold): 0 to 15.1 us at tt took 532 s of analysis against 624 s with
+* the 20 ns default (F74)
 set xtrtol=7
-tran 20n 47u
+tran 20n 47u 0 100n
 * trim and done flag after calibration (43.5 us, VDDD logic levels)
 meas tran t4 find v(t4_l) at=43.5u
 meas tran t3 find v(t3_l) at=43.5u

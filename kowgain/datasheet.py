@@ -749,7 +749,7 @@ cmpin and comparator take part in every trial, and the divider carries all sixte
 cal_group bench runs the group so with one instance of the logic, which drives the shared phases
 and every column's trim bits and decides on column 1's comparator (a column's trim sits in its
 feedback array and does not change its load on TAP2 or TAP10); its rows gain5_cal_group and
-cal_group_tap hold column 1 at each corner with nominal devices. The figures over mismatch samples
+cal_group_tap (signoff/kowgain_group.toml) hold column 1 at each corner with nominal devices. The figures over mismatch samples
 (gain5_cal) come from the cal bench, one column on the divider."""
 
 # What a row's figure holds beyond its `about` (benches/chain.sp, benches/row_drive.inc,
@@ -825,9 +825,71 @@ def md_table(header: list, rows: list) -> str:
     return "\n".join(out)
 
 
+def measured_row(spec: dict, recs: list, run: Run, corners: list, label: str,
+                 config: str = "") -> list:
+    """A table line of a row with figures: its limit, each corner's cell, the worst, the view and
+    the run folders (named with their configuration when config is given)."""
+    cs = row_corners(spec, corners)
+    summ = summarise_row(spec, recs, cs)
+    view, folders = row_view(run, spec, summ)
+    if config:
+        folders = [f"{config}: {f}" for f in folders]
+    cells = [corner_cell(spec, summ["per"][c]) if c in cs else "-" for c in corners]
+    return [label, "locked" if spec["locked"] else "project", limit_text(spec)] + cells + \
+        [worst_text(spec, summ["worst"]), view, ", ".join(folders)]
+
+
+def group_rows(group_dir: Path, group_project: Path, corners: list, pending: dict,
+               pending_path: Path) -> tuple:
+    """(table lines, not-run rows, run name) of the group configuration's rows
+    (signoff/kowgain_group.toml), from its own run's spec folder."""
+    if not group_project.is_file():
+        raise DatasheetError(f"{group_project}: missing")
+    proj = tomllib.loads(group_project.read_text())
+    gcorners = [c["name"] for c in proj.get("corner", [])]
+    if gcorners != corners:
+        raise DatasheetError(f"{group_project}: corners {gcorners}, not the limits' {corners}")
+    specs = [dict(s, locked=False) for s in proj.get("spec", [])]
+    if not specs:
+        raise DatasheetError(f"{group_project}: no rows")
+    values = read_values(group_dir / "values.csv")
+    unknown = sorted(set(values) - {s["name"] for s in specs})
+    if unknown:
+        raise DatasheetError(f"{group_dir / 'values.csv'}: rows not in {group_project}: {unknown}")
+    run = Run(group_dir)
+    config = group_project.stem
+    lines, not_run = [], []
+    for spec in specs:
+        name = spec["name"]
+        recs = values.get(name)
+        bench = spec["figure"].split(".")[0]
+        if not recs:
+            reason = pending_reason(pending, config, name)
+            if reason is None:
+                raise DatasheetError(f"row {name} has no figure in {group_dir / 'values.csv'} "
+                                     f"and is not on {pending_path}")
+            not_run.append((name, reason))
+            lines.append([name, "project", limit_text(spec)] + ["not run"] * len(corners) +
+                         ["not run (pending)", VIEW_OF_BENCH.get(bench, "-"), "-"])
+            continue
+        lines.append(measured_row(spec, recs, run, corners, name, config))
+    report = group_dir.parent / "report.json"
+    kind = "signoff run" if report.is_file() else "signoff sim"
+    name = (f"{kind} of {group_project} in {checkout_path(group_dir)} of a checkout of commit "
+            f"{git_commit(group_dir)}")
+    if report.is_file():
+        import json
+        try:
+            name += f" (its verdict: SIGNOFF {json.loads(report.read_text())['verdict']})"
+        except (ValueError, KeyError):
+            raise DatasheetError(f"{report}: no verdict") from None
+    return lines, not_run, name
+
+
 def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: Path,
              pending_path: Path, model_from: Path = None, bench_dirs: dict = None,
-             command: str = "", plots: bool = True) -> str:
+             command: str = "", plots: bool = True, group_dir: Path = None,
+             group_project: Path = None) -> str:
     run = Run(spec_dir, bench_dirs)
     corners, specs, benches = read_config(limits, project)
     config = project.stem
@@ -855,7 +917,6 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
     model_rows = []
     for spec in specs:
         name = spec["name"]
-        cs = row_corners(spec, corners)
         recs = values.get(name)
         bench = spec["figure"].split(".")[0]
         if bench == "model":
@@ -880,11 +941,16 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
             row_lines.append([f"{name}{mark}", origin, limit_text(spec)] + cells +
                              ["not run (pending)", VIEW_OF_BENCH.get(bench, "-"), "-"])
             continue
-        summ = summarise_row(spec, recs, cs)
-        view, folders = row_view(run, spec, summ)
-        cells = [corner_cell(spec, summ["per"][c]) if c in cs else "-" for c in corners]
-        row_lines.append([f"{name}{mark}", origin, limit_text(spec)] + cells +
-                         [worst_text(spec, summ["worst"]), view, ", ".join(folders)])
+        row_lines.append(measured_row(spec, recs, run, corners, f"{name}{mark}"))
+
+    group_run = None
+    if group_project is not None:
+        if group_dir is None:
+            raise DatasheetError(f"the rows of {group_project} need its run's spec folder (--group)")
+        glines, gnot_run, group_run = group_rows(group_dir, group_project, corners, pending,
+                                                 pending_path)
+        row_lines += glines
+        not_run += gnot_run
 
     # model curves
     model_pending = [r for r in model_rows if pending_reason(pending, config, r)]
@@ -933,6 +999,8 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
         except (ValueError, KeyError):
             raise DatasheetError(f"{report}: no verdict") from None
         md.append(f"\nThe run's verdict (its report.json): SIGNOFF {verdict}.")
+    if group_run:
+        md.append(f"\nThe group's calibration rows ({group_project}) come from the {group_run}.")
     if bench_dirs:
         for b, d in bench_dirs.items():
             md.append(f"\nThe runs of bench {b} come from {d}, from separate `signoff sim` runs "
@@ -1304,6 +1372,9 @@ def main(argv=None) -> int:
     ap.add_argument("--project", type=Path, default=Path("signoff/kowgain.toml"))
     ap.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     ap.add_argument("--root", type=Path, default=Path("."))
+    ap.add_argument("--group", type=Path, metavar="DIR",
+                    help="the spec folder of the run of --group-project")
+    ap.add_argument("--group-project", type=Path, default=Path("signoff/kowgain_group.toml"))
     args = ap.parse_args(argv)
     bench_dirs = {}
     for item in args.bench_dir:
@@ -1314,11 +1385,14 @@ def main(argv=None) -> int:
         bench_dirs[bench] = Path(d)
     # the command as run inside the checkout: the spec folder by its path in that checkout
     rel = checkout_path(args.spec_dir)
-    shown = [rel if Path(a) == args.spec_dir else a for a in argv]
+    grel = checkout_path(args.group) if args.group else None
+    shown = [rel if Path(a) == args.spec_dir else grel if args.group and Path(a) == args.group
+             else a for a in argv]
     command = "python3 -m kowgain.datasheet " + " ".join(shown)
     try:
         text = generate(args.spec_dir, args.out, args.root, args.limits, args.project,
-                        args.pending, args.model_from, bench_dirs, command)
+                        args.pending, args.model_from, bench_dirs, command,
+                        group_dir=args.group, group_project=args.group_project)
     except DatasheetError as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1

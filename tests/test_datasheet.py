@@ -315,3 +315,29 @@ def test_checkout_path_is_inside_the_checkout(tmp_path):
 
 def test_checkout_path_outside_a_checkout_is_marked(tmp_path):
     assert ds.checkout_path(tmp_path) == f"{tmp_path} (in no git checkout)"
+
+
+# ---- the group's rows, from their own configuration's run ----------------------------------------
+
+GROUP = DS / "group"
+
+
+def test_group_rows_join_the_table_from_their_own_run(tmp_path):
+    text = gen(DS / "spec", tmp_path, group_dir=GROUP / "spec", group_project=GROUP / "group.toml")
+    line = row_line(text, "gain5_cal_group")
+    assert "| project |" in line and "4.994 at ff_hot" in line
+    assert "group: cal_group/tt, group: cal_group/ff_hot" in line
+    assert "0.007 at tt" in row_line(text, "cal_group_tap")
+    assert "The group's calibration rows" in text
+
+
+def test_group_rows_need_their_run_and_the_same_corners(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="--group"):
+        gen(DS / "spec", tmp_path, group_project=GROUP / "group.toml")
+    with pytest.raises(ds.DatasheetError, match="values.csv"):
+        gen(DS / "spec", tmp_path, group_dir=tmp_path / "none", group_project=GROUP / "group.toml")
+    one = tmp_path / "one_corner.toml"
+    text = (GROUP / "group.toml").read_text()
+    one.write_text(text.replace('name = "ff_hot"', 'name = "ss_hot"'))
+    with pytest.raises(ds.DatasheetError, match="corners"):
+        gen(DS / "spec", tmp_path, group_dir=GROUP / "spec", group_project=one)

@@ -17,9 +17,10 @@ stage is drawn with gdstk (layout/gainstage.py) and simulated from its extractio
 A real-number SystemVerilog model of the chain (model/) takes its parameters from block
 simulations at each corner and gives the dynamic range and its agreement with the transistors;
 the calibration logic (rtl/kowgain_cal.sv) has a self-checking bench around the model, a reset
-test and a run through the kit's stock OpenROAD flow. CI is `signoff run` on two configurations
-(signoff/kowgain.toml of kind models, signoff/gainstage.toml of kind analog), with four planted
-faults.
+test and a run through the kit's stock OpenROAD flow. CI is `signoff run` on three configurations
+(signoff/kowgain.toml of kind models, with the locked rows; signoff/kowgain_group.toml, the
+group's calibration rows on the same cells and corners; signoff/gainstage.toml of kind analog),
+with four planted faults.
 
 ## Block diagram
 
@@ -225,11 +226,14 @@ Two commands do all the set-up on a fresh machine of the project's kind (ngspice
 Verilator, Yosys, OpenROAD with the ORFS flow at FLOW_HOME, KLayout, the IHP SG13G2 kit under
 PDK_ROOT, and `signoff` on PATH):
 
-- `make` runs the main job: `signoff run signoff/kowgain.toml`, with its table.
+- `make` runs the main job: `signoff run signoff/kowgain.toml`, with its table; `make group`
+  runs `signoff run signoff/kowgain_group.toml`, the group's calibration rows (gain5_cal_group,
+  cal_group_tap), whose four runs take about half an hour of CPU each.
 - `make test` runs the Python tests (pytest in a venv under build/, with matplotlib for the
   datasheet's plots), the RTL lint (`verilator --lint-only -Wall`, `iverilog -g2012`), draws the
-  gain stage and runs `signoff run` on every configuration in signoff/. This is what CI
-  (.ci/run) calls.
+  gain stage and runs `signoff run` on every configuration in signoff/: kowgain_group.toml first,
+  in the background (its output in build/signoff_group.log, printed at the end), and the others
+  in turn beside it. It fails when any of them fails. This is what CI (.ci/run) calls.
 
 `signoff` is the project's sign-off tool and the project needs it: it runs the benches at the
 corners of the locked limits, with mismatch samples where a row asks, and judges every figure.
@@ -257,7 +261,8 @@ Other targets:
 - `make crossings`: each block's shortest bench at the crossings of the specification's ranges
   (outside CI; doc/crossings.md).
 - `make datasheet SPEC=build/signoff/kowgain/spec`: doc/datasheet.md and doc/plots/ from a
-  signoff run's spec folder.
+  signoff run's spec folder, with the group's rows from the kowgain_group run beside it
+  (GROUP_SPEC).
 - `make group-rest`: benches/kowgain_rest.inc, the group that the group bench simulates, from
   cells/kowgain.spice (kowgain/group_rest.py; tests/test_group_rest.py fails when the committed
   file is stale).
@@ -269,8 +274,9 @@ Other targets:
   bus amplifier) and kowgain_one.spice (one column with the shared blocks, the top of the benches
   that judge one column's figure).
 - benches/: one plain ngspice deck per transistor row (chain, inl, noise, offset, settle,
-  supply, stab_gs, stab_ctia, startup, cal; startup is the group bench, on the group of
-  kowgain_rest.inc with column_rest.inc's columns 2 to 15), supply_blocks (each block's supply
+  supply, stab_gs, stab_ctia, startup, cal, cal_group; startup is the group bench, on the group
+  of kowgain_rest.inc with column_rest.inc's columns 2 to 15, and cal_group the group's
+  calibration, on the whole group of cells/kowgain.spice), supply_blocks (each block's supply
   current and the group's built from them),
   gain_read (the gain at a given trim, for `make drift`), cmp_path (the comparator path, for the
   crossings), and the pieces they share: row.inc (one readout row: row_drive.inc's sources and
@@ -287,9 +293,10 @@ Other targets:
   the datasheet (datasheet.py), the CPU record (cpu_record.py) and the group bench's group
   (group_rest.py), with tests in tests/ on inputs in tests/cases/.
 - layout/: the gain stage's layout script (gdstk with the kit's PCells) and the pictures' script.
-- signoff/: the configurations (kowgain.toml, kind models; gainstage.toml, kind analog), the
-  locked limits' copies, the pending list, crossings/ and drift/ (configurations for runs
-  outside CI).
+- signoff/: the configurations (kowgain.toml, kind models; kowgain_group.toml, the group's
+  calibration, of the same kind; gainstage.toml, kind analog), parts/kowgain_cells.toml (the
+  cells and simulator settings that the first two include), the locked limits' copies, the
+  pending list, crossings/ and drift/ (configurations for runs outside CI).
 - tests/faults/: planted faults, patches that signoff applies to a copy: the CDS clamp driven by
   SAMPLE (function_tt), CS a tenth of its size (the model's dr_g1), a trim unit wired to the
   wrong bit (the gain stage's LVS), the SAR keeping a bit on the wrong decision (logic_bench).

@@ -630,3 +630,23 @@ lived in build/work/ (not committed). All on the schematic.
   project's rows follow the locked ones), so in CI its four runs start after the others have
   been dispatched.
 - Run: those scratch copies (build/calgroup_probe, not committed) and `signoff sim` runs.
+
+## F74 CI did not finish in its 120 minutes with the group calibration in the main configuration
+- Symptom: CI of 94aa96e stopped at its 7200 s limit during `make test`. In the clean-clone run
+  of the same commit here, signoff dispatched cal_group's four runs 52.6 minutes into
+  signoff/kowgain.toml, after every locked row's runs, each to take about an hour beside the
+  planted faults' runs.
+- Cause: signoff dispatches a configuration's runs in the order of its rows, the locked rows
+  first, so a project row's bench waits for all of them; the group bench is the longest there is.
+- Tried: the power-up without the ramp (supplies and VREF at their values from the operating
+  point): dynamic and true gmin stepping, source stepping and the transient operating point all
+  failed ("Timestep too small"), so the ramp stays.
+- Fix: the group's two rows and its bench in a configuration of their own,
+  signoff/kowgain_group.toml (the same cells and settings, signoff/parts/kowgain_cells.toml, and
+  the locked corners, checked equal by tests/test_configs.py); `make test` starts it in the
+  background first, beside the other configurations. The bench's step limit is 100 ns where
+  nothing moves.
+- Run: scratch copies of the tt deck to 15.1 us (/work/calgroup_cost, not committed; the first
+  alone, the others three side by side on 8 cores): 624 s of analysis, 2,992 time points and 9,839 iterations with the default limit (20 ns),
+  532 s, 2,671 and 9,138 with 100 ns; 480 of the 624 s were spent loading the matrix (43,836
+  equations).

@@ -24,12 +24,11 @@
 PYTHON  ?= python3
 VENV    := build/venv
 VPY     := $(VENV)/bin/python
-# signoff/kowgain_group.toml (the group's calibration, four long runs) starts first, in the
-# background, on 4 cores, beside the others, which run in turn on the rest (at least 2); its
-# output is printed after theirs
+# signoff/kowgain_group.toml (the group's calibration: four runs of about an hour, the longest
+# there are) starts first, in the background, one run a core; the others run in turn beside it
+# on every core at a lower priority (nice 10), so they take what the four leave and the whole
+# machine once those end. Its output is printed after theirs.
 GROUP   := signoff/kowgain_group.toml
-GROUP_J := 4
-OTHER_J := $(shell n=$$(nproc); echo $$(( n - $(GROUP_J) > 2 ? n - $(GROUP_J) : 2 )))
 CONFIGS := $(filter-out %.limits.toml $(GROUP),$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
 
@@ -118,9 +117,9 @@ pytest: $(VPY)
 test: pytest lint rtl layout
 	@cat signoff/pending
 	@mkdir -p build; rc=0; \
-	signoff run -j $(GROUP_J) $(GROUP) > build/signoff_group.log 2>&1 & gpid=$$!; \
-	for c in $(CONFIGS); do echo "== signoff run -j $(OTHER_J) $$c"; \
-	  signoff run -j $(OTHER_J) $$c || rc=1; done; \
+	signoff run -j 4 $(GROUP) > build/signoff_group.log 2>&1 & gpid=$$!; \
+	for c in $(CONFIGS); do echo "== signoff run $$c (nice 10)"; \
+	  nice -n 10 signoff run $$c || rc=1; done; \
 	wait $$gpid || rc=1; echo "== signoff run $(GROUP)"; cat build/signoff_group.log; exit $$rc
 
 # crossings: signoff/crossings/kowgain_crossings.toml adds the crossing corners to the project's

@@ -342,11 +342,11 @@ figures within 0.011 mV and 0.007 us.
        ss_cold); the bus amplifier's part 10.3 mV at ff_hot (5.3 to 7.4 elsewhere), the
        column's at most 3.6 mV (3.65 ff_hot gain 5, -3.58 ss_hot gain 1).
    * - E4 divider under sixteen inputs
-     - Group at gain 5: TAP2 unsettled at each comparator reset; code 8, 5.105 at ss_hot.
+     - Group at gain 5: TAP2 unsettled at comparator reset; code 8, 5.105 at ss_hot.
      - Serious
      - Divider units 20 x 30 um (393 ohm; F72).
      - cal_group: gain5_cal_group, cal_group_tap.
-     - Fixed: 4.994 to 5.003, code 14 everywhere.
+     - Fixed: 4.994 to 5.003, code 14; samples pending.
    * - D5 bench pixel dark drift (from the column's step)
      - After its PMOS reset PD sat 27-30 mV above VDDA at ff_hot and leaked back 2.5-6.4 mV
        before SAMPLE: most of offset_dark's hot-corner sigma.

@@ -232,9 +232,9 @@ PDK_ROOT, and `signoff` on PATH):
 - `make test` runs the Python tests (pytest in a venv under build/, with matplotlib for the
   datasheet's plots), the RTL lint (`verilator --lint-only -Wall`, `iverilog -g2012`), draws the
   gain stage and runs `signoff run` on every configuration in signoff/: kowgain_group.toml first,
-  in the background on 4 cores (its output in build/signoff_group.log, printed at the end), and
-  the others in turn beside it on the machine's other cores (at least 2). It fails when any of
-  them fails. This is what CI (.ci/run) calls.
+  in the background, one run a core (its output in build/signoff_group.log, printed at the
+  end), and the others in turn beside it at a lower priority (nice 10), on what its four runs
+  leave. It fails when any of them fails. This is what CI (.ci/run) calls.
 
 `signoff` is the project's sign-off tool and the project needs it: it runs the benches at the
 corners of the locked limits, with mismatch samples where a row asks, and judges every figure.

@@ -1,8 +1,8 @@
 # Kowgain: column readout IP on IHP SG13G2.
 #   make        the main job: signoff run signoff/kowgain.toml, with its table
 #   make group  signoff run signoff/kowgain_group.toml: the group's calibration rows
-#   make test   pytest, the RTL lint, and signoff run on every configuration in signoff/ (the
-#               group's started first, in the background)
+#   make test   pytest, the RTL lint, and signoff run on every configuration in signoff/ but
+#               kowgain_group.toml
 #   make gmid   the gm/ID tables in build/gmid/
 #   make layout the gain stage drawn: build/gds/gainstage.gds (layout/gainstage.py, gdstk)
 #   make layout-png   doc/gainstage_layout.png, generated from that GDS by KLayout
@@ -25,9 +25,8 @@ PYTHON  ?= python3
 VENV    := build/venv
 VPY     := $(VENV)/bin/python
 # signoff/kowgain_group.toml (the group's calibration: four runs of about an hour, the longest
-# there are) starts first, in the background, one run a core; the others run in turn beside it
-# on every core at a lower priority (nice 10), so they take what the four leave and the whole
-# machine once those end. Its output is printed after theirs.
+# there are) is run by `make group`, outside `make test`: with it CI did not finish in its 120
+# minutes (doc/failures.md F74; signoff/pending cal_group_in_ci)
 GROUP   := signoff/kowgain_group.toml
 CONFIGS := $(filter-out %.limits.toml $(GROUP),$(wildcard signoff/*.toml))
 RTL     := rtl/kowgain_cal.sv
@@ -39,7 +38,7 @@ all: signoff
 signoff: rtl layout
 	signoff run signoff/kowgain.toml
 
-# the group's calibration rows (signoff/kowgain_group.toml: four runs of about half an hour)
+# the group's calibration rows (signoff/kowgain_group.toml: four runs of about an hour)
 group: rtl layout
 	signoff run $(GROUP)
 
@@ -116,11 +115,7 @@ pytest: $(VPY)
 
 test: pytest lint rtl layout
 	@cat signoff/pending
-	@mkdir -p build; rc=0; \
-	signoff run -j 4 $(GROUP) > build/signoff_group.log 2>&1 & gpid=$$!; \
-	for c in $(CONFIGS); do echo "== signoff run $$c (nice 10)"; \
-	  nice -n 10 signoff run $$c || rc=1; done; \
-	wait $$gpid || rc=1; echo "== signoff run $(GROUP)"; cat build/signoff_group.log; exit $$rc
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # crossings: signoff/crossings/kowgain_crossings.toml adds the crossing corners to the project's
 # configuration; each run is nominal (--samples 0: the block works or not; mismatch is the locked

@@ -17,10 +17,10 @@ stage is drawn with gdstk (layout/gainstage.py) and simulated from its extractio
 A real-number SystemVerilog model of the chain (model/) takes its parameters from block
 simulations at each corner and gives the dynamic range and its agreement with the transistors;
 the calibration logic (rtl/kowgain_cal.sv) has a self-checking bench around the model, a reset
-test and a run through the kit's stock OpenROAD flow. CI is `signoff run` on three configurations
-(signoff/kowgain.toml of kind models, with the locked rows; signoff/kowgain_group.toml, the
-group's calibration rows on the same cells and corners; signoff/gainstage.toml of kind analog),
-with four planted faults.
+test and a run through the kit's stock OpenROAD flow. CI is `signoff run` on two configurations
+(signoff/kowgain.toml of kind models, with the locked rows; signoff/gainstage.toml of kind
+analog), with four planted faults; signoff/kowgain_group.toml, the group's calibration rows on
+the same cells and corners, runs outside CI (`make group`).
 
 ## Block diagram
 
@@ -141,6 +141,17 @@ Outside the table (same CI run unless named):
   built from the one-column blocks (supply_blocks, tt): 0.571 mA shared and 0.0713 mA a column,
   1.713 mA in all. The group bench simulates columns 2 to 15 without their shifters and
   comparator (benches/column_rest.inc), which touch no shared line while the calibration is off.
+- The group's calibration (signoff/kowgain_group.toml, benches/cal_group.sp, run outside CI;
+  review E4; figures from its run inside the clean-clone CI run of fee9704): with
+  every column's calmux, gain stage, cmpin and comparator on the divider and the shared phases in
+  every trial, column 1 trims to code 14 at every corner (nominal devices), the code of one column
+  alone: gain5 4.9937 at ff_hot to 5.0030 at ss_hot (4.9986 tt, 5.0024 ss_cold). TAP2 at each
+  comparator reset's release is within 0.018 % of the settled tap at ss_cold (0.0049 tt, 0.0028
+  ss_hot, 0.0011 ff_hot). The sixteen comparators share the bias block's one IBCMP sink: column
+  1's receiver runs at a Vsg of 0.50 V at ff_hot to 0.74 V at ss_cold. Over mismatch the group
+  has run only at ss_hot, two samples outside CI (codes 14 and 15, gain5 5.0018 and 4.9863;
+  signoff/pending cal_group_samples). The datasheet's calibration section says how the group is
+  calibrated: sixteen instances of the logic in parallel, instance 1 driving the shared phases.
 - Gain-1 noise (the noise bench's estimate, which the model's dr_g1 takes up): 359.0 uV at
   ff_hot (66.96 dB over 0.8 V), 310.6 ss_hot, 308.5 tt, 269.0 ss_cold: the bus amplifier's
   terms (CA's held noise, its transfer noise, kT on CO) keep noise_g1 (253 uV) and the review's
@@ -228,13 +239,11 @@ PDK_ROOT, and `signoff` on PATH):
 
 - `make` runs the main job: `signoff run signoff/kowgain.toml`, with its table; `make group`
   runs `signoff run signoff/kowgain_group.toml`, the group's calibration rows (gain5_cal_group,
-  cal_group_tap), whose four runs take about half an hour of CPU each.
+  cal_group_tap), whose four runs take about an hour each; it is outside `make test`.
 - `make test` runs the Python tests (pytest in a venv under build/, with matplotlib for the
   datasheet's plots), the RTL lint (`verilator --lint-only -Wall`, `iverilog -g2012`), draws the
-  gain stage and runs `signoff run` on every configuration in signoff/: kowgain_group.toml first,
-  in the background, one run a core (its output in build/signoff_group.log, printed at the
-  end), and the others in turn beside it at a lower priority (nice 10), on what its four runs
-  leave. It fails when any of them fails. This is what CI (.ci/run) calls.
+  gain stage and runs `signoff run` on every configuration in signoff/ but kowgain_group.toml,
+  which takes too long for CI (signoff/pending cal_group_in_ci). This is what CI (.ci/run) calls.
 
 `signoff` is the project's sign-off tool and the project needs it: it runs the benches at the
 corners of the locked limits, with mismatch samples where a row asks, and judges every figure.

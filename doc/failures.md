@@ -640,13 +640,23 @@ lived in build/work/ (not committed). All on the schematic.
   first, so a project row's bench waits for all of them; the group bench is the longest there is.
 - Tried: the power-up without the ramp (supplies and VREF at their values from the operating
   point): dynamic and true gmin stepping, source stepping and the transient operating point all
-  failed ("Timestep too small"), so the ramp stays.
-- Fix: the group's two rows and its bench in a configuration of their own,
+  failed ("Timestep too small"), so the ramp stays. The group's configuration on 4 cores and
+  the others held to the other 4 (`signoff run -j 4`, CI of d1bbae4 here, stopped): 32 minutes
+  in, signoff/kowgain.toml had reached only its cal bench's ss_cold samples (inl 16 minutes a
+  corner against 12 on 8 cores), on course for well over an hour.
+- Fix (not enough): the group's two rows and its bench in a configuration of their own,
   signoff/kowgain_group.toml (the same cells and settings, signoff/parts/kowgain_cells.toml, and
   the locked corners, checked equal by tests/test_configs.py); `make test` starts it in the
-  background first, beside the other configurations. The bench's step limit is 100 ns where
+  background first, one run a core, and runs the other configurations beside it on every core
+  at nice 10, so that they take what its four runs leave and the whole machine after. The bench's step limit is 100 ns where
   nothing moves.
 - Run: scratch copies of the tt deck to 15.1 us (/work/calgroup_cost, not committed; the first
   alone, the others three side by side on 8 cores): 624 s of analysis, 2,992 time points and 9,839 iterations with the default limit (20 ns),
   532 s, 2,671 and 9,138 with 100 ns; 480 of the 624 s were spent loading the matrix (43,836
   equations).
+- Result: the clean-clone CI run of fee9704 here, with the group's four runs started first at
+  normal priority and the other configurations at nice 10: the group ended SIGNOFF PASS after
+  4015 s, but signoff/kowgain.toml ran at about half its speed beside it (its cal bench 5
+  minutes a run against 4) and `make test` was still in its planted faults 127 minutes in, past
+  CI's limit. The group's configuration now runs outside CI (`make group`, signoff/pending
+  cal_group_in_ci) until its bench costs less.

@@ -660,3 +660,17 @@ lived in build/work/ (not committed). All on the schematic.
   minutes a run against 4) and `make test` was still in its planted faults 127 minutes in, past
   CI's limit. The group's configuration now runs outside CI (`make group`, signoff/pending
   cal_group_in_ci) until its bench costs less.
+
+## F75 The divider of F72 left the noise and model benches' operating point unsolved at ss_cold
+- Symptom: the clean-clone CI run of fee9704 here: noise_g5, noise_g1, row_noise_g1, _g5, dr_g1
+  and model_agree gave no value at ss_cold (gmin and source stepping failed in the noise bench
+  and in the model's model_noise deck; the noise bench's post then read NG 0.0066); the CI of
+  94aa96e showed the model's failure too. Those rows were met at ss_cold in the CI run of
+  2c3d51b, before F72's divider.
+- Cause: not found yet; the divider's units of F72 are the only circuit change between the two
+  runs.
+- Fix: the divider back to its units of 8 um x 75 um (cells/divider.spice, benches/stab_gs.sp and
+  cells/calmux.spice as at bf2be3e), so F72's fault of the group calibration is open again.
+- Run: the CI run of fee9704 (the failure). The revert is not yet run through CI; `signoff sim
+  signoff/kowgain.toml noise --corner ss_cold` on each divider was started side by side, and its
+  result is not recorded here.

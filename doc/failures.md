@@ -671,6 +671,8 @@ lived in build/work/ (not committed). All on the schematic.
   runs.
 - Fix: the divider back to its units of 8 um x 75 um (cells/divider.spice, benches/stab_gs.sp and
   cells/calmux.spice as at bf2be3e), so F72's fault of the group calibration is open again.
-- Run: the CI run of fee9704 (the failure). The revert is not yet run through CI; `signoff sim
-  signoff/kowgain.toml noise --corner ss_cold` on each divider was started side by side, and its
-  result is not recorded here.
+- Run: the CI run of fee9704 (the failure), and `signoff sim signoff/kowgain.toml noise --corner
+  ss_cold` on each divider side by side (build/noise_ss_cold_olddiv on ef156de,
+  build/noise_ss_cold_newdiv on fee9704; not committed): with 8 x 75 um units every noise row is
+  measured (row_noise_g1 0.0954, row_noise_g5 0.0697); with 20 x 30 um units the post fails as
+  in CI (NG 0.0066). The model bench and the whole CI are not rerun on the revert.

@@ -826,6 +826,22 @@ def md_table(header: list, rows: list) -> str:
     return "\n".join(out)
 
 
+def read_verdict(report: Path) -> str:
+    """The verdict in a signoff run's report.json."""
+    import json
+    try:
+        return json.loads(report.read_text())["verdict"]
+    except (ValueError, KeyError):
+        raise DatasheetError(f"{report}: no verdict") from None
+
+
+def not_run_line(spec: dict, corners: list, label: str, origin: str) -> list:
+    """A table line of a row with no figure in the run (on the pending list)."""
+    bench = spec["figure"].split(".")[0]
+    return [label, origin, limit_text(spec)] + ["not run"] * len(corners) + \
+        ["not run (pending)", VIEW_OF_BENCH.get(bench, "-"), "-"]
+
+
 def measured_row(spec: dict, recs: list, run: Run, corners: list, label: str,
                  config: str = "") -> list:
     """A table line of a row with figures: its limit, each corner's cell, the worst, the view and
@@ -863,15 +879,13 @@ def group_rows(group_dir: Path, group_project: Path, corners: list, pending: dic
     for spec in specs:
         name = spec["name"]
         recs = values.get(name)
-        bench = spec["figure"].split(".")[0]
         if not recs:
             reason = pending_reason(pending, config, name)
             if reason is None:
                 raise DatasheetError(f"row {name} has no figure in {group_dir / 'values.csv'} "
                                      f"and is not on {pending_path}")
             not_run.append((name, reason))
-            lines.append([name, "project", limit_text(spec)] + ["not run"] * len(corners) +
-                         ["not run (pending)", VIEW_OF_BENCH.get(bench, "-"), "-"])
+            lines.append(not_run_line(spec, corners, name, "project"))
             continue
         lines.append(measured_row(spec, recs, run, corners, name, config))
     report = group_dir.parent / "report.json"
@@ -879,11 +893,7 @@ def group_rows(group_dir: Path, group_project: Path, corners: list, pending: dic
     name = (f"{kind} of {group_project} in {checkout_path(group_dir)} of a checkout of commit "
             f"{git_commit(group_dir)}")
     if report.is_file():
-        import json
-        try:
-            name += f" (its verdict: SIGNOFF {json.loads(report.read_text())['verdict']})"
-        except (ValueError, KeyError):
-            raise DatasheetError(f"{report}: no verdict") from None
+        name += f" (its verdict: SIGNOFF {read_verdict(report)})"
     return lines, not_run, name
 
 
@@ -938,9 +948,7 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
                 raise DatasheetError(f"row {name} has no figure in values.csv and is not on "
                                      f"{pending_path}")
             not_run.append((name, reason))
-            cells = ["not run"] * len(corners)
-            row_lines.append([f"{name}{mark}", origin, limit_text(spec)] + cells +
-                             ["not run (pending)", VIEW_OF_BENCH.get(bench, "-"), "-"])
+            row_lines.append(not_run_line(spec, corners, f"{name}{mark}", origin))
             continue
         row_lines.append(measured_row(spec, recs, run, corners, f"{name}{mark}"))
 
@@ -994,12 +1002,7 @@ def generate(spec_dir: Path, out_dir: Path, root: Path, limits: Path, project: P
               f"{run_name}. Every figure below is printed by a bench of that run or read from its "
               "values.csv; none is judged here (the verdict is signoff's).")
     if report.is_file():
-        import json
-        try:
-            verdict = json.loads(report.read_text())["verdict"]
-        except (ValueError, KeyError):
-            raise DatasheetError(f"{report}: no verdict") from None
-        md.append(f"\nThe run's verdict (its report.json): SIGNOFF {verdict}.")
+        md.append(f"\nThe run's verdict (its report.json): SIGNOFF {read_verdict(report)}.")
     if group_run:
         md.append(f"\nThe group's calibration rows ({group_project}) come from the {group_run}.")
     if bench_dirs:

@@ -21,7 +21,7 @@ stab_gs: gain-stage loop gain by the Tian method in auto-zero, gain 1 and gain 5
 *     release), COLSEL open, its BUS side on a bench 1.2 V through 100 ohm with the bus's
 *     estimated 0.5 pF;
 *   - cells/cmpin.spice at rest: CRST_H high (NA and NB on VREF), STEP_H and SWAP_H low, TAP10 on
-*     the off divider's lower ten units (24.4 kohm to VSS, its 50 fF tap wire), INP and INM on an
+*     the off divider's lower ten units (3.93 kohm to VSS, its 50 fF tap wire), INP and INM on an
 *     estimated 60 fF each of the comparator's input gates (30u/1u hv NMOS, off outside CAL).
 * CB from the column source through 100 ohm and a kit transmission gate standing in for calmux.
 * VOS 0.5 V through 10 kohm. VREF 1.2 V through 100 ohm.
@@ -101,7 +101,7 @@ VCRS crs_s 0 {vdd}
 RCRS crs_s crs 100
 RSTP 0 stp 100
 RSWP 0 swp 100
-RTAP tap10 0 24.4k
+RTAP tap10 0 3.93k
 cw_tap tap10 0 50f
 XCIN out tap10 cinp cinm crs stp swp vref vdda 0 cmpin
 cw_cinp cinp 0 60f

@@ -7,7 +7,8 @@
 XMCN COL CALB CB VSS sg13_hv_nmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMCP COL CAL_H CB VDDA sg13_hv_pmos w=20u l=0.4u as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * TAP2 and VSS switches: near ground an NMOS alone conducts well (Vgs about 3 V); W 4u
-* gives Ron about 400 ohm, small beside the divider's 4 kohm at TAP2.
+* gives Ron about 400 ohm: 1.4 ns into the column's 3.5 pF at gain 5 (sixteen of them in
+* parallel, 25 ohm, beside the divider's 681 ohm at TAP2).
 XMTAP TAP2 SELTAP CB VSS sg13_hv_nmos w=4u l=0.45u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMGND VSS SELGND CB VSS sg13_hv_nmos w=4u l=0.45u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * Decode on VDDA with minimum hv gates: CALB = !CAL_H; SELTAP = CAL_H & !STEP_H;

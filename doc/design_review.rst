@@ -344,9 +344,9 @@ figures within 0.011 mV and 0.007 us.
    * - E4 divider under sixteen inputs
      - Group at gain 5: TAP2 unsettled at comparator reset; code 8, 5.105 at ss_hot.
      - Serious
-     - Divider units 20 x 30 um (F72), reverted (F75).
+     - Divider units 20 x 30 um (393 ohm; F72).
      - cal_group: gain5_cal_group, cal_group_tap.
-     - Open: fix broke ss_cold noise operating point.
+     - Fixed: 4.994 to 5.003, code 14; samples pending.
    * - D5 bench pixel dark drift (from the column's step)
      - After its PMOS reset PD sat 27-30 mV above VDDA at ff_hot and leaked back 2.5-6.4 mV
        before SAMPLE: most of offset_dark's hot-corner sigma.

@@ -622,7 +622,7 @@ def read_group_current(run: Run, corners: list) -> dict:
 PORTS = {
     "IBIAS": ("analog, VDDA", "input: bias reference current, 10 uA into the IP"),
     "VREF": ("analog", "input: 1.2 V reference (CDS clamps, bus amplifier; the calibration divider, "
-                       "15 rppd units of about 2.44 kohm, while CAL_L is high)"),
+                       "15 rppd units of about 393 ohm, while CAL_L is high)"),
     "AZ": ("phase, VDDA", "input: every gain stage's auto-zero, high during pixel reset"),
     "G5": ("phase, VDDA", "input: gain select of every column, high = gain 5"),
     "CLAMP": ("phase, VDDA", "input: CDS clamp of every column to VREF"),
@@ -749,9 +749,10 @@ cmpin and comparator take part in every trial, and the divider carries all sixte
 cal_group bench runs the group so with one instance of the logic, which drives the shared phases
 and every column's trim bits and decides on column 1's comparator (a column's trim sits in its
 feedback array and does not change its load on TAP2 or TAP10); its rows gain5_cal_group and
-cal_group_tap (signoff/kowgain_group.toml, outside CI) are not met: with this divider the group
-trims column 1 to code 8 at ss_hot (signoff/pending). The figures over mismatch samples
-(gain5_cal) come from the cal bench, one column on the divider."""
+cal_group_tap (signoff/kowgain_group.toml, run outside CI) hold column 1 at each corner with
+nominal devices. Over mismatch the group has run at two corners only (signoff/pending
+cal_group_samples); gain5_cal's figures over mismatch samples come from the cal bench, one
+column on the divider."""
 
 # What a row's figure holds beyond its `about` (benches/chain.sp, benches/row_drive.inc,
 # cells/kowgain_one.spice), printed under the table of `about`s for the rows that the

@@ -142,13 +142,17 @@ Outside the table (same CI run unless named):
   1.713 mA in all. The group bench simulates columns 2 to 15 without their shifters and
   comparator (benches/column_rest.inc), which touch no shared line while the calibration is off.
 - The group's calibration (signoff/kowgain_group.toml, benches/cal_group.sp, run outside CI;
-  review E4): with the divider of 8 um x 75 um units, column 1 trims to code 8 at ss_hot (gain5
-  5.1053) and 11 at tt (5.0493), where one column alone trims to 14 (runs on 2f31e6a; signoff/pending
-  kowgain_group rows). Divider units of 20 um x 30 um fixed it (code 14 at every corner, gain5
-  4.9937 to 5.0030, clean-clone CI run of fee9704) but left the noise and model benches'
-  operating point unsolved at ss_cold, so they are reverted (doc/failures.md F72, F75). The
-  datasheet's calibration section says how the group is calibrated: sixteen instances of the
-  logic in parallel, instance 1 driving the shared phases.
+  review E4; figures from its run inside the clean-clone CI run of fee9704, whose circuits and
+  cal_group bench are this commit's): with
+  every column's calmux, gain stage, cmpin and comparator on the divider and the shared phases in
+  every trial, column 1 trims to code 14 at every corner (nominal devices), the code of one column
+  alone: gain5 4.9937 at ff_hot to 5.0030 at ss_hot (4.9986 tt, 5.0024 ss_cold). TAP2 at each
+  comparator reset's release is within 0.018 % of the settled tap at ss_cold (0.0049 tt, 0.0028
+  ss_hot, 0.0011 ff_hot). The sixteen comparators share the bias block's one IBCMP sink: column
+  1's receiver runs at a Vsg of 0.50 V at ff_hot to 0.74 V at ss_cold. Over mismatch the group
+  has run only at ss_hot, two samples outside CI (codes 14 and 15, gain5 5.0018 and 4.9863;
+  signoff/pending cal_group_samples). The datasheet's calibration section says how the group is
+  calibrated: sixteen instances of the logic in parallel, instance 1 driving the shared phases.
 - Gain-1 noise (the noise bench's estimate, which the model's dr_g1 takes up): 359.0 uV at
   ff_hot (66.96 dB over 0.8 V), 310.6 ss_hot, 308.5 tt, 269.0 ss_cold: the bus amplifier's
   terms (CA's held noise, its transfer noise, kT on CO) keep noise_g1 (253 uV) and the review's

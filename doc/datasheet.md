@@ -16,7 +16,7 @@ Ports of the subcircuit kowgain (cells/kowgain.spice), the sixteen-column group,
 | port | domain | purpose |
 |---|---|---|
 | IBIAS | analog, VDDA | input: bias reference current, 10 uA into the IP |
-| VREF | analog | input: 1.2 V reference (CDS clamps, bus amplifier; the calibration divider, 15 rppd units of about 2.44 kohm, while CAL_L is high) |
+| VREF | analog | input: 1.2 V reference (CDS clamps, bus amplifier; the calibration divider, 15 rppd units of about 393 ohm, while CAL_L is high) |
 | AZ | phase, VDDA | input: every gain stage's auto-zero, high during pixel reset |
 | G5 | phase, VDDA | input: gain select of every column, high = gain 5 |
 | CLAMP | phase, VDDA | input: CDS clamp of every column to VREF |
@@ -92,8 +92,7 @@ cmpin and comparator take part in every trial, and the divider carries all sixte
 cal_group bench runs the group so with one instance of the logic, which drives the shared phases
 and every column's trim bits and decides on column 1's comparator (a column's trim sits in its
 feedback array and does not change its load on TAP2 or TAP10); its rows gain5_cal_group and
-cal_group_tap (signoff/kowgain_group.toml, outside CI) are not met: with this divider the group
-trims column 1 to code 8 at ss_hot (signoff/pending). The figures over mismatch samples
+cal_group_tap hold column 1 at each corner with nominal devices. The figures over mismatch samples
 (gain5_cal) come from the cal bench, one column on the divider.
 
 ## Specification at each corner

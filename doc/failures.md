@@ -667,8 +667,7 @@ lived in build/work/ (not committed). All on the schematic.
   and in the model's model_noise deck; the noise bench's post then read NG 0.0066); the CI of
   94aa96e showed the model's failure too. Those rows were met at ss_cold in the CI run of
   2c3d51b, before F72's divider.
-- Cause: not found yet; the divider's units of F72 are the only circuit change between the two
-  runs.
+- Cause: not found at the time of the revert; found later in the noise bench (F76).
 - Fix: the divider back to its units of 8 um x 75 um (cells/divider.spice, benches/stab_gs.sp and
   cells/calmux.spice as at bf2be3e), so F72's fault of the group calibration is open again.
 - Run: the CI run of fee9704 (the failure), and `signoff sim signoff/kowgain.toml noise --corner
@@ -676,3 +675,24 @@ lived in build/work/ (not committed). All on the schematic.
   build/noise_ss_cold_newdiv on fee9704; not committed): with 8 x 75 um units every noise row is
   measured (row_noise_g1 0.0954, row_noise_g5 0.0697); with 20 x 30 um units the post fails as
   in CI (NG 0.0066). The model bench and the whole CI are not rerun on the revert.
+
+## F76 The noise bench's bus-amplifier operating point at ss_cold depended on Newton's start
+- Symptom: F75's failure again on F72's divider (`signoff sim signoff/kowgain.toml noise --corner
+  ss_cold`, build/noise_ss_cold_units20x30, not committed): the P3 operating point (the bus
+  amplifier's auto-zero) failed gmin and source stepping, the transient op ended, and the P4
+  operating point (transfer) was then found with the amplifier's output at 3.0 V, its inverting
+  input at 0.99 V and VOUT at 2.14 V, where the part's transfer holds VOUT at VREF; NG 0.0066.
+- Cause: in P4 the amplifier's loop is closed only through the bench's 1 Gohm RFXINM (INM's DC
+  path), and the switched nodes around it are held by gigaohms; Newton from ngspice's own start
+  reached VREF or failed by chance of the matrix. F72's divider is off in this bench (CAL_H low)
+  and only changed the matrix. The old divider's runs found the right point by the same chance.
+- Tried (scratch copies of the ss_cold deck, build/p4_op_probe, not committed): RFXINM 100 Mohm
+  (P3 found, P4 again at 2.15 V with no warning); `.options itl1=1000` (P3 failed as before).
+- Fix: benches/noise.sp starts Newton at the phases' own state, `.nodeset` of VOUT, the amplifier's
+  output and its inverting input at 1.2 V (a starting guess that is released); the model's
+  model_noise deck is that deck. F72's divider is back (cells/divider.spice, benches/stab_gs.sp,
+  cells/calmux.spice), which closes F72's fault again.
+- Run: `signoff sim signoff/kowgain.toml noise --corner C` on the fix at every corner
+  (build/noise_nodeset_C): VOUT in transfer at 1.2 V at each; at tt, ss_hot and ff_hot the
+  noise figures within 0.013 uV of the clean-clone CI run of fee9704 (the same divider, no
+  nodeset) and the row ratios equal.

@@ -71,7 +71,7 @@ in kowgain/gmid.py); the reason for each size stands beside the device.
 ## Results at the worst corner
 
 The figures below come from the whole CI run (`bash .ci/run`, that is `make test`, with an empty
-HOME) of commit 2c3d51b in a clean clone on 2026-12-24, recorded by
+HOME) of commit bb1229a in a clean clone on 2026-12-25, recorded by
 `python3 -m kowgain.cpu_record` (CPU time below): its signoff/kowgain.toml spec section (every
 row at its corners and samples) and signoff/gainstage.toml. The run ended SIGNOFF PASS on
 gainstage and SIGNOFF OPEN on kowgain (not signed off): every failing item is on
@@ -89,54 +89,54 @@ gainstage). The last four rows (held_lines, first_row, row_memory, out_start) ar
 own, judged on the sixteen-column group by the group bench (benches/startup.sp), which also
 gives the startup row. noise_g5, noise_g1 and the row-noise ratios are estimates (ngspice has no
 periodic noise analysis). Stretch rows gate nothing: gain5_cal_stretch is met over all 32 runs
-(4.9855 at ss_cold, sample 3, the nearest to its bound) and dr_g1_stretch is missed at every
+(4.9851 at ss_hot, sample 6, the nearest to its bound) and dr_g1_stretch is missed at every
 corner.
 
 | row | limit | figure at the worst corner | corner | from |
 |---|---|---|---|---|
-| inl_g1 | <= 0.5 % FS | 0.0594 | ss_hot | transistors, schematic |
-| gain5_cal | >= 4.95 and <= 5.05 V/V | 4.986 to 5.008 (32 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
-| gain5_cal_stretch | >= 4.985 and <= 5.015 (stretch) V/V | 4.986 to 5.008 (32 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
+| inl_g1 | <= 0.5 % FS | 0.0603 | ss_hot | transistors, schematic |
+| gain5_cal | >= 4.95 and <= 5.05 V/V | 4.985 to 5.004 (32 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
+| gain5_cal_stretch | >= 4.985 and <= 5.015 (stretch) V/V | 4.985 to 5.004 (32 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
 | gain5_precal | printed only (stretch) % | -0.846 to -0.5669 (32 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
 | noise_g5 | <= 300 uV rms | 94.94 | ff_hot | transistors, schematic |
 | dr_g1 | >= 66 dB | 66.96 | ff_hot | model (parameters from transistor block runs) |
 | dr_g1_stretch | >= 72 (stretch) dB | 66.96 | ff_hot | model (parameters from transistor block runs) |
-| offset_dark | sigma <= 1 mV | 0.4674 (sigma of 20 samples) | ss_hot | transistors, schematic |
+| offset_dark | sigma <= 1 mV | 0.4683 (sigma of 20 samples) | ss_hot | transistors, schematic |
 | settle_g5 | <= 2 us | 0.7056 | ss_hot | transistors, schematic |
 | supply | <= 0.75 mA | 0.6433 | tt | transistors, schematic |
 | pm_gainstage | >= 60 deg | 91.01 | ff_hot | transistors, schematic |
 | pm_ctia | >= 60 deg | 66.99 | ff_hot | transistors, schematic |
 | startup | <= 10 us | 4.243 | ff_hot | transistors, schematic |
-| function_tt | <= 5 % | 0.1244 | tt | transistors, schematic |
-| function | <= 10 % | 1.213 | ss_hot | transistors, schematic |
-| model_agree | <= 0.5 % | 0.0251 | ss_cold | model (parameters from transistor block runs) |
+| function_tt | <= 5 % | 0.1235 | tt | transistors, schematic |
+| function | <= 10 % | 1.25 | ss_hot | transistors, schematic |
+| model_agree | <= 0.5 % | 0.0347 | ss_hot | model (parameters from transistor block runs) |
 | logic_bench | <= 0 count | 0 | tt | model (the RTL with the gain stage and comparator models) |
 | logic_reset | <= 0 count | 0 | tt | RTL in Icarus (reset test) |
 | flow_setup | >= 0 ns | 297 | tt | stock OpenROAD flow (routed) |
 | flow_hold | >= 0 ns | 0.0914 | tt | stock OpenROAD flow (routed) |
 | flow_route | <= 0 count | 0 | tt | stock OpenROAD flow (routed) |
 | memory | <= 0.6 mV | 0.591 | ff_hot | transistors, schematic |
-| transfer | <= 0.3 mV | 4.524 | ss_hot | transistors, schematic |
-| transfer_window | >= 10 ns | 0.6087 | ss_hot | transistors, schematic |
-| dark_level | >= -3 and <= 3 mV | 3.344 to 13.93 (4 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
-| noise_g1 | <= 253 uV rms | 359 | ff_hot | transistors, schematic |
+| transfer | <= 0.3 mV | 4.523 | ss_hot | transistors, schematic |
+| transfer_window | >= 10 ns | 0.3846 | ss_cold | transistors, schematic |
+| dark_level | >= -3 and <= 3 mV | 3.347 to 13.93 (4 runs) | ff_hot, ss_cold, ss_hot, tt | transistors, schematic |
+| noise_g1 | <= 253 uV rms | 359.1 | ff_hot | transistors, schematic |
 | row_noise_g1 | <= 0.2 ratio | 0.1034 | ff_hot | transistors, schematic |
 | row_noise_g5 | <= 0.2 ratio | 0.0791 | ff_hot | transistors, schematic |
 | supply_blocks_total | <= 750 uA | 643.3 | tt | transistors, schematic |
 | held_lines | <= 1 mV | 0.0027 | ss_hot | transistors, schematic |
-| first_row | <= 0.6 mV | 0.01 | ff_hot | transistors, schematic |
-| row_memory | <= 0.6 mV | 0.006 | ff_hot | transistors, schematic |
-| out_start | <= 1 mV | 0.0142 | ss_cold | transistors, schematic |
+| first_row | <= 0.6 mV | 0.018 | ff_hot | transistors, schematic |
+| row_memory | <= 0.6 mV | 0.023 | ff_hot | transistors, schematic |
+| out_start | <= 1 mV | 0.0192 | ss_hot | transistors, schematic |
 
 Outside the table (same CI run unless named):
 
 - The group (review E1, E2): from its supply ramp, with every phase low until 3 us, the gain
   stages and the bus amplifier sit within 1 mV at 4.24 us at ff_hot (3.73 tt, 3.34 ss_cold,
-  3.29 ss_hot), 5.8 us inside the calibration's 10 us hold. At the first row's AZ fall every
+  3.30 ss_hot), 5.8 us inside the calibration's 10 us hold. At the first row's AZ fall every
   column's held VBNH and VBPSH are within 0.0027 mV of the fourth row's (ss_hot). Over four
   gain-1 rows (dark, dark, three times full scale on every column, dark) the first and last dark
-  rows read within 0.010 mV (ff_hot) of the second, and every column's gain stage starts its row
-  within 0.0142 mV (ss_cold). The group draws 1.751 mA at ff_hot (1.727 tt, 1.703 ss_cold, 1.704
+  rows read within 0.023 mV (ff_hot) of the second, and every column's gain stage starts its row
+  within 0.0192 mV (ss_hot). The group draws 1.751 mA at ff_hot (1.727 tt, 1.703 ss_cold, 1.704
   ss_hot; VDDA plus VDDD over the second row, measured on the group bench), 0.109 mA a column;
   built from the one-column blocks (supply_blocks, tt): 0.571 mA shared and 0.0713 mA a column,
   1.713 mA in all. The group bench simulates columns 2 to 15 without their shifters and
@@ -154,22 +154,22 @@ Outside the table (same CI run unless named):
   5.0012 to 5.0029) and two at ss_hot on 28490e8 (codes 14 and 15, gain5 5.0018 and 4.9863;
   signoff/pending cal_group_samples). The datasheet's calibration section says how the group is
   calibrated: sixteen instances of the logic in parallel, instance 1 driving the shared phases.
-- Gain-1 noise (the noise bench's estimate, which the model's dr_g1 takes up): 359.0 uV at
-  ff_hot (66.96 dB over 0.8 V), 310.6 ss_hot, 308.5 tt, 269.0 ss_cold: the bus amplifier's
+- Gain-1 noise (the noise bench's estimate, which the model's dr_g1 takes up): 359.1 uV at
+  ff_hot (66.96 dB over 0.8 V), 310.7 ss_hot, 308.6 tt, 269.0 ss_cold: the bus amplifier's
   terms (CA's held noise, its transfer noise, kT on CO) keep noise_g1 (253 uV) and the review's
   320 uV open at ff_hot (signoff/pending).
 - Row-correlated noise (review D2): 0.103 at gain 1 and 0.079 at gain 5, both at ff_hot (rows
   row_noise_g1, _g5, at most 0.2).
 - The transfer (review D1): at the read instant (6.39 us, 5 ns before COLSEL opens) VOUT is
   4.52 mV short of its value after 600 ns of COLSEL at ss_hot (1.94 ss_cold, 0.63 ff_hot, 0.43
-  tt), and it is never within 0.3 mV before COLSEL opens (window 0.61 ns at ss_hot): the bus
+  tt), and it is never within 0.3 mV before COLSEL opens (window 0.38 ns at ss_cold): the bus
   amplifier's transfer loop is unchanged.
 - The dark level (review D4, E3): VREF - VOUT of a dark row 13.9 mV at ff_hot (gain 5), 8.2 tt,
-  4.5 ss_hot, 3.3 ss_cold. The bus amplifier's part (dark_bus_mv_g5) is 10.3 mV at ff_hot; the
+  4.3 ss_hot, 3.3 ss_cold. The bus amplifier's part (dark_bus_mv_g5) is 10.3 mV at ff_hot; the
   column's, (CS/CO)(S - VREF) after SAMPLE, is at most 3.6 mV (ff_hot, gain 5) now that the
   bench pixel resets below VDDA (review D5; it was 15.99 mV).
-- offset_dark's sigma meets the review's 0.5 mV target at every corner: 0.467 mV at ss_hot (95 %
-  upper bound 0.640 mV), 0.251 ff_hot, 0.226 ss_cold, 0.202 tt over 20 samples; the pixel's share
+- offset_dark's sigma meets the review's 0.5 mV target at every corner: 0.468 mV at ss_hot (95 %
+  upper bound 0.642 mV), 0.254 ff_hot, 0.225 ss_cold, 0.203 tt over 20 samples; the pixel's share
   (the offset bench's pixel_mv) is at most 0.18 mV (ff_hot; mean 0.127, sd 0.022).
 - memory (a dark column read right after an over-range neighbour against one read after a dark
   neighbour; the neighbour is a bench source standing for the previous column's follower output,
@@ -179,8 +179,9 @@ Outside the table (same CI run unless named):
   discharged pixel) leaves more than 0.6 mV on the dark column at gain 1 at ss_hot and at ff_hot
   (a case run outside the project's benches; under 0.6 mV at tt).
 - The calibration runs at ngspice's default trtol (doc/failures.md F71): against the bridges'
-  trtol of 1, 31 of its 32 trim codes are the same, and ff_hot sample 5 trims one code the other
-  way (5.0076 against 4.9907), inside both gain5 rows.
+  trtol of 1, 31 of its 32 trim codes were the same and ff_hot sample 5 trimmed one code the
+  other way (5.0076 against 4.9907), inside both gain5 rows; that comparison ran on the divider
+  of 8 um x 75 um units and is not rerun on this one (where ff_hot sample 5 trims to 4.9908).
 - The sampled bias costs the follower about 0.8 % of conversion gain (its current source's
   drain couples onto the held gate); each column carries 5 pF of hold capacitance. The
   calibration reads the gain stage's OUT, ahead of the follower, and does not see it.
@@ -203,34 +204,40 @@ Outside the table (same CI run unless named):
 
 `python3 -m kowgain.cpu_record --out DIR -- bash .ci/run` runs CI and reads each of its
 processes' user plus system time from /proc, by run folder (kowgain/cpu_record.py). On the clean
-clone of 2c3d51b (8 cores, the whole CI with every planted fault): 222.8 CPU-minutes of user
-plus system time in all, 2864 s of wall time; 221.1 of the minutes seen by run folder, 1.6 in
-processes that ended between two reads. `make test` took 2861 s and ended SIGNOFF PASS
+clone of bb1229a (8 cores, the whole CI with every planted fault): 548.2 CPU-minutes of user
+plus system time in all, 6047 s of wall time; 546.1 of the minutes seen by run folder, 2.0 in
+processes that ended between two reads. `make test` took 6041 s and ended SIGNOFF PASS
 (gainstage) and SIGNOFF OPEN (kowgain, only signoff/pending's rows failing; 3 of 3 faults
-caught). The budget for `make test` is 240 CPU-minutes (CI's 120 minutes on 4 cores). The
-group bench (startup) takes 57.9 of them over its four corners (13.0 tt, 20.3 ss_cold, 11.7
-ss_hot, 12.8 ff_hot; at most 60 by the project's budget); the room came from the cal bench (44.9
-against 75.7 in the run of 811b4d8, F71). A bench's runs share the machine's 8 cores, so a run's
-CPU rises with the load. The demo row is pytest's own test of the recorder.
+caught). The budget for `make test` is 240 CPU-minutes (CI's 120 minutes on 4 cores): this run
+is over it (signoff/pending make_test_cpu). The machine itself ran slower than in the last
+record: the clean clone of 2c3d51b, whose benches are these but for the divider's units and the
+noise bench's starting point, took 222.8 CPU-minutes and 2864 s; the same supply run (`signoff
+sim signoff/kowgain.toml supply --corner tt` under kowgain.cpu_record, alone on the idle machine,
+twice each) took 0.76 and 0.77 CPU-minutes on a checkout of 2c3d51b and 0.88 and 0.78 on
+bb1229a, against 0.44 in that record under CI's load. The group bench
+(startup) takes 103.1 of the minutes over its four corners (24.4 tt, 34.7 ss_cold, 21.1 ss_hot,
+22.9 ff_hot), over the project's budget of 60 for it (57.9 in the record of 2c3d51b). A bench's
+runs share the machine's 8 cores, so a run's CPU rises with the load. The demo row is pytest's
+own test of the recorder.
 
 | bench | runs | CPU (min) | per run (min) |
 |---|---|---|---|
-| kowgain: startup | 4 | 57.9 | 14.48 |
-| kowgain: cal | 32 | 44.9 | 1.40 |
-| kowgain: offset | 80 | 33.0 | 0.41 |
-| kowgain: model (fault cs_tenth) | 4 | 17.9 | 4.47 |
-| kowgain: model | 4 | 17.4 | 4.36 |
-| kowgain: inl | 4 | 17.1 | 4.27 |
-| kowgain: chain | 4 | 12.7 | 3.17 |
-| kowgain: noise | 4 | 8.8 | 2.19 |
-| kowgain: chain (fault clamp_by_sample) | 1 | 3.1 | 3.13 |
-| outside the bench run folders (pytest, lint, layout, the logic and flow commands, which start in the project root, and signoff's own steps) | - | 2.8 | - |
-| kowgain: settle | 4 | 2.6 | 0.66 |
-| kowgain: stab_ctia | 4 | 1.6 | 0.40 |
-| kowgain: supply_blocks | 1 | 0.6 | 0.55 |
-| kowgain: supply | 1 | 0.4 | 0.44 |
-| gainstage: stab_gs | 4 | 0.2 | 0.06 |
-| kowgain: stab_gs | 4 | 0.2 | 0.05 |
+| kowgain: cal | 32 | 136.0 | 4.25 |
+| kowgain: startup | 4 | 103.1 | 25.78 |
+| kowgain: offset | 80 | 95.1 | 1.19 |
+| kowgain: model | 4 | 49.4 | 12.34 |
+| kowgain: inl | 4 | 46.4 | 11.61 |
+| kowgain: model (fault cs_tenth) | 4 | 33.9 | 8.48 |
+| kowgain: chain | 4 | 31.1 | 7.78 |
+| kowgain: noise | 4 | 21.2 | 5.29 |
+| kowgain: settle | 4 | 7.8 | 1.96 |
+| outside the bench run folders (pytest, lint, layout, the logic and flow commands, which start in the project root, and signoff's own steps) | - | 6.8 | - |
+| kowgain: chain (fault clamp_by_sample) | 1 | 6.1 | 6.14 |
+| kowgain: stab_ctia | 4 | 5.3 | 1.32 |
+| kowgain: supply | 1 | 1.3 | 1.26 |
+| kowgain: supply_blocks | 1 | 1.1 | 1.14 |
+| kowgain: stab_gs | 4 | 0.8 | 0.21 |
+| gainstage: stab_gs | 4 | 0.7 | 0.17 |
 | demo: burn | 1 | 0.0 | 0.02 |
 
 ## Commands

@@ -696,3 +696,11 @@ lived in build/work/ (not committed). All on the schematic.
   (build/noise_nodeset_C): VOUT in transfer at 1.2 V at each; at tt, ss_hot and ff_hot the
   noise figures within 0.013 uV of the clean-clone CI run of fee9704 (the same divider, no
   nodeset) and the row ratios equal.
+- The whole CI on the fix (clean clone of bb1229a): every noise and model row measured at every
+  corner; SIGNOFF OPEN on kowgain with only pending rows, 3 of 3 faults caught. Rows that moved
+  against the run of 2c3d51b (the divider of 8 um x 75 um units), each still inside its limit
+  but transfer_window, which was missed before too: gain5_cal's lowest 4.9851 at ss_hot sample 6
+  (4.9855 at ss_cold sample 3), function 1.25 % at ss_hot (1.213), model_agree 0.0347 % at ss_hot
+  (0.0251 at ss_cold), inl_g1 0.0603 % (0.0594), first_row 0.018 and row_memory 0.023 mV at
+  ff_hot (0.010, 0.006), out_start 0.0192 mV at ss_hot (0.0142 at ss_cold), transfer_window
+  0.38 ns at ss_cold (0.61 at ss_hot).

@@ -120,8 +120,8 @@ RFXINM xdut.ctao xdut.xctia.inm 1e9
 * Newton's start for every operating point below: the bus amplifier's output, its inverting input
 * and VOUT at VREF, where they sit in every phase of this deck (reset in P1 to P3; the follower of
 * VREF through RFXINM in P4). A starting guess only, released before the solution (.nodeset). From
-* ngspice's own start the P3 operating point at ss_cold failed gmin and source stepping, and the
-* transient op left VOUT at 2.14 V in P4, 1 Gohm loop not settled (doc/failures.md F75).
+* ngspice's own start Newton can miss this point: P4's loop is closed only through RFXINM's
+* 1 Gohm (doc/failures.md F76).
 .nodeset v(vout)=1.2 v(xdut.ctao)=1.2 v(xdut.xctia.inm)=1.2
 * P1 probe: PRB = k v(X) + (1 - k) v(S) - k v(SFO) (bench measurement, senses only; k set in
 * .control)

@@ -346,7 +346,7 @@ figures within 0.011 mV and 0.007 us.
      - Serious
      - Divider units 20 x 30 um (393 ohm; F72).
      - cal_group: gain5_cal_group, cal_group_tap.
-     - Fixed: 4.994 to 5.003, code 14; samples pending.
+     - Fixed: 4.994 to 5.003, code 14; 11 samples 4.977 to 5.003.
    * - D5 bench pixel dark drift (from the column's step)
      - After its PMOS reset PD sat 27-30 mV above VDDA at ff_hot and leaked back 2.5-6.4 mV
        before SAMPLE: most of offset_dark's hot-corner sigma.

@@ -150,9 +150,9 @@ Outside the table (same CI run unless named):
   comparator reset's release is within 0.018 % of the settled tap at ss_cold (0.0049 tt, 0.0028
   ss_hot, 0.0011 ff_hot). The sixteen comparators share the bias block's one IBCMP sink: column
   1's receiver runs at a Vsg of 0.50 V at ff_hot to 0.74 V at ss_cold. Over mismatch the group
-  has run outside CI at two corners only: three samples at ss_cold on d0e2e67 (code 14, gain5
-  5.0012 to 5.0029) and two at ss_hot on 28490e8 (codes 14 and 15, gain5 5.0018 and 4.9863;
-  signoff/pending cal_group_samples). The datasheet's calibration section says how the group is
+  has run outside CI with eleven samples (two at tt, ff_hot and ss_hot, three at ss_cold; runs
+  on bb1229a and, at ss_hot, 28490e8): codes 14 and 15, gain5 4.9766 (ff_hot sample 2) to
+  5.0029 (ss_cold sample 3); signoff/pending cal_group_samples. The datasheet's calibration section says how the group is
   calibrated: sixteen instances of the logic in parallel, instance 1 driving the shared phases.
 - Gain-1 noise (the noise bench's estimate, which the model's dr_g1 takes up): 359.1 uV at
   ff_hot (66.96 dB over 0.8 V), 310.7 ss_hot, 308.6 tt, 269.0 ss_cold: the bus amplifier's

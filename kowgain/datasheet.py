@@ -750,9 +750,9 @@ cal_group bench runs the group so with one instance of the logic, which drives t
 and every column's trim bits and decides on column 1's comparator (a column's trim sits in its
 feedback array and does not change its load on TAP2 or TAP10); its rows gain5_cal_group and
 cal_group_tap (signoff/kowgain_group.toml, run outside CI) hold column 1 at each corner with
-nominal devices. Over mismatch the group has run outside CI with two or three samples a corner,
-gain5 4.9766 to 5.0029 (signoff/pending cal_group_samples); gain5_cal's figures over mismatch
-samples come from the cal bench, one column on the divider."""
+nominal devices. Over mismatch the group has run outside CI with two or three samples a corner
+(their figures: signoff/pending cal_group_samples, listed below); gain5_cal's figures over
+mismatch samples come from the cal bench, one column on the divider."""
 
 # What a row's figure holds beyond its `about` (benches/chain.sp, benches/row_drive.inc,
 # cells/kowgain_one.spice), printed under the table of `about`s for the rows that the
